@@ -1,0 +1,128 @@
+from contextlib import contextmanager
+
+import numpy as np
+
+from circlet import clock, edges, power
+from circlet.cycles import MeasurementError, carrier_cycles, clip, extremes, mean, tail
+from circlet.waveform import read
+
+ASK = ["v(la)", "v(vdd)", "v(demod)"]
+STAGES = ["i1", "i2", "i3", "i4"]
+
+
+class Figures(dict):
+    """Figures in print order, and why any others could not be measured."""
+
+    def __init__(self):
+        super().__init__()
+        self.failures = []
+
+    @contextmanager
+    def measuring(self, *names):
+        """Record a MeasurementError inside the block as a failure of names."""
+        try:
+            yield
+        except MeasurementError as error:
+            self.failures.append(f"{', '.join(names)}: {error}")
+
+
+def minimum_after(time, values, start):
+    """Lowest value from start to the end of the run."""
+    return float(clip(time, values, start, time[-1])[1].min())
+
+
+def rectify(path, load=120e3, window=20e-6):
+    """Rail, conversion efficiency and drive amplitude over the last window seconds."""
+    wave = read(path, ["v(la)", "i(vla)", "v(vdd)"])
+    time, antenna, current, rail = wave["time"], wave["v(la)"], wave["i(vla)"], wave["v(vdd)"]
+    figures = Figures()
+    with figures.measuring("vout"):
+        figures["vout"] = mean(time, rail, *tail(time, window))
+    with figures.measuring("pce_pct", "vin_peak"):
+        cycles = carrier_cycles(time, antenna, *tail(time, window))
+        with figures.measuring("pce_pct"):
+            figures["pce_pct"] = power.efficiency_pct(time, antenna, current, rail, load, cycles[0], cycles[-1])
+        highest, lowest = extremes(time, antenna, cycles)
+        figures["vin_peak"] = float(np.mean((highest - lowest) / 2))
+    return figures
+
+
+def overdrive(path):
+    """Highest rail over the whole run."""
+    wave = read(path, ["v(vdd)"])
+    figures = Figures()
+    figures["vdd_max"] = float(wave["v(vdd)"].max())
+    return figures
+
+
+def demodulation(wave, start, match):
+    """Missed, extra and lag of DEMOD edges against the carrier envelope."""
+    time, rail = wave["time"], wave["v(vdd)"]
+    figures = Figures()
+    with figures.measuring("missed", "extra", "lag_us"):
+        result = edges.match(
+            edges.envelope_edges(time, wave["v(la)"], start),
+            edges.rail_edges(time, wave["v(demod)"], rail, start),
+            match,
+        )
+        figures["missed"] = result.missed
+        figures["extra"] = result.extra
+        if result.lag is not None:
+            figures["lag_us"] = result.lag * 1e6
+    return figures
+
+
+def demod_mm(path, start=5e-6, match=4e-6):
+    """Envelope edges against DEMOD edges."""
+    return demodulation(read(path, ASK), start, match)
+
+
+def ask100(path, start=5e-6, match=4e-6):
+    """Envelope edges against DEMOD edges, and the lowest rail."""
+    wave = read(path, ASK)
+    figures = demodulation(wave, start, match)
+    with figures.measuring("vdd_min"):
+        figures["vdd_min"] = minimum_after(wave["time"], wave["v(vdd)"], start)
+    return figures
+
+
+def ask10(path, start=5e-6, match=4e-6):
+    """Envelope edges against DEMOD edges, and the clock's duty and missing cycles."""
+    wave = read(path, ASK + ["v(clk)"])
+    time = wave["time"]
+    figures = demodulation(wave, start, match)
+    times, rising = edges.rail_edges(time, wave["v(clk)"], wave["v(vdd)"], start)
+    with figures.measuring("duty_min_pct", "duty_max_pct"):
+        duty = clock.duty_pct(times[rising], times[~rising])
+        figures["duty_min_pct"] = float(duty.min())
+        figures["duty_max_pct"] = float(duty.max())
+    with figures.measuring("clk_missing"):
+        figures["clk_missing"] = clock.missing(carrier_cycles(time, wave["v(la)"], start), times[rising])
+    return figures
+
+
+def backscatter(path, start=20e-6, source_ohm=50.0):
+    """Lowest rail and reader current modulation depth while LM toggles."""
+    wave = read(path, ["v(vdd)", "v(lm)", "v(src)", "v(rdr)"])
+    time, rail = wave["time"], wave["v(vdd)"]
+    figures = Figures()
+    with figures.measuring("vdd_min"):
+        figures["vdd_min"] = minimum_after(time, rail, start)
+    with figures.measuring("depth_pct"):
+        current = (wave["v(src)"] - wave["v(rdr)"]) / source_ohm
+        figures["depth_pct"] = power.depth_pct(time, current, wave["v(lm)"], rail, start)
+    return figures
+
+
+def pump_leak(path, window=5e-6):
+    """Reverse over forward charge of each pump stage over the last window seconds."""
+    wave = read(path, ["v(la)"] + STAGES)
+    time = wave["time"]
+    figures = Figures()
+    names = [f"reverse{stage}_pct" for stage in range(1, len(STAGES) + 1)]
+    with figures.measuring(*names, "reverse_pct"):
+        cycles = carrier_cycles(time, wave["v(la)"], *tail(time, window))
+        reverse = [power.reverse_pct(time, wave[stage], cycles[0], cycles[-1]) for stage in STAGES]
+        figures.update(zip(names, reverse))
+        figures["reverse_pct"] = max(reverse)
+    return figures

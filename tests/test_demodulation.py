@@ -1,0 +1,154 @@
+import numpy as np
+import pytest
+
+from circlet import benches, edges
+from waves import OMEGA, PERIOD, figures, grid, run, square, write
+
+START = 5e-6
+RAIL = 1.2
+FALL, RISE = 10e-6, 18e-6
+STOP = 26e-6
+
+
+def rail_edges_after(lag):
+    return [FALL + lag, RISE + lag]
+
+
+def clock_edges(duty, skip=()):
+    """Clock rising 10 ns after each rising zero crossing of the antenna, high for duty of a period."""
+    rises = START + PERIOD / 4 + 10e-9 + PERIOD * np.arange(-int(START / PERIOD), int((STOP - START) / PERIOD))
+    rises = rises[rises + PERIOD < STOP]
+    duty = np.broadcast_to(duty, rises.shape)
+    return [time for cycle, (rise, share) in enumerate(zip(rises, duty)) if cycle not in skip
+            for time in (rise, rise + share * PERIOD)]
+
+
+def ask(path, demod, low=0.0, demod_initial=1.0, rail=None, clock=None):
+    """Antenna stepping FALL and RISE with 0.5 us ramps, peaks centred in windows from START."""
+    time = grid(STOP)
+    envelope = low + (1 - low) * square(time, [FALL, RISE], 1.0, ramp=0.5e-6)
+    columns = {
+        "v(la)": envelope * np.cos(OMEGA * (time - START - PERIOD / 2)),
+        "v(vdd)": np.full(time.size, RAIL) if rail is None else rail(time),
+        "v(demod)": RAIL * square(time, demod, demod_initial),
+    }
+    if clock is not None:
+        columns["v(clk)"] = RAIL * square(time, clock)
+    return write(path, time, columns)
+
+
+def dip(time, at, depth):
+    return depth * np.exp(-(((time - at) / 0.1e-6) ** 2))
+
+
+def test_envelope_edges_lie_at_ramp_middles():
+    time = grid(STOP)
+    envelope = square(time, [FALL, RISE], 1.0, ramp=0.5e-6)
+    antenna = envelope * np.cos(OMEGA * (time - START - PERIOD / 2))
+    times, rising = edges.envelope_edges(time, antenna, START)
+    np.testing.assert_allclose(times, [FALL, RISE], atol=5e-9)
+    assert list(rising) == [False, True]
+
+
+def test_clean_ask100(tmp_path):
+    path = ask(tmp_path / "ask100.dat", rail_edges_after(0.3e-6))
+    result = run("ask100", path)
+    assert result.returncode == 0, result.stderr
+    printed = figures(result.stdout)
+    assert list(printed) == ["missed", "extra", "lag_us", "vdd_min"]
+    assert printed["missed"] == 0 and printed["extra"] == 0
+    assert printed["lag_us"] == pytest.approx(0.3, abs=0.02)
+    assert printed["vdd_min"] == pytest.approx(RAIL)
+
+
+def test_known_lag(tmp_path):
+    result = run("demod_mm", ask(tmp_path / "demod_mm.dat", rail_edges_after(0.5e-6)))
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout) == {"missed": 0, "extra": 0, "lag_us": pytest.approx(0.5, abs=0.02)}
+
+
+def test_known_lag_at_10_percent(tmp_path):
+    found = benches.ask10(ask(tmp_path / "ask10.dat", rail_edges_after(0.5e-6), low=0.9, clock=clock_edges(0.5)))
+    assert (found["missed"], found["extra"]) == (0, 0)
+    assert found["lag_us"] == pytest.approx(0.5, abs=0.02)
+
+
+@pytest.mark.parametrize("lags", [(0.2e-6, 0.7e-6), (0.7e-6, 0.2e-6)])
+def test_lag_is_the_worst_pair(tmp_path, lags):
+    found = benches.demod_mm(ask(tmp_path / "demod_mm.dat", [FALL + lags[0], RISE + lags[1]]))
+    assert found["lag_us"] == pytest.approx(0.7, abs=0.02)
+
+
+def test_swapped_demod_is_missed_and_extra(tmp_path):
+    path = ask(tmp_path / "demod_mm.dat", rail_edges_after(0.3e-6), demod_initial=0.0)
+    result = run("demod_mm", path)
+    assert result.returncode == 0
+    assert figures(result.stdout) == {"missed": 2, "extra": 2}
+
+
+def test_late_demod_edge_is_missed_and_extra(tmp_path):
+    found = benches.demod_mm(ask(tmp_path / "demod_mm.dat", [FALL + 0.3e-6, RISE + 4.5e-6]))
+    assert (found["missed"], found["extra"]) == (1, 1)
+    assert found["lag_us"] == pytest.approx(0.3, abs=0.02)
+    assert benches.demod_mm(tmp_path / "demod_mm.dat", match=5e-6)["missed"] == 0
+
+
+def test_absent_demod_edge_is_missed(tmp_path):
+    found = benches.demod_mm(ask(tmp_path / "demod_mm.dat", [FALL + 0.3e-6]))
+    assert (found["missed"], found["extra"]) == (1, 0)
+
+
+def test_flat_envelope_has_no_edges(tmp_path):
+    found = benches.demod_mm(ask(tmp_path / "demod_mm.dat", rail_edges_after(0.3e-6), low=0.99))
+    assert dict(found) == {"missed": 0, "extra": 2}
+
+
+def test_edges_before_start_are_ignored(tmp_path):
+    found = benches.demod_mm(ask(tmp_path / "demod_mm.dat", [2e-6, 2.5e-6] + rail_edges_after(0.3e-6)))
+    assert (found["missed"], found["extra"]) == (0, 0)
+    assert benches.demod_mm(tmp_path / "demod_mm.dat", start=1e-6)["extra"] == 2
+
+
+@pytest.mark.parametrize("first, second", [(0.4, 0.3), (0.3, 0.4)])
+def test_vdd_min_is_lowest_after_start(tmp_path, first, second):
+    def rail(time):
+        return RAIL - dip(time, 2e-6, 0.9) - dip(time, 8e-6, first) - dip(time, 20e-6, second)
+
+    found = benches.ask100(ask(tmp_path / "ask100.dat", rail_edges_after(0.3e-6), rail=rail))
+    assert found["vdd_min"] == pytest.approx(RAIL - 0.4, abs=1e-3)
+
+
+def test_45_percent_clock(tmp_path):
+    result = run("ask10", ask(tmp_path / "ask10.dat", rail_edges_after(0.3e-6), low=0.9, clock=clock_edges(0.45)))
+    assert result.returncode == 0, result.stderr
+    printed = figures(result.stdout)
+    assert list(printed) == ["missed", "extra", "lag_us", "duty_min_pct", "duty_max_pct", "clk_missing"]
+    assert printed["duty_min_pct"] == pytest.approx(45, abs=0.1)
+    assert printed["duty_max_pct"] == pytest.approx(45, abs=0.1)
+    assert printed["clk_missing"] == 0
+
+
+@pytest.mark.parametrize("early, late", [(0.40, 0.58), (0.58, 0.40)])
+def test_duty_extremes_in_either_order(tmp_path, early, late):
+    duty = np.full(len(clock_edges(0.5)) // 2, 0.5)
+    duty[150], duty[300] = early, late
+    found = benches.ask10(ask(tmp_path / "ask10.dat", rail_edges_after(0.3e-6), low=0.9, clock=clock_edges(duty)))
+    assert found["duty_min_pct"] == pytest.approx(40, abs=0.1)
+    assert found["duty_max_pct"] == pytest.approx(58, abs=0.1)
+
+
+def test_dropped_clock_cycle(tmp_path):
+    clock = clock_edges(0.45, skip={200})
+    found = benches.ask10(ask(tmp_path / "ask10.dat", rail_edges_after(0.3e-6), low=0.9, clock=clock))
+    assert found["clk_missing"] == 1
+    assert found["duty_min_pct"] == pytest.approx(22.5, abs=0.1)
+
+
+def test_stopped_clock_fails_duty(tmp_path):
+    path = ask(tmp_path / "ask10.dat", rail_edges_after(0.3e-6), low=0.9, clock=[1e-6])
+    result = run("ask10", path)
+    assert result.returncode == 1
+    printed = figures(result.stdout)
+    cycles = int((STOP - START - PERIOD / 4) / PERIOD)
+    assert "duty_min_pct" not in printed and printed["clk_missing"] == cycles
+    assert "fewer than two rising clock edges" in result.stderr
