@@ -1,4 +1,5 @@
 .subckt rectifier LA RFX VDD SENSE VSS
+.param w_replica = 20
 
 * PUMP CAPACITORS
 * C1 and C3 fly on LA, C2 holds N2; ten 30 x 30 um units each, about 19 pF
@@ -41,13 +42,15 @@ xs3 N3 G3 N2 VDD VSS pump_stage
 xs4 VDD G4 N3 VDD VSS pump_stage
 
 * GATE BIAS, STAGES 1 AND 3
-* Static gates, Vb above the DC anode, from ladders between neighbouring DC nodes
-xra1 N2 T2 VSS sky130_fd_pr__res_high_po w=0.35 l=550
-xrb1 T2 G1 VSS sky130_fd_pr__res_high_po w=0.35 l=2700
-xrc1 G1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=2200
-xra3 VDD T4 VSS sky130_fd_pr__res_high_po w=0.35 l=550
-xrb3 T4 G3 VSS sky130_fd_pr__res_high_po w=0.35 l=2700
-xrc3 G3 N2 VSS sky130_fd_pr__res_high_po w=0.35 l=2200
+* Vb above the DC anode is the VGS of a diode-connected replica at about 5 nA/um, so it
+* follows the pump device's threshold over corners and bounds its reverse leakage.
+* About 100 nA per ladder; T2 and T4 sit a replica drop above mid-way between the DC nodes.
+xra1 N2 T2 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+xrb1 T2 G1 VSS sky130_fd_pr__res_high_po w=0.35 l=3900
+xmr1 G1 G1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={w_replica} l=0.5 ad={w_replica*0.29} as={w_replica*0.29} pd={2*(w_replica+0.29)} ps={2*(w_replica+0.29)}
+xra3 VDD T4 VSS sky130_fd_pr__res_high_po w=0.35 l=1500
+xrb3 T4 G3 VSS sky130_fd_pr__res_high_po w=0.35 l=3400
+xmr3 G3 G3 N2 N2 sky130_fd_pr__nfet_01v8_lvt w={w_replica} l=0.5 ad={w_replica*0.29} as={w_replica*0.29} pd={2*(w_replica+0.29)} ps={2*(w_replica+0.29)}
 * smoothing of the static gates
 xcg1 G1 VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcg3 G3 N2 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
@@ -60,11 +63,15 @@ xrg2 T2 G2 VSS sky130_fd_pr__res_high_po w=0.35 l=500
 xrg4 T4 G4 VSS sky130_fd_pr__res_high_po w=0.35 l=500
 
 * OVER-VOLTAGE CLAMP
-* Self-biased: two pfet diodes into a poly resistor set the shunt gate
-xmp1 SENSE SENSE K1 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp2 K1 K1 CG VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrcl CG VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-xmsh VDD CG VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
+* Knee near 1.7 V at tt (1.55 fast, 1.8 slow): one pfet diode plus the nfet threshold of the gain stage.
+* pfet_01v8 and nfet_01v8 spread least over corners; a pfet_01v8_lvt stack spread 0.9 V.
+xmsense CG CG SENSE SENSE sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrsense CG VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+* gain stage, weak pull-up
+xmgain PG CG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpull PG VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* shunt, 2 mA at 1.82 V slow; L 0.35 keeps fast leakage near 0.4 uA at 1.4 V
+xmshunt VSS PG VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=0.35 ad=29 as=29 pd=200.58 ps=200.58
 
 * ESTIMATED WIRE LOADS
 cw_rfx RFX VSS 200f
@@ -74,7 +81,7 @@ cw_la LA VSS 300f
 .ends rectifier
 
 * One stage: nfet_01v8_lvt in its own deep n-well pocket
-.subckt pump_stage cathode gate anode nwell VSS w_pump=40 l_pump=0.5
+.subckt pump_stage cathode gate anode nwell VSS w_pump=60 l_pump=0.5
 xm cathode gate anode anode sky130_fd_pr__nfet_01v8_lvt w={w_pump} l={l_pump} ad={w_pump*0.29} as={w_pump*0.29} pd={2*(w_pump+0.29)} ps={2*(w_pump+0.29)}
 * pocket p-well to deep n-well and deep n-well to substrate
 xdpw anode nwell sky130_fd_pr__model__parasitic__diode_pw2dn area={(w_pump+4)*6e-12} perim={2*(w_pump+10)*1e-6}

@@ -1,0 +1,31 @@
+rectify: rail and PCE into 120 kOhm from the reader field
+.include field.spice
+.include reader.spice
+.include ../circuits/frontend.spice
+.param vpk = 0.7
+
+venvelope envelope 0 pwl(0 0 1u 1)
+xdut LA 0 VDD LM DEMOD CLK frontend
+rload VDD 0 120k
+* LM held off by a kit inverter from the rail
+xlmdrive VDD 0 0 VDD VDD LM sky130_fd_sc_hd__inv_1
+* DEMOD and CLK loads
+xdemodload DEMOD 0 0 VDD VDD demodbar sky130_fd_sc_hd__inv_1
+cdemod DEMOD 0 20f
+xclkload CLK 0 0 VDD VDD clkbar sky130_fd_sc_hd__inv_1
+cclk CLK 0 20f
+
+* storage preset below the rail
+.ic v(VDD)=1.25
+
+.control
+ac lin 1 13.56meg 13.56meg
+let scale = 1 / mag(v(lafree))
+alterparam gain = $&scale
+reset
+tran 1n 150u 0 1n
+set wr_singlescale
+set wr_vecnames
+wrdata rectify.dat v(la) i(vla) v(vdd)
+.endc
+.end

@@ -1,0 +1,35 @@
+* reference start-up from an empty rail
+.include ../circuits/reference.spice
+
+* SUPPLY RAMP
+vramp vsrc 0 pwl(0 0 100u {vdd})
+rsup vsrc vdd 10
+
+* DUT
+xref vdd 0 pb nb reference
+
+* UNIT MIRROR LOADS
+vam vdd dn 0
+xun dn nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xup dp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+rdp dp 0 100k
+
+.control
+tran 0.1u 300u 0 0.2u
+let iu = i(vam)
+let ifin = iu[length(iu)-1]
+if ifin < 10n
+  echo "settle_us = 1000"
+else
+  let band = abs(iu - ifin) - 0.05*ifin
+  let outside = band gt 0
+  let tlast = vecmax(outside*time)
+  let settle_us = 1e6*(tlast - 100u)
+  if settle_us < 0
+    let settle_us = 0
+  end
+  echo "settle_us = $&settle_us"
+end
+echo "final unit current $&ifin A"
+.endc
+.end
