@@ -67,11 +67,11 @@ xrg4 T4 G4 VSS sky130_fd_pr__res_high_po w=0.35 l=500
 * pfet_01v8 and nfet_01v8 spread least over corners; a pfet_01v8_lvt stack spread 0.9 V.
 xmsense CG CG SENSE SENSE sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrsense CG VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-* gain stage, weak pull-up
-xmgain PG CG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpull PG VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* shunt, 2 mA at 1.82 V slow; L 0.35 keeps fast leakage near 0.4 uA at 1.4 V
-xmshunt VSS PG VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=0.35 ad=29 as=29 pd=200.58 ps=200.58
+* gain stage, 200 kOhm poly load; a loop gain near 4 and fast inner poles keep 45 deg at both ends of the shunt current
+xmgain PG CG VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xrpull VDD PG VSS sky130_fd_pr__res_high_po w=0.35 l=200
+* shunt, 2 mA at 1.92 V slow; W 40 keeps its gate pole above the heavy-current crossover
+xmshunt VSS PG VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * ESTIMATED WIRE LOADS
 cw_rfx RFX VSS 200f

@@ -1,0 +1,28 @@
+quiescent: front end current at a held rail with no carrier
+.include field.spice
+.include ../circuits/frontend.spice
+
+* no reader signal; LA returns to LB through the tag loop
+vsrc src 0 dc 0
+xfield src rdr LA 0 field
+
+* rail ramps to {vdd} and is held
+vsupply supply 0 pwl(0 0 20u {vdd})
+rsupply supply VDD 10
+xdut LA 0 VDD LM DEMOD CLK frontend
+
+* LM held off by a kit inverter from the rail
+xlmdrive VDD 0 0 VDD VDD LM sky130_fd_sc_hd__inv_1
+xdemodload DEMOD 0 0 VDD VDD demodbar sky130_fd_sc_hd__inv_1
+cdemod DEMOD 0 20f
+xclkload CLK 0 0 VDD VDD clkbar sky130_fd_sc_hd__inv_1
+cclk CLK 0 20f
+
+.control
+tran 10n 100u 0 20n
+let isupply = -i(vsupply)
+meas tran iq avg isupply from=90u to=100u
+let iq_ua = iq * 1e6
+print iq_ua
+.endc
+.end
