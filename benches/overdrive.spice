@@ -14,11 +14,7 @@ vlmwave lmwave 0 pulse(1 0 30u 5n 5n 590n 1.18u 10)
 blmin lmin 0 v = v(VDD) * v(lmwave)
 xlmdrive lmin 0 0 VDD VDD LM sky130_fd_sc_hd__inv_1
 
-* DEMOD and CLK loads
-xdemodload DEMOD 0 0 VDD VDD demodbar sky130_fd_sc_hd__inv_1
-cdemod DEMOD 0 20f
-xclkload CLK 0 0 VDD VDD clkbar sky130_fd_sc_hd__inv_1
-cclk CLK 0 20f
+.include loads.spice
 
 .ic v(VDD)=1.6
 

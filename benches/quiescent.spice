@@ -13,10 +13,7 @@ xdut LA 0 VDD LM DEMOD CLK frontend
 
 * LM held off by a kit inverter from the rail
 xlmdrive VDD 0 0 VDD VDD LM sky130_fd_sc_hd__inv_1
-xdemodload DEMOD 0 0 VDD VDD demodbar sky130_fd_sc_hd__inv_1
-cdemod DEMOD 0 20f
-xclkload CLK 0 0 VDD VDD clkbar sky130_fd_sc_hd__inv_1
-cclk CLK 0 20f
+.include loads.spice
 
 .control
 tran 10n 100u 0 20n

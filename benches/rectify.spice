@@ -9,11 +9,7 @@ xdut LA 0 VDD LM DEMOD CLK frontend
 rload VDD 0 120k
 * LM held off by a kit inverter from the rail
 xlmdrive VDD 0 0 VDD VDD LM sky130_fd_sc_hd__inv_1
-* DEMOD and CLK loads
-xdemodload DEMOD 0 0 VDD VDD demodbar sky130_fd_sc_hd__inv_1
-cdemod DEMOD 0 20f
-xclkload CLK 0 0 VDD VDD clkbar sky130_fd_sc_hd__inv_1
-cclk CLK 0 20f
+.include loads.spice
 
 * storage preset below the rail
 .ic v(VDD)=1.25

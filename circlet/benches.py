@@ -87,10 +87,12 @@ def ask100(path, start=5e-6, match=4e-6):
 
 
 def ask10(path, start=5e-6, match=4e-6):
-    """Envelope edges against DEMOD edges, and the clock's duty and missing cycles."""
+    """Envelope edges against DEMOD edges, the lowest rail, and the clock's duty and missing cycles."""
     wave = read(path, ASK + ["v(clk)"])
     time = wave["time"]
     figures = demodulation(wave, start, match)
+    with figures.measuring("vdd_min"):
+        figures["vdd_min"] = minimum_after(time, wave["v(vdd)"], start)
     times, rising = edges.rail_edges(time, wave["v(clk)"], wave["v(vdd)"], start)
     with figures.measuring("duty_min_pct", "duty_max_pct"):
         duty = clock.duty_pct(times[rising], times[~rising])

@@ -116,13 +116,15 @@ def test_vdd_min_is_lowest_after_start(tmp_path, first, second):
 
     found = benches.ask100(ask(tmp_path / "ask100.dat", rail_edges_after(0.3e-6), rail=rail))
     assert found["vdd_min"] == pytest.approx(RAIL - 0.4, abs=1e-3)
+    found = benches.ask10(ask(tmp_path / "ask10.dat", rail_edges_after(0.3e-6), low=0.9, rail=rail, clock=clock_edges(0.5)))
+    assert found["vdd_min"] == pytest.approx(RAIL - 0.4, abs=1e-3)
 
 
 def test_45_percent_clock(tmp_path):
     result = run("ask10", ask(tmp_path / "ask10.dat", rail_edges_after(0.3e-6), low=0.9, clock=clock_edges(0.45)))
     assert result.returncode == 0, result.stderr
     printed = figures(result.stdout)
-    assert list(printed) == ["missed", "extra", "lag_us", "duty_min_pct", "duty_max_pct", "clk_missing"]
+    assert list(printed) == ["missed", "extra", "lag_us", "vdd_min", "duty_min_pct", "duty_max_pct", "clk_missing"]
     assert printed["duty_min_pct"] == pytest.approx(45, abs=0.1)
     assert printed["duty_max_pct"] == pytest.approx(45, abs=0.1)
     assert printed["clk_missing"] == 0

@@ -1,0 +1,31 @@
+CONFIG := signoff/circlet.toml
+CORNER ?= tt
+
+.PHONY: rectify test pytest signoff tables frames bench clean
+
+# Main job: the rail and PCE at 0.7 V drive, typical corner
+rectify:
+	signoff sim $(CONFIG) rectify --corner $(CORNER)
+
+# Test command: measurement tests, then the whole sign-off
+test: pytest signoff
+
+pytest:
+	python3 -m pytest -q
+
+signoff:
+	signoff run $(CONFIG)
+
+# One bench at one corner: make bench BENCH=ask10 CORNER=slow
+bench:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Generated inputs
+tables:
+	python3 sizing/gmid.py
+
+frames:
+	python3 benches/frames.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,31 @@
+ask10: ASK recovery on DEMOD from the reader field
+.include field.spice
+.include reader.spice
+.include envelope_ask10.spice
+.include ../circuits/frontend.spice
+.param vpk = 0.7
+
+xdut LA 0 VDD LM DEMOD CLK frontend
+rload VDD 0 120k
+.include loads.spice
+* LM held off by a kit inverter from the rail
+xlmdrive VDD 0 0 VDD VDD LM sky130_fd_sc_hd__inv_1
+
+* rail, ENV and the envelope holds preset near their operating points
+.param env_idle = {(vpk < 1.4 ? 0.512 + 0.335*(vpk - 0.7) : 0.763 + 0.19*(vpk - 1.4))}
+.ic v(VDD)={vpk < 1 ? 1.35 : 1.7} v(xdut.env)={env_idle} v(xdut.xenv.envr)={env_idle}
++ v(xdut.xenv.peak)={env_idle + 0.003} v(xdut.xenv.valley)={env_idle - 0.05}
+
+.control
+save v(lafree)
+ac lin 1 13.56meg 13.56meg
+let scale = 1 / mag(v(lafree))
+alterparam gain = $&scale
+reset
+save v(la) v(vdd) v(demod) v(clk)
+tran 1n 335u 0 1n
+set wr_singlescale
+set wr_vecnames
+wrdata ask10.dat v(la) v(vdd) v(demod) v(clk)
+.endc
+.end

@@ -1,0 +1,31 @@
+backscatter: rail and reader current while LM toggles at 847.5 kHz
+.include field.spice
+.include reader.spice
+.include ../circuits/frontend.spice
+.param vpk = 0.7
+
+venvelope envelope 0 pwl(0 0 1u 1)
+xdut LA 0 VDD LM DEMOD CLK frontend
+rload VDD 0 120k
+.include loads.spice
+
+* subcarrier from 10 us, through a kit inverter from the rail
+vlmwave lmwave 0 pulse(1 0 10u 5n 5n 590n 1.18u)
+blmin lmin 0 v = v(VDD) * v(lmwave)
+xlmdrive lmin 0 0 VDD VDD LM sky130_fd_sc_hd__inv_1
+
+.ic v(VDD)=1.25
+
+.control
+save v(lafree)
+ac lin 1 13.56meg 13.56meg
+let scale = 1 / mag(v(lafree))
+alterparam gain = $&scale
+reset
+save v(vdd) v(lm) v(src) v(rdr)
+tran 1n 100u 0 1n
+set wr_singlescale
+set wr_vecnames
+wrdata backscatter.dat v(vdd) v(lm) v(src) v(rdr)
+.endc
+.end

@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading it against the requirements, and the
+findings below were checked by hand calculation. A second reading of the plan added cases 10
+and 11. Each row names the run that covers it. Severity is that of the failing case before the
+fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A static gate on a flying-anode stage (2 and 4) either conducts backwards by hundreds
+       of uA in the blocking half or never conducts forward.
+     - high
+     - Stages 2 and 4 couple the gate to their own anode through a MIM bias capacitor and take
+       the DC offset through res_high_po. Stages 1 and 3 take a static gate from a
+       diode-connected replica, so the bias follows the threshold over corners.
+     - pump_leak.reverse_pct at fast (row pump_reverse); rectify.vout at every corner
+   * - 2
+     - A fixed envelope attenuation cannot give a 40 mV swing at 0.7 V and stay inside the
+       rail at 3 V.
+     - high
+     - Compressive attenuation in the envelope detector.
+     - ask10 at vpk 0.7, 1.4 and 3.0 at every corner
+   * - 3
+     - With Q = 30, a plain slow average makes DEMOD rise about 0.8 us late after a REQA pause.
+     - high
+     - AVG is the average of a fast-attack peak hold and valley hold of ENV.
+     - ask100.lag_us and ask10.lag_us at every corner
+   * - 4
+     - With an idle carrier ENV settles on AVG and the comparator offset decides DEMOD; the
+       ASK benches have no mismatch.
+     - medium
+     - AVG is held a fixed spacing below the peak hold (see case 10).
+     - demod_mm.missed and demod_mm.extra over 30 samples; cmp_offset.offset_mv
+   * - 5
+     - Blocks draw more than budgeted with the carrier on, and the chip lowers the amplitude at
+       LA, so the slow rail and the PCE bound fall.
+     - high
+     - Pump sized at a loaded 0.65 V, 15 kOhm output resistance, tank tuned with the chip's
+       nominal input capacitance.
+     - rectify.vout at every corner, rectify.pce_pct at tt, rectify.vin_peak
+   * - 6
+     - Seven REQA pauses at 0.7 V drive pull a 500 pF rail to about 0.87 V at slow.
+     - high
+     - Storage of 1 nF or more, every block working down to 0.9 V.
+     - ask100.vdd_min at every corner (row ask100_rail)
+   * - 7
+     - LM on stalls the pump; toggling at 847.5 kHz pulls the slow rail to about 0.85 V.
+     - medium
+     - The loadmod resistor is chosen from a 0.7 V run at slow with LM toggling.
+     - backscatter.vdd_min at slow (row backscatter_rail); backscatter.depth_pct recorded
+   * - 8
+     - Settling AVG from cold makes each ask10 run about 10 minutes.
+     - medium
+     - Decks preset the storage capacitor, ENV and the holds.
+     - run times of ask10 and ask100 in the README
+   * - 9
+     - A 5 mA clamp budget was far above need.
+     - low
+     - Clamp sized for 2 mA at 1.95 V at slow.
+     - overdrive.vdd_max at every corner; clamp_loop.pm_deg at both shunt currents
+   * - 10
+     - A permanent AVG offset toward the valley uses up the low-side margin of a 10% dip at
+       0.7 V: about 10 mV remains against a 3-sigma comparator trip of 11.5 to 14 mV.
+     - high
+     - The offset is a fixed minimum spacing of about 14 mV below the peak hold, not a shift,
+       so AVG returns to mid-level once the valley hold has captured a dip.
+     - demod_mm over 30 samples; ask10 at vpk 0.7 at every corner
+   * - 11
+     - At slow, a Type B start of frame (10 ETU at 0.9 of the amplitude) lowers the pump's
+       open-circuit output by about 0.26 V and can pull a 1.05 V rail under the blocks' 0.9 V
+       floor; ask10 did not print the rail.
+     - high
+     - The pump is designed for a slow rail well above 1.15 V at 0.7 V drive, and ask10 prints
+       its lowest rail, held to 0.9 V.
+     - ask10.vdd_min at every corner (row ask10_rail); rectify.vout at slow
