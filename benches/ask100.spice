@@ -22,8 +22,8 @@ ac lin 1 13.56meg 13.56meg
 let scale = 1 / mag(v(lafree))
 alterparam gain = $&scale
 reset
-save v(la) v(vdd) v(demod)
-tran 1n 110u 0 1n
+save v(la) v(vdd) v(demod) v(xdut.env) v(xdut.avg)
+tran 2n 110u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata ask100.dat v(la) v(vdd) v(demod)

@@ -1,0 +1,75 @@
+Design failures
+===============
+
+Each note gives what failed, its cause and the fix. Runs are schematic runs at the corner named.
+
+Tank tuned for the wrong chip capacitance
+  The first rectify runs showed 0.60 V at LA for 0.7 V drive. The antenna was tuned with a
+  nominal chip capacitance of 30 pF, but the pump's flying capacitors see nodes that float
+  between conduction angles, so the chip's fundamental admittance is about 1 pF and 160 uS.
+  The tank was 2% off resonance against a 3% bandwidth. Fix: the nominal chip capacitance is
+  3 pF in benches/field.spice (pump, envelope and clock inputs together), which brought the
+  loaded amplitude to 0.67 V.
+
+mult= does not multiply a kit device
+  The storage cell measured 130 pF instead of 1 nF, and the first beta multiplier ran at
+  5 nA. In the kit's subcircuits mult only scales the mismatch term. Fix: m= on kit devices,
+  and repeated instances for devices that must match.
+
+Resistive gate bias leaked backwards at fast
+  With ladder taps at fixed fractions of N2 and VDD, the gate bias rose at fast (higher rail)
+  and fell at slow, the opposite of what the thresholds need. At W = 80 um the reverse
+  charge reached 11.6% at fast while the slow rail was marginal. Fix: the static gates of
+  stages 1 and 3 take the VGS of a diode-connected nfet_01v8_lvt replica at about 5 nA/um,
+  which follows the pump device's threshold; the flying stages keep a resistive DC tap.
+
+Clamp knee spread with an lvt stack
+  A stack of pfet_01v8_lvt diodes put the clamp knee at 1.0 V at fast and above 2.2 V at slow,
+  because that device's threshold spreads by 0.3 V over the corners. Fix: one pfet_01v8 diode
+  and the nfet_01v8 threshold of the gain stage, whose spreads are 0.15 V and 0.1 V.
+
+Long pfet load gave a positive clamp loop
+  With a pfet_01v8 of L = 20 um as the gain stage load, the .ac loop gain at 100 Hz had the
+  wrong sign although a DC sweep of the open loop had the right one; the device showed a
+  negative output conductance in ngspice. Fix: a res_high_po load.
+
+Clamp phase margin at heavy shunt current
+  With a 2 MOhm load and a 100 um shunt, the margin was 11 deg at the 3 V drive's full current,
+  because the rail pole moves up with the shunt's gm and meets the gate pole. Fix: 200 kOhm
+  load, a 40 um shunt and a wider gain device, for a loop gain near 4 with its inner poles
+  above the crossover. Margin is now 47 to 52 deg at heavy current and 88 to 100 deg at light.
+
+Reverse pump current read as forward
+  ngspice gives the drain current [id] of a BSIM4 device without sign once the channel
+  reverses, so pump_leak first saw no reverse charge. Fix: the bench takes the sign from the
+  anode minus cathode voltage. The device vectors must also be saved after the reset that
+  follows alterparam, which clears the save list.
+
+PB on a plain pfet
+  A pfet_01v8 of W/L = 1/4 needs 1.04 V of VGS for 100 nA, above the 0.9 V rail. Fix: the PB
+  unit is a pfet_01v8_lvt of W/L = 1/4.
+
+Comparator second stage set the offset
+  With a 1:2 load ratio the second stage flipped at zero differential input instead of at the
+  latch trip, adding 2 mV of offset. Fix: its threshold is a quarter of the tail current.
+
+Comparator slow at a 400 nA tail
+  Delay was 350 to 400 ns, set by the first-stage output capacitance. Fix: 800 nA tail.
+
+Envelope limiter pulled the follower bias
+  A limiter from the follower gate to VSS, biased from NB, rectified the carrier into the bias
+  and pulled it to 0.35 V. Fix: the clip sits on a separate DC-blocked node and is symmetric
+  about VSS.
+
+Envelope ripple filter slowed the pause edge
+  A ripple capacitor on the follower output made the falling edge of a 3 V pause 0.8 us late.
+  Fix: a 200 nA follower sink and a separate 1 MOhm and 100 fF filter.
+
+Peak hold charger latched
+  A charger fed from the op-amp tail latched with the whole tail current into the hold.
+  Fix: a supply-fed, current-limited charger and a rail-to-rail op-amp output, whose
+  five-transistor predecessor only reached the tail node and let the hold run 150 mV high.
+
+Clock duty at 72% at fast
+  A single mirror in the clock pair's output turned off slowly at fast and 1.95 V. Fix: a
+  symmetric output stage with a two-to-one pull-down.
