@@ -4,7 +4,7 @@ import numpy as np
 
 from circlet.cycles import PERIOD, centres, crossings, extremes, windows
 
-FLAT = 0.02
+FLAT = 0.04
 
 
 @dataclass
@@ -20,16 +20,37 @@ def envelope_edges(time, antenna, start, period=PERIOD):
     """Times and rising flags of the carrier envelope's edges after start.
 
     The envelope is the peak of the antenna voltage in each window of one
-    period, placed at the window centre; an edge is its crossing of the
-    level midway between its highest and lowest peak. An envelope that
-    varies by less than FLAT of its highest peak has no edges.
+    period, placed at the window centre. A step is found where the envelope
+    leaves the level it held by more than FLAT of the highest peak; its edge is
+    the crossing of the level midway between the plateaus on either side, so a
+    10% dip and a 100% pause in one frame each get their own mid-level.
     """
     bounds = windows(time, start, period)
     peaks, _ = extremes(time, antenna, bounds)
-    high, low = peaks.max(), peaks.min()
-    if high - low < FLAT * high:
-        return np.empty(0), np.empty(0, dtype=bool)
-    return crossings(centres(bounds), peaks, (high + low) / 2)
+    places = centres(bounds)
+    step = FLAT * peaks.max()
+    turns, level, falling = [], peaks[0], None
+    for index, peak in enumerate(peaks):
+        if falling is not True and peak < level - step:
+            turns.append(index)
+            falling, level = True, peak
+        elif falling is not False and peak > level + step:
+            turns.append(index)
+            falling, level = False, peak
+        level = min(level, peak) if falling else max(level, peak)
+    times, rising = [], []
+    bounds_of_plateaus = [0, *turns, peaks.size]
+    for number, turn in enumerate(turns):
+        before = peaks[bounds_of_plateaus[number]:turn]
+        after = peaks[turn:bounds_of_plateaus[number + 2]]
+        up = peaks[turn] > before[-1]
+        outer = (before.min(), after.max()) if up else (before.max(), after.min())
+        found, _ = crossings(places[bounds_of_plateaus[number]:bounds_of_plateaus[number + 2]],
+                             peaks[bounds_of_plateaus[number]:bounds_of_plateaus[number + 2]], sum(outer) / 2)
+        if found.size:
+            times.append(found[np.argmin(np.abs(found - places[turn]))])
+            rising.append(up)
+    return np.array(times), np.array(rising, dtype=bool)
 
 
 def rail_edges(time, values, rail, start):

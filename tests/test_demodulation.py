@@ -154,3 +154,21 @@ def test_stopped_clock_fails_duty(tmp_path):
     cycles = int((STOP - START - PERIOD / 4) / PERIOD)
     assert "duty_min_pct" not in printed and printed["clk_missing"] == cycles
     assert "fewer than two rising clock edges" in result.stderr
+
+
+def test_dip_and_pause_in_one_frame_each_find_their_edges():
+    time = grid(40e-6)
+    dip_edges, pause_edges = [10e-6, 18e-6], [26e-6, 29e-6]
+    envelope = 1 - 0.1 * square(time, dip_edges, 0.0, ramp=0.5e-6) - square(time, pause_edges, 0.0, ramp=0.5e-6)
+    antenna = envelope * np.cos(OMEGA * (time - START - PERIOD / 2))
+    times, rising = edges.envelope_edges(time, antenna, START)
+    np.testing.assert_allclose(times, dip_edges + pause_edges, atol=20e-9)
+    assert list(rising) == [False, True, False, True]
+
+
+def test_slow_drift_is_no_edge():
+    time = grid(STOP)
+    envelope = 1 - 0.03 * (time / STOP)
+    antenna = envelope * np.cos(OMEGA * (time - START - PERIOD / 2))
+    times, _ = edges.envelope_edges(time, antenna, START)
+    assert times.size == 0
