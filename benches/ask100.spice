@@ -26,6 +26,6 @@ save v(la) v(vdd) v(demod) v(xdut.env) v(xdut.avg)
 tran 2n 110u 0 2n
 set wr_singlescale
 set wr_vecnames
-wrdata ask100.dat v(la) v(vdd) v(demod)
+wrdata ask100.dat v(la) v(vdd) v(demod) v(xdut.env) v(xdut.avg)
 .endc
 .end

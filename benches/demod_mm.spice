@@ -14,7 +14,7 @@ xlmdrive VDD 0 0 VDD VDD LM sky130_fd_sc_hd__inv_1
 * rail, ENV and the envelope holds preset near their operating points
 .param env_idle = {(vpk < 1.4 ? 0.512 + 0.335*(vpk - 0.7) : 0.763 + 0.19*(vpk - 1.4))}
 .ic v(VDD)={vpk < 1 ? 1.35 : 1.7} v(xdut.env)={env_idle} v(xdut.xenv.envr)={env_idle}
-+ v(xdut.xenv.peak)={env_idle + 0.003} v(xdut.xenv.valley)={0.2}
++ v(xdut.xenv.peak)={env_idle + 0.003} v(xdut.xenv.valley)={env_idle - 0.012}
 
 .control
 save v(lafree)
@@ -26,6 +26,6 @@ save v(la) v(vdd) v(demod) v(xdut.env) v(xdut.avg)
 tran 2n 60u 0 2n
 set wr_singlescale
 set wr_vecnames
-wrdata demod_mm.dat v(la) v(vdd) v(demod)
+wrdata demod_mm.dat v(la) v(vdd) v(demod) v(xdut.env) v(xdut.avg)
 .endc
 .end

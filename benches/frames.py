@@ -7,12 +7,16 @@ import pathlib
 
 ETU = 128 / 13.56e6
 EDGE = 0.3e-6
+# Field-on boost: three times the amplitude for 0.25 us brings the Q = 30 tank to about 93%
+# of its amplitude at once, so the envelope holds keep their presets instead of following a
+# 2 us ring-up. It stands in for the guard time after field-on.
+BOOST, BOOST_TIME = 3.0, 0.25e-6
 HERE = pathlib.Path(__file__).resolve().parent
 
 
 def pwl(steps, start):
-    """Envelope 0 to 1: ramp up over 1 us, then (time, level) steps with 0.3 us edges."""
-    points = [(0.0, 0.0), (1e-6, 1.0)]
+    """Envelope 0 to 1 after the field-on boost, then (time, level) steps with 0.3 us edges."""
+    points = [(0.0, BOOST), (BOOST_TIME, BOOST), (BOOST_TIME + 20e-9, 1.0)]
     for time, value in steps:
         if value != points[-1][1]:
             points += [(start + time, points[-1][1]), (start + time + EDGE, value)]

@@ -37,8 +37,8 @@ xmpl2 pl pl VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58
 * PEAK HOLD
 xmtp1 tp1 pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ota tail
 xmtp2 tp pb tp1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ota tail
-xmp1 pd1 peak tp VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ota input
-xmp2 pd2 ENV tp VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ota input
+xmp1 pd1 peak tp tp sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ota input, well on the tail against rail coupling
+xmp2 pd2 ENV tp tp sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ota input, well on the tail against rail coupling
 xmp3 pd1 pd1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror, long l
 xmp4 pop pd1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror, long l
 xmp5 pd2 pd2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror, long l
@@ -53,8 +53,8 @@ xcpk peak VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ peak hold
 * VALLEY HOLD
 xmtv1 tv1 pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ota tail
 xmtv2 tv pb tv1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ota tail
-xmv1 vd1 valley tv VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ota input
-xmv2 vop ENV tv VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ota input
+xmv1 vd1 valley tv tv sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ota input, well on the tail against rail coupling
+xmv2 vop ENV tv tv sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ota input, well on the tail against rail coupling
 xmv3 vd1 vd1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ota mirror
 xmv4 vop vd1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ota mirror
 xmvc valley vop vcs VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ discharger
@@ -67,8 +67,8 @@ xcvl valley VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ valley hold
 xmst1 st1 pl VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ spacing tail
 xmst2 st2 pl st1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ spacing tail
 xmst3 st pl st2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ spacing tail
-xmsa valley valley st VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ valley side, 1 unit
-xmsb VSS peak st VDD sky130_fd_pr__pfet_01v8_lvt w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ peak side, 9 units
+xmsa valley valley st VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ valley side, 1 unit
+xmsb VSS peak st VDD sky130_fd_pr__pfet_01v8_lvt w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ peak side, 9 units; l 2 halves its gate load on the hold
 xmso1 valley nl so1 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ counter sink
 xmso2 so1 nl VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ counter sink
 * AVERAGE
