@@ -11,10 +11,11 @@ rload VDD 0 120k
 * LM held off by a kit inverter from the rail
 xlmdrive VDD 0 0 VDD VDD LM sky130_fd_sc_hd__inv_1
 
-* rail, ENV and the envelope holds preset near their operating points
-.param env_idle = {(vpk < 1.4 ? 0.512 + 0.335*(vpk - 0.7) : 0.763 + 0.19*(vpk - 1.4))}
+* rail, ENV and the envelope holds preset near their operating points.
+* ENV at idle is taken from whole-chip runs; the corner's vdd only tells the corners apart here.
+.param env_idle = {(vpk < 1.4 ? 0.523 + 0.266*(vpk - 0.7) : 0.709 + 0.157*(vpk - 1.4)) + (vdd < 1.1 ? 0.018 : (vdd > 1.5 ? -0.033 : 0))}
 .ic v(VDD)={vpk < 1 ? 1.35 : 1.7} v(xdut.env)={env_idle} v(xdut.xenv.envr)={env_idle}
-+ v(xdut.xenv.peak)={env_idle + 0.003} v(xdut.xenv.valley)={env_idle - 0.012}
++ v(xdut.xenv.peak)={env_idle + 0.003} v(xdut.xenv.valley)={env_idle - 0.015}
 
 .control
 save v(lafree)

@@ -2,40 +2,43 @@
 .param w_replica = 20
 
 * PUMP CAPACITORS
-* C1 and C3 fly on LA, C2 holds N2; ten 30 x 30 um units each, about 19 pF
-xc1_0 LA RFX unit_cap
-xc1_1 LA RFX unit_cap
-xc1_2 LA RFX unit_cap
-xc1_3 LA RFX unit_cap
-xc1_4 LA RFX unit_cap
-xc1_5 LA RFX unit_cap
-xc1_6 LA RFX unit_cap
-xc1_7 LA RFX unit_cap
-xc1_8 LA RFX unit_cap
-xc1_9 LA RFX unit_cap
-xc2_0 VSS N2 unit_cap
-xc2_1 VSS N2 unit_cap
-xc2_2 VSS N2 unit_cap
-xc2_3 VSS N2 unit_cap
-xc2_4 VSS N2 unit_cap
-xc2_5 VSS N2 unit_cap
-xc2_6 VSS N2 unit_cap
-xc2_7 VSS N2 unit_cap
-xc2_8 VSS N2 unit_cap
-xc2_9 VSS N2 unit_cap
-xc3_0 LA N3 unit_cap
-xc3_1 LA N3 unit_cap
-xc3_2 LA N3 unit_cap
-xc3_3 LA N3 unit_cap
-xc3_4 LA N3 unit_cap
-xc3_5 LA N3 unit_cap
-xc3_6 LA N3 unit_cap
-xc3_7 LA N3 unit_cap
-xc3_8 LA N3 unit_cap
-xc3_9 LA N3 unit_cap
+* C1 and C3 fly on LA, C2 holds N2; ten 30 x 30 um units each, about 19 pF, for 15 kOhm out
+* Bottom plates on LA and VSS, where their substrate load costs least
+xc1_0 RFX LA VSS unit_cap
+xc1_1 RFX LA VSS unit_cap
+xc1_2 RFX LA VSS unit_cap
+xc1_3 RFX LA VSS unit_cap
+xc1_4 RFX LA VSS unit_cap
+xc1_5 RFX LA VSS unit_cap
+xc1_6 RFX LA VSS unit_cap
+xc1_7 RFX LA VSS unit_cap
+xc1_8 RFX LA VSS unit_cap
+xc1_9 RFX LA VSS unit_cap
+xc2_0 N2 VSS VSS unit_cap
+xc2_1 N2 VSS VSS unit_cap
+xc2_2 N2 VSS VSS unit_cap
+xc2_3 N2 VSS VSS unit_cap
+xc2_4 N2 VSS VSS unit_cap
+xc2_5 N2 VSS VSS unit_cap
+xc2_6 N2 VSS VSS unit_cap
+xc2_7 N2 VSS VSS unit_cap
+xc2_8 N2 VSS VSS unit_cap
+xc2_9 N2 VSS VSS unit_cap
+xc3_0 N3 LA VSS unit_cap
+xc3_1 N3 LA VSS unit_cap
+xc3_2 N3 LA VSS unit_cap
+xc3_3 N3 LA VSS unit_cap
+xc3_4 N3 LA VSS unit_cap
+xc3_5 N3 LA VSS unit_cap
+xc3_6 N3 LA VSS unit_cap
+xc3_7 N3 LA VSS unit_cap
+xc3_8 N3 LA VSS unit_cap
+xc3_9 N3 LA VSS unit_cap
 
 * PUMP DEVICES
 * Each stage: drain on the cathode, source and pocket p-well on the anode.
+* W 60, L 0.5: lvt at L 0.5 gives 0.39 uA/um at VGS 0.5 V (tt table), so about 25 uA per
+* stage at 0.15 V forward drop; the reverse charge at fast bounds W from above.
 xs1 RFX G1 VSS VDD VSS pump_stage
 xs2 N2 G2 RFX VDD VSS pump_stage
 xs3 N3 G3 N2 VDD VSS pump_stage
@@ -63,13 +66,13 @@ xrg2 T2 G2 VSS sky130_fd_pr__res_high_po w=0.35 l=500
 xrg4 T4 G4 VSS sky130_fd_pr__res_high_po w=0.35 l=500
 
 * OVER-VOLTAGE CLAMP
-* Knee near 1.7 V at tt (1.55 fast, 1.8 slow): one pfet diode plus the nfet threshold of the gain stage.
+* 2 mA knee at 1.82 V tt, 1.70 V fast, 1.92 V slow: one pfet diode plus the nfet threshold of the gain stage.
 * pfet_01v8 and nfet_01v8 spread least over corners; a pfet_01v8_lvt stack spread 0.9 V.
 xmsense CG CG SENSE SENSE sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrsense CG VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-* gain stage, 200 kOhm poly load; a loop gain near 4 and fast inner poles keep 45 deg at both ends of the shunt current
+* gain stage, 150 kOhm poly load; a loop gain near 3 and fast inner poles keep 45 deg at both ends of the shunt current
 xmgain PG CG VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xrpull VDD PG VSS sky130_fd_pr__res_high_po w=0.35 l=200
+xrpull VDD PG VSS sky130_fd_pr__res_high_po w=0.35 l=150
 * shunt, 2 mA at 1.92 V slow; W 40 keeps its gate pole above the heavy-current crossover
 xmshunt VSS PG VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
@@ -82,13 +85,16 @@ cw_la LA VSS 300f
 
 * One stage: nfet_01v8_lvt in its own deep n-well pocket
 .subckt pump_stage cathode gate anode nwell VSS w_pump=60 l_pump=0.5
+* L 0.5 leaks less than L 0.15 at the same VGS (table) and keeps the halo effect small
 xm cathode gate anode anode sky130_fd_pr__nfet_01v8_lvt w={w_pump} l={l_pump} ad={w_pump*0.29} as={w_pump*0.29} pd={2*(w_pump+0.29)} ps={2*(w_pump+0.29)}
 * pocket p-well to deep n-well and deep n-well to substrate
 xdpw anode nwell sky130_fd_pr__model__parasitic__diode_pw2dn area={(w_pump+4)*6e-12} perim={2*(w_pump+10)*1e-6}
 xddn VSS nwell sky130_fd_pr__model__parasitic__diode_ps2dn area={(w_pump+8)*10e-12} perim={2*(w_pump+18)*1e-6}
 .ends pump_stage
 
-* One pump capacitor unit; bottom plate to substrate as an estimated load
-.subckt unit_cap top bottom
+* One pump capacitor unit
+.subckt unit_cap top bottom VSS
 xc top bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* estimated met3 bottom plate to substrate
+cw_bottom bottom VSS 27f
 .ends unit_cap

@@ -73,3 +73,36 @@ Peak hold charger latched
 Clock duty at 72% at fast
   A single mirror in the clock pair's output turned off slowly at fast and 1.95 V. Fix: a
   symmetric output stage with a two-to-one pull-down.
+
+Envelope holds lost their presets at field-on
+  The ASK benches preset ENV and the peak and valley holds, but the field rang up from zero
+  over about 2 us, ENV followed it down, and the fast-attack valley hold fell to 0.42 V. Its
+  upward creep is tens of mV per ms, so AVG stayed below every 10% dip and DEMOD never fell.
+  Fix in the benches: a field-on boost (three times the amplitude for 0.25 us) brings the tank
+  to about 93% at once, standing in for the guard time after field-on. The slow recovery of
+  the valley after field-on is still a property of the block (see below).
+
+Envelope hold drooped with the rail
+  The peak hold fell about 18 mV while the rail sagged 0.25 V through a Type B start of
+  frame, through the gate capacitance of the spacing pair and the wells of the hold op-amps.
+  Fix: op-amp input wells on their tails and a spacing pair of L = 2 um. The droop is now
+  about 10 mV at tt.
+
+Bench presets wrong above 0.7 V drive
+  The ENV presets of the ASK benches came from a block run and were 50 to 100 mV high at
+  1.4 V and 3 V drive in the whole chip, so the peak hold started above ENV and all ten 10%
+  edges were missed. Fix: presets from whole-chip runs, per drive and corner.
+
+Clamp margin at slow with high resistors
+  The heavy-current phase margin was 43.8 deg at the slow corner, where res_high_po is high.
+  Fix: 150 kOhm gain-stage load, 49 deg.
+
+Late 10% edges (open)
+  At 0.7 V and 1.4 V drive the falling DEMOD edge of a 10% dip comes 1.3 to 1.9 us after the
+  envelope's mid-level. ENV swings 27 to 43 mV for a 10% dip in the whole chip, below the 40 mV
+  budget at tt, and after the field-on boost the valley hold sits about 12 mV below the dip
+  level, so AVG moves only 6 mV and ENV ends just 6 mV under it, against a comparator that
+  needs about 4 mV of overdrive plus its offset. Doubling the follower sink did not help
+  (1.96 us at tt) and moved ENV down by 50 mV, so it was taken back. The valley has to reach
+  the dip level (a slower attack or a recovery toward the peak of nA rather than pA) and the
+  10% swing has to grow; both are open.

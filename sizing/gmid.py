@@ -15,6 +15,7 @@ DEVICES = {
     "nfet_01v8_lvt": "n",
     "nfet_01v8": "n",
     "pfet_01v8": "p",
+    "pfet_01v8_lvt": "p",
 }
 LENGTHS = [0.15, 0.5, 1.0, 4.0]
 CORNERS = {"tt": 27, "ss": 0, "ff": 70}
