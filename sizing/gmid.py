@@ -17,7 +17,8 @@ DEVICES = {
     "pfet_01v8": "p",
     "pfet_01v8_lvt": "p",
 }
-LENGTHS = [0.15, 0.5, 1.0, 4.0]
+# pfet_01v8_lvt has no model bin below L = 0.35 um
+LENGTHS = {device: [0.15, 0.5, 1.0, 4.0] for device in DEVICES} | {"pfet_01v8_lvt": [0.35, 0.5, 1.0, 4.0]}
 CORNERS = {"tt": 27, "ss": 0, "ff": 70}
 WIDTH = 10.0
 VDS = 0.1
@@ -67,7 +68,7 @@ def main():
         for device in DEVICES:
             rows = []
             for corner in CORNERS:
-                for length in LENGTHS:
+                for length in LENGTHS[device]:
                     vgs, current, gm = sweep(device, length, corner, pathlib.Path(scratch))
                     for point in range(0, len(vgs), 4):
                         if current[point] > 0:
