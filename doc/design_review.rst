@@ -82,3 +82,13 @@ fix.
      - The pump is designed for a slow rail well above 1.15 V at 0.7 V drive, and ask10 prints
        its lowest rail, held to 0.9 V.
      - ask10.vdd_min at every corner (row ask10_rail); rectify.vout at slow
+
+Status after the first whole-chip sign-off run (schematic, every corner):
+
+- Cases 1, 5, 6, 7, 9 and 11 are met by the runs named above. The slow rail at 0.7 V drive is
+  1.37 V in rectify and does not fall below 1.07 V through the Type B frame.
+- Cases 2 and 3 hold for 100% ASK (ask100 lag at most 0.91 us). For 10% ASK the edges are late
+  or missed at several corners, so the rows ask10_missed, ask10_extra and ask10_lag are open.
+- Cases 4 and 10: the envelope holds AVG a fixed spacing below the peak hold, but demod_mm
+  still misses or adds an edge in 7 of 30 samples, so both demod_mm rows are open.
+- Case 8: the ASK runs take 1 to 4 minutes each with presets; the README lists the times.
