@@ -106,3 +106,11 @@ Late 10% edges (open)
   (1.96 us at tt) and moved ENV down by 50 mV, so it was taken back. The valley has to reach
   the dip level (a slower attack or a recovery toward the peak of nA rather than pA) and the
   10% swing has to grow; both are open.
+
+Waveforms read after the first sign-off run
+  demod_mm at tt, sample 27: after the 100% pause the valley hold sits at the pause floor and
+  creeps back at pA, so AVG stays about 50 mV under ENV for the rest of the run and a 10% dip
+  that followed a pause would not be seen. Every ASK run also shows DEMOD low for the first
+  microsecond while the field-on boost settles; the benches judge edges only after 5 us.
+  overdrive at tt: the clamped rail carries about 25 mV of carrier ripple (0.5 mA through the
+  storage cell), with no sign of a slow oscillation of the clamp loop.
