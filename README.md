@@ -64,8 +64,8 @@ low passives) unless it says otherwise, and the worst figure is given with where
 | ask10_rail | ask10.vdd_min | at least 0.9 V | 1.069 V | slow, 0.7 V | met |
 | ask100_rail | ask100.vdd_min | at least 0.9 V | 1.209 V | fast, 0.7 V | met |
 
-The verdict of that run is SIGNOFF FAIL before the open rows are listed; with `signoff/pending`
-it is SIGNOFF OPEN, so nothing is signed off yet. The 10% ASK recovery is the open design
+Every row that fails in that run stands in `signoff/pending`, so the verdict of `bash .ci/run`
+on a clean clone is SIGNOFF OPEN: nothing is signed off yet. The 10% ASK recovery is the open design
 problem (see doc/design_failures.rst). The modulation depth at the reader is small because the
 reader's 50 Ohm source dominates its loop at k = 0.02; it is recorded, not bounded.
 
