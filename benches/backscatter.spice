@@ -23,7 +23,7 @@ let scale = 1 / mag(v(lafree))
 alterparam gain = $&scale
 reset
 save v(vdd) v(lm) v(src) v(rdr)
-tran 1n 100u 0 1n
+tran 1n 200u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata backscatter.dat v(vdd) v(lm) v(src) v(rdr)

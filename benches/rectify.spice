@@ -11,8 +11,8 @@ rload VDD 0 120k
 xlmdrive VDD 0 0 VDD VDD LM sky130_fd_sc_hd__inv_1
 .include loads.spice
 
-* storage preset below the rail
-.ic v(VDD)=1.25
+* storage preset 60 to 100 mV below the rail of every corner
+.ic v(VDD)=1.31
 
 .control
 ac lin 1 13.56meg 13.56meg

@@ -114,3 +114,7 @@ Waveforms read after the first sign-off run
   microsecond while the field-on boost settles; the benches judge edges only after 5 us.
   overdrive at tt: the clamped rail carries about 25 mV of carrier ripple (0.5 mA through the
   storage cell), with no sign of a slow oscillation of the clamp loop.
+  rectify at tt: the rail was preset 160 mV under its 1.41 V operating point and still rose
+  about 3 mV over the averaging window. The preset is now 1.31 V, 60 to 100 mV under the rail
+  of every corner. backscatter at slow: the rail was still falling at the end of a 100 us run,
+  so its lowest value was not the settled one; the run is now 200 us.
