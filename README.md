@@ -29,15 +29,15 @@ node, and each device sits in its own deep n-well pocket with its p-well on the 
 
 ## Results
 
-All figures come from one `signoff run signoff/circlet.toml` on this machine (2026-12-22),
+All figures come from the `signoff run signoff/circlet.toml` of `bash .ci/run` on a clean clone (2026-12-23),
 simulated on the schematic with estimated wire and well loads; nothing is extracted yet. Each
 row holds at every corner (tt 1.2 V 27 C, slow ss 1.0 V 0 C high passives, fast ff 1.95 V 70 C
 low passives) unless it says otherwise, and the worst figure is given with where it occurred.
 
 | Row | Figure | Limit | Worst | Where | Status |
 |---|---|---|---|---|---|
-| vout_tt | rectify.vout | at least 1.0 V | 1.408 V | tt, 0.7 V | met |
-| vout | rectify.vout | at least 1.0 V | 1.370 V | slow, 0.7 V | met |
+| vout_tt | rectify.vout | at least 1.0 V | 1.409 V | tt, 0.7 V | met |
+| vout | rectify.vout | at least 1.0 V | 1.371 V | slow, 0.7 V | met |
 | pce | rectify.pce_pct | at least 25% | 39.2% | tt, 0.7 V | met |
 | rail_max | overdrive.vdd_max | at most 1.95 V | 1.910 V | slow, 3.0 V | met |
 | ask10_missed | ask10.missed | 0 | 10 | fast, 3.0 V | missed, pending |
@@ -54,11 +54,11 @@ low passives) unless it says otherwise, and the worst figure is given with where
 | clamp_pm | clamp_loop.pm_deg | at least 45 deg | 49.3 deg | slow, heavy shunt current | met |
 | ref_start | refstart.settle_us | at most 50 us | 0 us | all | met |
 | model_vout | model.vout_err_pct | at most 5% | | | no model yet, pending |
-| pce_slow (stretch) | rectify.pce_pct | at least 30% | 39.8% | slow, 0.7 V | met |
-| vout_0p5 (stretch) | rectify.vout | at least 1.0 V | 0.560 V | slow, 0.5 V | missed |
+| pce_slow (stretch) | rectify.pce_pct | at least 30% | 39.9% | slow, 0.7 V | met |
+| vout_0p5 (stretch) | rectify.vout | at least 1.0 V | 0.565 V | slow, 0.5 V | missed |
 | pump_reverse | pump_leak.reverse_pct | at most 5% | 3.07% | fast, 0.7 V | met |
-| backscatter_rail | backscatter.vdd_min | at least 0.9 V | 1.139 V | slow, 0.7 V | met |
-| backscatter_depth (reported) | backscatter.depth_pct | none | 0.0028% | slow, 0.7 V | recorded |
+| backscatter_rail | backscatter.vdd_min | at least 0.9 V | 1.125 V | slow, 0.7 V | met |
+| backscatter_depth (reported) | backscatter.depth_pct | none | 0.0031% | slow, 0.7 V | recorded |
 | demod_mm_missed | demod_mm.missed | 0 | 2 | tt, 30 samples | missed, pending |
 | demod_mm_extra | demod_mm.extra | 0 | 1 | tt, 30 samples | missed, pending |
 | ask10_rail | ask10.vdd_min | at least 0.9 V | 1.069 V | slow, 0.7 V | met |
@@ -72,23 +72,23 @@ reader's 50 Ohm source dominates its loop at k = 0.02; it is recorded, not bound
 ### Run times
 
 Wall time of each run at tt in the same sign-off run, with eight runs sharing eight cores, against
-the CPU plan of the architecture. The whole spec check took 627 s and about 80 core-minutes,
+the CPU plan of the architecture. The whole spec check took 592 s and about 80 core-minutes,
 against 140 planned.
 
 | Bench | Runs | tt run time | Plan per run |
 |---|---|---|---|
-| rectify | 6 | 166 s (0.7 V), 132 s (0.5 V) | under 2 min |
-| overdrive | 3 | 71 s | under 2 min |
-| backscatter | 1 | 92 s (slow) | under 2 min |
-| ask10 | 9 | 205 s, 226 s, 237 s (0.7, 1.4, 3.0 V) | under 3 min |
-| ask100 | 9 | 62 s, 68 s, 74 s | under 2 min |
-| demod_mm | 30 | 32 to 36 s a sample | under 1 min |
+| rectify | 6 | 145 s (0.7 V), 134 s (0.5 V) | under 2 min |
+| overdrive | 3 | 58 s | under 2 min |
+| backscatter | 1 | 181 s (slow, 200 us) | under 2 min |
+| ask10 | 9 | 182 s, 198 s, 217 s (0.7, 1.4, 3.0 V) | under 3 min |
+| ask100 | 9 | 55 s, 60 s, 67 s | under 2 min |
+| demod_mm | 30 | about 31 s a sample | under 1 min |
 | cmp_offset | 30 | 2 s a sample | under 20 s |
 | quiescent | 1 | 3 s | |
-| pump_leak | 1 | 5 s (fast) | |
+| pump_leak | 1 | 6 s (fast) | |
 | clamp_loop, refstart | 3 each | under 1 s | |
 
-rectify and ask10 run over their plan by 40 to 60 s under full load.
+rectify, backscatter and ask10 run over their plan by up to a minute under full load.
 
 
 ## Setting up
