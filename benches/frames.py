@@ -59,5 +59,6 @@ def main():
     short = [(0.0, 0.9), (ETU, 1.0), (ETU + 15e-6, 0.0), (ETU + 15e-6 + 2.99e-6, 1.0)]
     write("demod_mm", pwl(short, 15e-6), "one 10% dip of 1 ETU at 15 us, then one 2.99 us 100% pause")
 
+
 if __name__ == "__main__":
     main()

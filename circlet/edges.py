@@ -39,14 +39,13 @@ def envelope_edges(time, antenna, start, period=PERIOD):
             falling, level = False, peak
         level = min(level, peak) if falling else max(level, peak)
     times, rising = [], []
-    bounds_of_plateaus = [0, *turns, peaks.size]
+    limits = [0, *turns, peaks.size]
     for number, turn in enumerate(turns):
-        before = peaks[bounds_of_plateaus[number]:turn]
-        after = peaks[turn:bounds_of_plateaus[number + 2]]
+        span = slice(limits[number], limits[number + 2])
+        before, after = peaks[limits[number]:turn], peaks[turn:limits[number + 2]]
         up = peaks[turn] > before[-1]
         outer = (before.min(), after.max()) if up else (before.max(), after.min())
-        found, _ = crossings(places[bounds_of_plateaus[number]:bounds_of_plateaus[number + 2]],
-                             peaks[bounds_of_plateaus[number]:bounds_of_plateaus[number + 2]], sum(outer) / 2)
+        found, _ = crossings(places[span], peaks[span], sum(outer) / 2)
         if found.size:
             times.append(found[np.argmin(np.abs(found - places[turn]))])
             rising.append(up)
