@@ -11,11 +11,8 @@ rload VDD 0 120k
 * LM held off by a kit inverter from the rail
 xlmdrive VDD 0 0 VDD VDD LM sky130_fd_sc_hd__inv_1
 
-* rail, ENV and the envelope holds preset near their operating points.
-* ENV at idle is taken from whole-chip runs; the corner's vdd only tells the corners apart here.
-.param env_idle = {(vpk < 1.4 ? 0.523 + 0.266*(vpk - 0.7) : 0.709 + 0.157*(vpk - 1.4)) + (vdd < 1.1 ? 0.018 : (vdd > 1.5 ? -0.033 : 0))}
-.ic v(VDD)={vpk < 1 ? 1.35 : 1.7} v(xdut.env)={env_idle} v(xdut.xenv.envr)={env_idle}
-+ v(xdut.xenv.peak)={env_idle + 0.003} v(xdut.xenv.valley)={env_idle - 0.015}
+* storage preset near the rail; the envelope settles from field-on
+.ic v(VDD)={vpk < 1 ? 1.35 : 1.7}
 
 .control
 save v(lafree)
@@ -24,7 +21,7 @@ let scale = 1 / mag(v(lafree))
 alterparam gain = $&scale
 reset
 save v(la) v(vdd) v(demod) v(xdut.env) v(xdut.avg) v(clk)
-tran 2n 335u 0 2n
+tran 2n 355u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata ask10.dat v(la) v(vdd) v(demod) v(clk) v(xdut.env) v(xdut.avg)

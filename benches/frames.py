@@ -7,16 +7,15 @@ import pathlib
 
 ETU = 128 / 13.56e6
 EDGE = 0.3e-6
-# Field-on boost: three times the amplitude for 0.25 us brings the Q = 30 tank to about 93%
-# of its amplitude at once, so the envelope holds keep their presets instead of following a
-# 2 us ring-up. It stands in for the guard time after field-on.
-BOOST, BOOST_TIME = 3.0, 0.25e-6
+# The envelope detector settles from field-on within the run (five AVG time constants), so the
+# first data edge comes no earlier than this.
+START = 30e-6
 HERE = pathlib.Path(__file__).resolve().parent
 
 
-def pwl(steps, start):
-    """Envelope 0 to 1 after the field-on boost, then (time, level) steps with 0.3 us edges."""
-    points = [(0.0, BOOST), (BOOST_TIME, BOOST), (BOOST_TIME + 20e-9, 1.0)]
+def pwl(steps, start=START):
+    """Field on with one 0.3 us edge, then (time, level) steps with 0.3 us edges from start."""
+    points = [(0.0, 0.0), (EDGE, 1.0)]
     for time, value in steps:
         if value != points[-1][1]:
             points += [(start + time, points[-1][1]), (start + time + EDGE, value)]
@@ -54,10 +53,14 @@ def write(name, points, note):
 
 
 def main():
-    write("ask10", pwl(type_b(), 10e-6), "Type B frame of one character 0xB2, 10% ASK, from 10 us")
-    write("ask100", pwl(type_a(), 10e-6), "Type A REQA, 100% ASK, pauses of 2.06 and 2.99 us, from 10 us")
-    short = [(0.0, 0.9), (ETU, 1.0), (ETU + 15e-6, 0.0), (ETU + 15e-6 + 2.99e-6, 1.0)]
-    write("demod_mm", pwl(short, 15e-6), "one 10% dip of 1 ETU at 15 us, then one 2.99 us 100% pause")
+    write("ask10", pwl(type_b()), "Type B frame of one character 0xB2, 10% ASK, from 30 us")
+    write("ask100", pwl(type_a()), "Type A REQA, 100% ASK, pauses of 2.06 and 2.99 us, from 30 us")
+    # A reader polling Type A and Type B in turn sends a 10% dip after a pause.
+    pause, idle = 2.99e-6, 30e-6
+    short = [(0.0, 0.0), (pause, 1.0), (pause + idle, 0.9), (pause + idle + ETU, 1.0)]
+    write("demod_mm", pwl(short), "one 2.99 us 100% pause at 30 us, 30 us idle, then one 10% dip of 1 ETU")
+    # From an empty rail the pump needs about 40 us at 0.7 V drive, so the start of frame waits longer.
+    write("fieldon", pwl(type_b()[:12], 80e-6), "Type B start of frame, 10% ASK, from 80 us after field-on")
 
 
 if __name__ == "__main__":

@@ -46,13 +46,17 @@ def parser():
     bench(benches.overdrive, "vdd_max from time v(vdd)")
 
     for run, about in [
-        (benches.ask10, "missed, extra, lag_us, duty_min_pct, duty_max_pct, clk_missing from time v(la) v(vdd) v(demod) v(clk)"),
+        (benches.ask10, "missed, extra, lag_us, vdd_min, duty_min_pct, duty_max_pct, clk_missing, env_step_mv "
+         "from time v(la) v(vdd) v(demod) v(clk) v(xdut.env)"),
         (benches.ask100, "missed, extra, lag_us, vdd_min from time v(la) v(vdd) v(demod)"),
         (benches.demod_mm, "missed, extra, lag_us from time v(la) v(vdd) v(demod)"),
     ]:
         command = bench(run, about)
         start(command, 5e-6)
         command.add_argument("--match", type=positive, default=4e-6, help="widest envelope to DEMOD edge distance, s (default 4e-6)")
+
+    command = bench(benches.fieldon, "demod_ready from time v(la) v(vdd) v(demod)")
+    start(command, 5e-6)
 
     command = bench(benches.backscatter, "vdd_min, depth_pct from time v(vdd) v(lm) v(src) v(rdr)")
     start(command, 20e-6)

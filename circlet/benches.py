@@ -7,6 +7,7 @@ from circlet.cycles import MeasurementError, carrier_cycles, clip, extremes, mea
 from circlet.waveform import read
 
 ASK = ["v(la)", "v(vdd)", "v(demod)"]
+ENV = "v(xdut.env)"
 STAGES = ["i1", "i2", "i3", "i4"]
 
 
@@ -56,41 +57,40 @@ def overdrive(path):
 
 
 def demodulation(wave, start, match):
-    """Missed, extra and lag of DEMOD edges against the carrier envelope."""
+    """Missed, extra and lag of DEMOD edges against the carrier envelope, and the envelope's edges."""
     time, rail = wave["time"], wave["v(vdd)"]
     figures = Figures()
+    envelope = None
     with figures.measuring("missed", "extra", "lag_us"):
-        result = edges.match(
-            edges.envelope_edges(time, wave["v(la)"], start),
-            edges.rail_edges(time, wave["v(demod)"], rail, start),
-            match,
-        )
+        envelope = edges.envelope_edges(time, wave["v(la)"], start)
+        result = edges.match(envelope, edges.rail_edges(time, wave["v(demod)"], rail, start), match)
         figures["missed"] = result.missed
         figures["extra"] = result.extra
         if result.lag is not None:
             figures["lag_us"] = result.lag * 1e6
-    return figures
+    return figures, envelope
 
 
 def demod_mm(path, start=5e-6, match=4e-6):
     """Envelope edges against DEMOD edges."""
-    return demodulation(read(path, ASK), start, match)
+    figures, _ = demodulation(read(path, ASK), start, match)
+    return figures
 
 
 def ask100(path, start=5e-6, match=4e-6):
     """Envelope edges against DEMOD edges, and the lowest rail."""
     wave = read(path, ASK)
-    figures = demodulation(wave, start, match)
+    figures, _ = demodulation(wave, start, match)
     with figures.measuring("vdd_min"):
         figures["vdd_min"] = minimum_after(wave["time"], wave["v(vdd)"], start)
     return figures
 
 
 def ask10(path, start=5e-6, match=4e-6):
-    """Envelope edges against DEMOD edges, the lowest rail, and the clock's duty and missing cycles."""
-    wave = read(path, ASK + ["v(clk)"])
+    """Envelope edges against DEMOD edges, the lowest rail, the clock's duty and missing cycles, and the ENV step of a dip."""
+    wave = read(path, ASK + ["v(clk)", ENV])
     time = wave["time"]
-    figures = demodulation(wave, start, match)
+    figures, envelope = demodulation(wave, start, match)
     with figures.measuring("vdd_min"):
         figures["vdd_min"] = minimum_after(time, wave["v(vdd)"], start)
     times, rising = edges.rail_edges(time, wave["v(clk)"], wave["v(vdd)"], start)
@@ -100,6 +100,23 @@ def ask10(path, start=5e-6, match=4e-6):
         figures["duty_max_pct"] = float(duty.max())
     with figures.measuring("clk_missing"):
         figures["clk_missing"] = clock.missing(carrier_cycles(time, wave["v(la)"], start), times[rising])
+    with figures.measuring("env_step_mv"):
+        if envelope is None:
+            raise MeasurementError("no envelope edges")
+        figures["env_step_mv"] = float(edges.dip_steps(time, wave[ENV], envelope).min() * 1e3)
+    return figures
+
+
+def fieldon(path, start=5e-6):
+    """1 if DEMOD is high before the first falling edge of the envelope and stays so, else 0."""
+    wave = read(path, ASK)
+    time = wave["time"]
+    figures = Figures()
+    with figures.measuring("demod_ready"):
+        times, rising = edges.envelope_edges(time, wave["v(la)"], start)
+        if rising.all():
+            raise MeasurementError("no falling edge of the envelope")
+        figures["demod_ready"] = int(edges.ready(time, wave["v(demod)"], wave["v(vdd)"], times[~rising][0]))
     return figures
 
 

@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from circlet.cycles import PERIOD, centres, crossings, extremes, windows
+from circlet.cycles import PERIOD, MeasurementError, centres, crossings, extremes, mean, windows
 
 FLAT = 0.04
 
@@ -81,3 +81,41 @@ def match(envelope, recovered, tolerance):
         extra=int(free.sum()),
         lag=max(lags, default=None),
     )
+
+
+def dip_steps(time, values, envelope, span=2e-6, guard=0.2e-6):
+    """Drop of values over each dip of the envelope, one per falling edge followed by a rising one.
+
+    envelope is (times, rising flags) of the carrier envelope's edges. The
+    level before a dip is the mean of values over span seconds ending guard
+    before its falling edge, and the level in the dip the same before its
+    rising edge, so each level is settled and the carrier ripple averages out.
+    """
+    times, rising = envelope
+    steps = []
+    for fall, rise, fall_rising, rise_rising in zip(times[:-1], times[1:], rising[:-1], rising[1:]):
+        if fall_rising or not rise_rising:
+            continue
+        if rise - fall < span + 2 * guard or fall - span - guard < time[0]:
+            raise MeasurementError(f"dip from {fall:.4g} s to {rise:.4g} s is too short to settle")
+        before = mean(time, values, fall - guard - span, fall - guard)
+        during = mean(time, values, rise - guard - span, rise - guard)
+        steps.append(before - during)
+    if not steps:
+        raise MeasurementError("no dip of the envelope")
+    return np.array(steps)
+
+
+def ready(time, values, rail, edge, floor=0.9):
+    """True if values is high at edge and never falls through half the rail once the rail is up.
+
+    The rail is up from the first time it reaches floor; a rise from low is
+    allowed, a fall is not, and a rail that never comes up before edge fails.
+    """
+    up = np.flatnonzero((rail >= floor) & (time <= edge))
+    if not up.size:
+        return False
+    inside = slice(up[0], np.searchsorted(time, edge, side="right"))
+    times, rising = crossings(time[inside], values[inside], rail[inside] / 2)
+    level = np.interp(edge, time, values) > np.interp(edge, time, rail) / 2
+    return bool(level and rising.all())

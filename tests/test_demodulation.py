@@ -23,8 +23,11 @@ def clock_edges(duty, skip=()):
             for time in (rise, rise + share * PERIOD)]
 
 
-def ask(path, demod, low=0.0, demod_initial=1.0, rail=None, clock=None):
-    """Antenna stepping FALL and RISE with 0.5 us ramps, peaks centred in windows from START."""
+def ask(path, demod, low=0.0, demod_initial=1.0, rail=None, clock=None, env_gain=0.5):
+    """Antenna stepping FALL and RISE with 0.5 us ramps, peaks centred in windows from START.
+
+    With a clock the file is an ask10 one and also holds ENV, env_gain times the envelope.
+    """
     time = grid(STOP)
     envelope = low + (1 - low) * square(time, [FALL, RISE], 1.0, ramp=0.5e-6)
     columns = {
@@ -34,6 +37,7 @@ def ask(path, demod, low=0.0, demod_initial=1.0, rail=None, clock=None):
     }
     if clock is not None:
         columns["v(clk)"] = RAIL * square(time, clock)
+        columns["v(xdut.env)"] = 0.4 + env_gain * envelope
     return write(path, time, columns)
 
 
@@ -124,7 +128,7 @@ def test_45_percent_clock(tmp_path):
     result = run("ask10", ask(tmp_path / "ask10.dat", rail_edges_after(0.3e-6), low=0.9, clock=clock_edges(0.45)))
     assert result.returncode == 0, result.stderr
     printed = figures(result.stdout)
-    assert list(printed) == ["missed", "extra", "lag_us", "vdd_min", "duty_min_pct", "duty_max_pct", "clk_missing"]
+    assert list(printed) == ["missed", "extra", "lag_us", "vdd_min", "duty_min_pct", "duty_max_pct", "clk_missing", "env_step_mv"]
     assert printed["duty_min_pct"] == pytest.approx(45, abs=0.1)
     assert printed["duty_max_pct"] == pytest.approx(45, abs=0.1)
     assert printed["clk_missing"] == 0
@@ -172,3 +176,75 @@ def test_slow_drift_is_no_edge():
     antenna = envelope * np.cos(OMEGA * (time - START - PERIOD / 2))
     times, _ = edges.envelope_edges(time, antenna, START)
     assert times.size == 0
+
+
+def test_env_step_of_a_10_percent_dip(tmp_path):
+    found = benches.ask10(ask(tmp_path / "ask10.dat", rail_edges_after(0.3e-6), low=0.9, clock=clock_edges(0.5)))
+    assert found["env_step_mv"] == pytest.approx(50, abs=0.5)
+
+
+def test_env_rising_in_a_dip_gives_a_negative_step(tmp_path):
+    path = ask(tmp_path / "ask10.dat", rail_edges_after(0.3e-6), low=0.9, clock=clock_edges(0.5), env_gain=-0.5)
+    assert benches.ask10(path)["env_step_mv"] == pytest.approx(-50, abs=0.5)
+
+
+@pytest.mark.parametrize("depths", [(0.06, 0.04), (0.04, 0.06)])
+def test_env_step_is_the_smallest_dip(depths):
+    time = grid(40e-6)
+    dips = [(8e-6, 16e-6), (24e-6, 32e-6)]
+    envelope = 1 - sum(depth * square(time, dip, 0.0, ramp=0.5e-6) for depth, dip in zip(depths, dips))
+    antenna = envelope * np.cos(OMEGA * (time - START - PERIOD / 2))
+    env = 0.4 + envelope
+    steps = edges.dip_steps(time, env, edges.envelope_edges(time, antenna, START))
+    np.testing.assert_allclose(steps, depths, atol=5e-4)
+    assert steps.min() == pytest.approx(0.04, abs=5e-4)
+
+
+def test_ask10_without_env_fails(tmp_path):
+    time = grid(STOP)
+    path = write(tmp_path / "ask10.dat", time, {name: np.zeros(time.size) for name in ["v(la)", "v(vdd)", "v(demod)", "v(clk)"]})
+    result = run("ask10", path)
+    assert result.returncode == 2
+    assert "missing column 'v(xdut.env)'" in result.stderr
+
+
+def fieldon(path, demod, demod_initial=0.0, rail_up=2e-6):
+    """Rail ramping from 0 to RAIL by rail_up, carrier on, one 10% dip at FALL."""
+    time = grid(STOP)
+    envelope = 1 - 0.1 * square(time, [FALL, RISE], 0.0, ramp=0.5e-6)
+    columns = {
+        "v(la)": envelope * np.cos(OMEGA * (time - START - PERIOD / 2)),
+        "v(vdd)": RAIL * np.clip(time / rail_up, 0, 1),
+        "v(demod)": RAIL * np.clip(time / rail_up, 0, 1) * square(time, demod, demod_initial),
+    }
+    return write(path, time, columns)
+
+
+def test_demod_high_before_the_first_edge_is_ready(tmp_path):
+    result = run("fieldon", fieldon(tmp_path / "fieldon.dat", [4e-6, FALL + 0.3e-6]))
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout) == {"demod_ready": 1}
+
+
+def test_demod_glitch_before_the_first_edge_is_not_ready(tmp_path):
+    found = benches.fieldon(fieldon(tmp_path / "fieldon.dat", [4e-6, 7e-6, 7.5e-6, FALL + 0.3e-6]))
+    assert found["demod_ready"] == 0
+
+
+def test_demod_low_at_the_first_edge_is_not_ready(tmp_path):
+    found = benches.fieldon(fieldon(tmp_path / "fieldon.dat", [4e-6, 8e-6]))
+    assert found["demod_ready"] == 0
+
+
+def test_rail_that_never_comes_up_is_not_ready(tmp_path):
+    found = benches.fieldon(fieldon(tmp_path / "fieldon.dat", [4e-6], rail_up=STOP / 0.7))
+    assert found["demod_ready"] == 0
+
+
+def test_fieldon_without_a_falling_edge_fails(tmp_path):
+    time = grid(STOP)
+    columns = {"v(la)": np.cos(OMEGA * time), "v(vdd)": np.full(time.size, RAIL), "v(demod)": np.full(time.size, RAIL)}
+    result = run("fieldon", write(tmp_path / "fieldon.dat", time, columns))
+    assert result.returncode == 1
+    assert "demod_ready" not in figures(result.stdout)
+    assert "no falling edge" in result.stderr
