@@ -1,8 +1,10 @@
 * reference start-up from an empty rail
 .include ../circuits/reference.spice
+.param tramp = 100u
+.csparam tramp = {tramp}
 
 * SUPPLY RAMP
-vramp vsrc 0 pwl(0 0 100u {vdd})
+vramp vsrc 0 pwl(0 0 {tramp} {vdd})
 rsup vsrc vdd 10
 
 * DUT
@@ -15,7 +17,8 @@ xup dp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps
 rdp dp 0 100k
 
 .control
-tran 0.1u 300u 0 0.2u
+let tstop = tramp + 200e-6
+tran 0.1u $&tstop 0 0.2u
 let iu = i(vam)
 let ifin = iu[length(iu)-1]
 if ifin < 10n
@@ -24,7 +27,7 @@ else
   let band = abs(iu - ifin) - 0.05*ifin
   let outside = band gt 0
   let tlast = vecmax(outside*time)
-  let settle_us = 1e6*(tlast - 100u)
+  let settle_us = 1e6*(tlast - tramp)
   if settle_us < 0
     let settle_us = 0
   end
