@@ -1,7 +1,7 @@
 CONFIG := signoff/circlet.toml
 CORNER ?= tt
 
-.PHONY: rectify test pytest signoff tables frames bench clean
+.PHONY: rectify test pytest signoff tables frames bench crossings clean
 
 # Main job: the rail and PCE at 0.7 V drive, typical corner
 rectify:
@@ -19,6 +19,11 @@ signoff:
 # One bench at one corner: make bench BENCH=ask10 CORNER=slow
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Shortest benches at the corner crossings, outside CI: make crossings BLOCKS="reference clamp"
+BLOCKS ?= reference clamp pump loadmod clock comparator envelope
+crossings:
+	python3 crossings/run.py --blocks "$(BLOCKS)"
 
 # Generated inputs
 tables:

@@ -6,6 +6,7 @@
 .param tsag = 20u
 .param treturn = {tdrop + 2*tedge + tsag}
 .csparam treturn = {treturn}
+.csparam tstop = {treturn + 300u}
 
 * SUPPLY WITH BROWN-OUT
 * Start-up ramp as refstart, then a dip to vlow with 3 us edges
@@ -23,7 +24,7 @@ rdp dp 0 100k
 
 .control
 save vdd xref.sx nb pb vam#branch
-tran 0.1u 450u 0 0.2u
+tran 0.1u $&tstop 0 0.2u
 let iu = i(vam)
 let ifin = iu[length(iu)-1]
 meas tran ibefore find i(vam) at=140u
