@@ -37,9 +37,11 @@ xr10 R10 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=50
 * SX low on an empty rail: injector kicks NB
 xs1 NB SX VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * running core pulls SX to VDD, no static path
-xs2 SX PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* weak, because PB rides up with a returning rail on xcp and would release SX before the core runs
+xs2 SX PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * holds SX low while the rail ramps
-xs3 VSS SX VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* MIM, not a MOS gate, so SX keeps its charge below a threshold after a brown-out
+xs3 SX VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * DECOUPLING
 * about 0.8 pF each, gate lines beside RF
