@@ -68,12 +68,12 @@ def parse(output, bench):
 
 
 def verdict(returncode, figures, rows):
-    if returncode != 0:
-        return f"error (exit {returncode})"
     if not figures:
-        return "error (no figure printed)"
+        return f"error (exit {returncode}, no figure printed)"
     if any(state == "missed" for _, state, _ in rows):
         return "FAIL"
+    if returncode != 0:
+        return f"error (exit {returncode})"
     if rows:
         return "pass"
     return "printed, no row judged"
