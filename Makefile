@@ -1,7 +1,7 @@
 CONFIG := signoff/circlet.toml
 CORNER ?= tt
 
-.PHONY: rectify test pytest signoff tables frames bench clean
+.PHONY: rectify test pytest signoff tables frames bench clean layout layout-png
 
 # Main job: the rail and PCE at 0.7 V drive, typical corner
 rectify:
@@ -26,6 +26,14 @@ tables:
 
 frames:
 	python3 benches/frames.py
+
+# The drawn rectifier core (gdstk): build/gds/rectifier.gds
+layout:
+	python3 layout/rectifier.py build/gds/rectifier.gds
+
+# Picture of the drawn core for the documentation (KLayout's Python module)
+layout-png: layout
+	$(PYTHON_EXE) layout/png.py build/gds/rectifier.gds doc/rectifier_layout.png
 
 clean:
 	rm -rf build
