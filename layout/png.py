@@ -1,0 +1,20 @@
+"""Picture of the drawn rectifier core: python layout/png.py GDS PNG (KLayout's Python module)."""
+import os
+import sys
+
+import klayout.lay as lay
+
+gds, png = sys.argv[1], sys.argv[2]
+view = lay.LayoutView()
+view.load_layout(gds, True)
+lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+if os.path.exists(lyp):
+    view.load_layer_props(lyp)
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "true")
+view.zoom_fit()
+os.makedirs(os.path.dirname(png) or ".", exist_ok=True)
+view.save_image(png, 900, 1040)
+print(f"{png}: {os.path.getsize(png) // 1024} kB")
