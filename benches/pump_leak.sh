@@ -1,7 +1,4 @@
 #!/usr/bin/env bash
-# pump_leak as a command bench: device currents exist only in the schematic, so this runs
-# benches/pump_leak.spice on circuits/rectifier.spice itself (not the extracted core in
-# $SIGNOFF_NETLIST, which is only looked at to say which netlist the run was given).
 set -euo pipefail
 root=$(pwd)
 deck="$SIGNOFF_DIR/pump_leak_schematic.spice"

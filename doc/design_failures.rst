@@ -118,3 +118,20 @@ Waveforms read after the first sign-off run
   about 3 mV over the averaging window. The preset is now 1.31 V, 60 to 100 mV under the rail
   of every corner. backscatter at slow: the rail was still falling at the end of a 100 us run,
   so its lowest value was not the settled one; the run is now 200 us.
+
+Via2 under a MIM plate (layout)
+  Magic's full rules flagged 12 'MiM cap spacing to via2' errors on the first drawn core,
+  which KLayout's deck passed: the bias and smoothing capacitors took their bottom plate down
+  to met2 through a via2 under capm. Fix: a met3 tab left of the plate carries the via2.
+
+Core over its area budget (layout)
+  The first placement stacked every device and capacitor in one column beside the MIM array
+  and came to 0.104 mm2. Fix: the res_high_po bank as one row of 50 um segments under the
+  array, and the two 20 x 20 um smoothing capacitors under the device column: 0.098 mm2.
+
+Extracted core lowers the rail (layout)
+  At tt, 0.7 V, the whole-chip rectify bench went from 1.409 V and 39.2% on the old schematic
+  (estimated loads) to 1.321 V and 36.4% on the extracted core. Magic finds 353 fF from LA to
+  the substrate (the met3 bottom plates and their met2 feeds) against the 300 fF estimate,
+  plus the p-well to deep n-well capacitance of the pockets. Accepted: core_vout stays at
+  1.27 V or more at every corner.

@@ -1,4 +1,3 @@
-"""Picture of the drawn rectifier core: python layout/png.py GDS PNG (KLayout's Python module)."""
 import os
 import sys
 

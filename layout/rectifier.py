@@ -1,16 +1,3 @@
-"""Draw the rectifier core (pump, gate bias, clamp) into build/gds/rectifier.gds.
-
-A few unit cells (pump device with its pocket, MIM unit, resistor segment, contact stack)
-placed by coordinates and joined by straight wires. Layout plan, in um:
-  - left: C1, C2, C3 as one 7 x 8 array of 30 x 30 um MIM units, 30 working units inside a
-    ring of dummies (both plates on VSS); rows of two per capacitor, tops and bottoms joined
-    along the rows and brought out in the row gaps (met4 tops, met2 bottoms);
-  - middle: one vertical met3 trunk per net;
-  - right: the devices, the bias capacitors and the res_high_po bank, each terminal lifted to
-    a met2 pad and run left to its trunk on its own met2 level.
-Every horizontal met2/met4 wire and pad is kept in a registry and checked against the others
-before the file is written, so two nets never touch by accident.
-"""
 import os
 import sys
 
@@ -409,6 +396,8 @@ for net, xt in TRUNK.items():
     label("m3", xt, by1, net)
 
 
+# Wires are not checked by a router, so every registered met2 and met4 wire is compared with
+# the others before the file is written.
 def check():
     """No two nets' wires or pads closer than the metal's spacing."""
     space = {"m2": 0.14, "m4": 0.3}
