@@ -2,12 +2,15 @@
 
 * INPUT ATTENUATOR
 * Two soft limiters compress the carrier toward a constant ENV step per neper of LA amplitude:
-* one diode pair behind 20 um of poly sets the low knee, a two-diode lvt stack behind 4 um the high one.
-xcc1 LA y sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ input coupling, 0.3 pF
-xrs1 y yl1 VSS sky130_fd_pr__res_high_po w=0.35 l=20 $ slope above the low knee
+* one diode pair behind 45 um of poly sets the low knee, a two-diode lvt stack behind 2 um the high one.
+* The series element is poly like the limiters' own, so the slope above each knee is a ratio of
+* resistors; behind a capacitor it rose with R and C together, and slow put ENV 0.43 V over fast.
+xcc1 LA ya sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ dc block, 1.8 pF: 6.5 kOhm, small beside xra1
+xra1 ya y VSS sky130_fd_pr__res_high_po w=0.35 l=27 $ 25 kOhm series, sets the attenuation
+xrs1 y yl1 VSS sky130_fd_pr__res_high_po w=0.35 l=45 $ slope above the low knee
 xdp1 yl1 yl1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low knee, positive
 xdn1 VSS VSS yl1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low knee, negative
-xrs2 y yl2 VSS sky130_fd_pr__res_high_po w=0.35 l=4 $ slope above the high knee
+xrs2 y yl2 VSS sky130_fd_pr__res_high_po w=0.35 l=2 $ slope above the high knee
 xdp2 yl2 yl2 yp VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ high knee, positive
 xdp3 yp yp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ high knee, positive
 xdn2 yn yn yl2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ high knee, negative
@@ -32,15 +35,19 @@ xmpr vc pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 p
 
 * FOLLOWER
 * Body on source in its own p-well pocket, so ENV takes the whole gate step.
-xmf VDD x envr envr sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ peak follower, narrow to drop ENV 0.1 V into the comparator range
+xmf VDD x envr envr sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ peak follower, 0.4 uA per um of width with three sinks
 xdpw envr VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=30e-12 perim=22e-6 $ pocket to deep n-well
-xms1 envr NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 200 nA sink, 0.17 V/us
-xms2 envr NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 200 nA sink, 0.17 V/us
+xms1 envr NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 200 nA sink
+xms2 envr NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 200 nA sink
+xms3 envr NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 200 nA sink: 0.6 uA into 1.33 pF falls 0.45 V/us
 xce envr VSS sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ 1.2 pF hold
 
 * RIPPLE FILTER
-* The comparator's input gate is the filter capacitor.
+* The comparator's input gate and a small MIM are the filter capacitor. At slow, 3 V drive,
+* ENV sits near the comparator's top (its tail close to triode), where the pair passes the
+* rail's carrier ripple to its gate; 0.13 pF here cut that from 4.5 to 1.8 mV peak to peak.
 xrr envr ENV VSS sky130_fd_pr__res_high_po w=0.35 l=300 $ 0.28 MOhm
+xcenv ENV VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.13 pF: holds ENV against the carrier ripple the comparator couples from the rail
 
 * AVERAGE
 xra ENV AVG VSS sky130_fd_pr__res_high_po w=0.35 l=2150 $ 2 MOhm

@@ -97,15 +97,14 @@ Clamp margin at slow with high resistors
   The heavy-current phase margin was 43.8 deg at the slow corner, where res_high_po is high.
   Fix: 150 kOhm gain-stage load, 49 deg.
 
-Late 10% edges (open)
-  At 0.7 V and 1.4 V drive the falling DEMOD edge of a 10% dip comes 1.3 to 1.9 us after the
-  envelope's mid-level. ENV swings 27 to 43 mV for a 10% dip in the whole chip, below the 40 mV
-  budget at tt, and after the field-on boost the valley hold sits about 12 mV below the dip
-  level, so AVG moves only 6 mV and ENV ends just 6 mV under it, against a comparator that
-  needs about 4 mV of overdrive plus its offset. Doubling the follower sink did not help
-  (1.96 us at tt) and moved ENV down by 50 mV, so it was taken back. The valley has to reach
-  the dip level (a slower attack or a recovery toward the peak of nA rather than pA) and the
-  10% swing has to grow; both are open.
+Late 10% edges (closed by the envelope rework)
+  At 0.7 V and 1.4 V drive the falling DEMOD edge of a 10% dip came 1.3 to 1.9 us after the
+  envelope's mid-level. ENV swung 27 to 43 mV for a 10% dip in the whole chip, and after the
+  field-on boost the valley hold sat about 12 mV below the dip level, so AVG moved only 6 mV
+  and ENV ended just 6 mV under it. Doubling the follower sink did not help (1.96 us at tt)
+  and moved ENV down by 50 mV, so it was taken back. Fix: the peak and valley holds went; AVG
+  is an RC average of ENV, the comparator's hysteresis is the memory between edges, and the
+  attenuator and follower were reworked for a 45 mV step (the notes below).
 
 Waveforms read after the first sign-off run
   demod_mm at tt, sample 27: after the 100% pause the valley hold sits at the pause floor and
@@ -135,3 +134,53 @@ Extracted core lowers the rail (layout)
   the substrate (the met3 bottom plates and their met2 feeds) against the 300 fF estimate,
   plus the p-well to deep n-well capacitance of the pockets. Accepted: core_vout stays at
   1.27 V or more at every corner.
+
+Reworked envelope too high
+  The first RC-average envelope used a plain nfet_01v8 knee and a w=4 follower with its body
+  on VSS. ENV sat 0.1 to 0.2 V above the comparator's range at 3 V drive and passed only 0.77
+  of its gate step. Fix: lvt diodes for the high knee and an lvt follower with its body on its
+  source in its own p-well pocket.
+
+Capacitive series element spread with the corners
+  With a MIM capacitor as the attenuator's series element and poly limiters, the slope above
+  each knee was set by R against C, which move apart over corners: slow put ENV 0.43 V above
+  fast at 3 V drive. ask10 at slow, 3 V (whole chip, extracted core) missed 3 edges and made 72
+  extra ones, with ENV at 1.35 V against the comparator's 1.35 V top at a 1.86 V rail. Fix:
+  a 1.8 pF dc block and a 27 um res_high_po series resistor, so each slope is a ratio of
+  resistors.
+
+Comparator too slow at 1.2 uA
+  With a 1.2 uA tail and W/L = 2/1.2 loads the comparator made ask10 at slow, 0.7 V drive lag
+  by 1.055 us (limit 1 us), and at fast, 0.7 V drive the input pair left saturation at ENV of
+  0.25 V (A and B at 0.38 V), where the hysteresis fell to a few mV. Fix: 2.4 uA tail and
+  W/L = 4/0.6 loads, which hold A and B low enough for the pair to saturate at 0.26 V. Static
+  hysteresis at fast, 70 C, a 1.0 V rail is 14 mV at a 0.24 V common mode, 18.6 mV at 0.28 V
+  and 20.7 mV at 0.32 V (cmp_offset bench with its common mode moved).
+
+ENV step short at fast, 0.7 V drive
+  With a 30 um series resistor and a 20 um low-knee resistor, ask10 (whole chip, extracted
+  core) gave env_step_mv of 39.5 at fast, 42.8 at tt and 44.6 at slow for 0.7 V drive, under
+  the 45 mV that the comparator's budget needs. Fix: 27 um series and 45 um low-knee resistors
+  and a 2 um high-knee resistor: 46.4 to 49.1 mV at 0.7 V and 53 to 67 mV above.
+
+Carrier ripple on ENV at slow, 3 V drive
+  ask10 at slow, 3 V drive showed 4.0 mV peak (8 mV peak to peak) of carrier ripple on ENV,
+  against 3 mV. ENV sits at 1.33 V there, near the comparator's top on the 1.86 V clamped rail,
+  and the input pair's tail is near triode, so the rail's 25 mV of carrier ripple reaches the
+  pair's gate. A block run with 12 mV of ripple on a 1.873 V rail gave 4.5 mV peak to peak
+  on ENV, and 1.7 mV at 1.15 V. Fix: 0.13 pF of MIM on ENV, with a third follower sink and a
+  w=1.5 follower so that ENV keeps its level and the falling edge its speed; the same block run
+  gives 1.8 mV peak to peak.
+
+First data edge too early for fieldon
+  With the first edge 30 us after field-on from an empty rail, the rail was at 0.92 V and the
+  reference had only just started. Fix: the fieldon frame starts at 80 us; the ASK benches,
+  which preset the storage capacitor, keep 30 us.
+
+Slow reference restart after a brown-out
+  With a MOS gate holding the start-up node SX, refrestart (rail from vdd to 0.4 V for 20 us
+  and back) settled in 12.9, 29.9 and 4.5 us at tt, slow and fast: inside the 50 us row, but
+  at slow on the core's own restart rather than the injector, since a MOS gate loses most of
+  its capacitance below threshold. Fix: a MIM hold on SX and a weaker release (w=0.42, l=8),
+  because PB rides up with the returning rail through its decoupling capacitor and released SX
+  before the core ran. refrestart now settles in 3.9, 9.9 and 2.9 us.
