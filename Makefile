@@ -1,7 +1,7 @@
 CONFIG := signoff/circlet.toml
 CORNER ?= tt
 
-.PHONY: rectify test pytest signoff tables frames bench crossings clean layout layout-png
+.PHONY: rectify test pytest signoff tables frames bench crossings fieldon-mm clean layout layout-png
 
 # Main job: the rail and PCE at 0.7 V drive, typical corner
 rectify:
@@ -24,6 +24,10 @@ bench:
 BLOCKS ?= reference clamp pump loadmod clock comparator envelope
 crossings:
 	python3 crossings/run.py --blocks "$(BLOCKS)"
+
+# DEMOD's field-on state over 10 mismatch samples at tt, outside CI (about 4 min a sample)
+fieldon-mm: layout
+	signoff sim sweeps/fieldon_mm.toml fieldon --corner tt --samples 10 -j 8 --out build/sweeps/fieldon_mm
 
 # Generated inputs
 tables:

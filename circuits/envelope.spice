@@ -6,7 +6,7 @@
 * The series element is poly like the limiters' own, so the slope above each knee is a ratio of
 * resistors; behind a capacitor it rose with R and C together, and slow put ENV 0.43 V over fast.
 xcc1 LA ya sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ dc block, 1.8 pF: 6.5 kOhm, small beside xra1
-xra1 ya y VSS sky130_fd_pr__res_high_po w=0.35 l=27 $ 25 kOhm series, sets the attenuation
+xra1 ya y VSS sky130_fd_pr__res_high_po w=0.35 l=23 $ 21 kOhm series, sets the attenuation: 45 mV per 10% dip at fast, 0.7 V
 xrs1 y yl1 VSS sky130_fd_pr__res_high_po w=0.35 l=45 $ slope above the low knee
 xdp1 yl1 yl1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low knee, positive
 xdn1 VSS VSS yl1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low knee, negative
@@ -35,23 +35,32 @@ xmpr vc pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 p
 
 * FOLLOWER
 * Body on source in its own p-well pocket, so ENV takes the whole gate step.
-xmf VDD x envr envr sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ peak follower, 0.4 uA per um of width with three sinks
+* The sink sets how fast ENV falls into a 100% pause, and so how far AVG falls before the
+* carrier returns; the hold is small for that, and the two-section filter takes its ripple.
+xmf VDD x envr envr sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ peak follower, 0.15 uA per um of width: a fast rise after a pause
 xdpw envr VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=30e-12 perim=22e-6 $ pocket to deep n-well
-xms1 envr NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 200 nA sink
-xms2 envr NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 200 nA sink
-xms3 envr NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 200 nA sink: 0.6 uA into 1.33 pF falls 0.45 V/us
-xce envr VSS sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ 1.2 pF hold
+xms1 envr NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ iu sink
+xms2 envr NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ iu sink
+xms3 envr NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ iu sink
+xms4 envr NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ iu sink
+xms5 envr NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ iu sink
+xms6 envr NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ iu sink: 0.6 uA into 0.9 pF falls 0.65 V/us
+xce envr VSS sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 0.58 pF hold
 
 * RIPPLE FILTER
-* The comparator's input gate and a small MIM are the filter capacitor. At slow, 3 V drive,
-* ENV sits near the comparator's top (its tail close to triode), where the pair passes the
-* rail's carrier ripple to its gate; 0.13 pF here cut that from 4.5 to 1.8 mV peak to peak.
-xrr envr ENV VSS sky130_fd_pr__res_high_po w=0.35 l=300 $ 0.28 MOhm
-xcenv ENV VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.13 pF: holds ENV against the carrier ripple the comparator couples from the rail
+* Two RC sections; the comparator's input gate sits on the second. The MIM on ENV also holds it
+* against the carrier ripple that the comparator couples from the rail at slow, 3 V drive,
+* where ENV sits near the comparator's top and the pair's tail is close to triode.
+xrr envr envm VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ 0.19 MOhm
+xcm envm VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF
+xrr2 envm ENV VSS sky130_fd_pr__res_high_po w=0.35 l=300 $ 0.28 MOhm
+xcenv ENV VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.13 pF
 
 * AVERAGE
-xra ENV AVG VSS sky130_fd_pr__res_high_po w=0.35 l=2150 $ 2 MOhm
-xca AVG VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.25 pF plus the comparator gate, 4 us
+* The shortest time constant that the plan allows at tt: AVG must fall far enough in a 2 us
+* pause for DEMOD to rise within 1 us of the carrier's return, and slow has the longest.
+xra ENV AVG VSS sky130_fd_pr__res_high_po w=0.35 l=1750 $ 1.6 MOhm
+xca AVG VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.25 pF: 3.2 us at tt, 2.6 us at fast, 3.9 us at slow
 
 * FIELD-ON HOLD
 * The rail lifts hold through its cap while the reference is off, so AVG sits at VSS and DEMOD

@@ -184,3 +184,18 @@ Slow reference restart after a brown-out
   its capacitance below threshold. Fix: a MIM hold on SX and a weaker release (w=0.42, l=8),
   because PB rides up with the returning rail through its decoupling capacitor and released SX
   before the core ran. refrestart now settles in 3.9, 9.9 and 2.9 us.
+
+DEMOD late after a short 100% pause
+  With the RC average, ask100 (whole chip, extracted core) gave lags of 1.358, 1.257 and
+  1.143 us at slow for 0.7, 1.4 and 3.0 V drive, and 1.042 us at tt, 0.7 V, against 1 us. The
+  late edge is DEMOD's rise after the 2.06 us pause: ENV fell at only 0.15 V/us (three 100 nA
+  sinks into 1.33 pF, where the comments had counted 200 nA a sink), so AVG fell too little,
+  and ENV then has to climb back to within about 0.1 V of its idle level, which the tank
+  reaches only at about 80% of its amplitude. Attempts, each run whole-chip at slow:
+  1. six sinks, a 0.58 pF hold, the ripple filter in two RC sections and a w=3 follower:
+     1.091 us at slow, 0.7 V (0.914 us at tt);
+  2. a 23 um series resistor and a w=4 follower, for the ENV step, and the average at 3.2 us
+     at tt (2.6 us at fast, 3.9 us at slow) in place of 3.7 us: 0.966 us at slow, 0.7 V.
+  Block runs that did not help enough: a 3.6 uA comparator tail (0.04 us), a bleed current
+  into the comparator's first-stage nodes (none), a w=6 follower (0.07 us, with more ripple and
+  a smaller ENV step at fast).

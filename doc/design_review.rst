@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before design work by reading it against the requirements, and the
 findings below were checked by hand calculation. A second reading of the plan added cases 10
-and 11. Each row names the run that covers it. Severity is that of the failing case before the
-fix.
+and 11. A second round (cases 12 to 20) followed the first whole-chip runs. Each row names the
+run that covers it. Severity is that of the failing case before the fix.
 
 .. list-table::
    :header-rows: 1
@@ -92,3 +92,79 @@ Status after the first whole-chip sign-off run (schematic, every corner):
 - Cases 4 and 10: the envelope holds AVG a fixed spacing below the peak hold, but demod_mm
   still misses or adds an edge in 7 of 30 samples, so both demod_mm rows are open.
 - Case 8: the ASK runs take 1 to 4 minutes each with presets; the README lists the times.
+
+Second round
+------------
+
+The first cut's netlists and its ask10, ask100 and demod_mm waveforms were read after a
+clean-clone sign-off run, and the revised plan was checked case by case. Cases 3, 4, 8 and 10
+above are replaced by cases 12 to 17: the peak and valley holds are gone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - AVG, made from a peak hold and a valley hold, is not at mid-level (ENV minus AVG +20/-6 mV
+       at 0.7 V, -4/-35 mV at 3 V fast, where every 10% edge was missed).
+     - high
+     - AVG is a plain RC average of ENV (kit resistor and MIM); the comparator's hysteresis is
+       the memory between edges.
+     - ask10 missed, extra and lag at every corner and drive (rows ask10_missed, ask10_extra,
+       ask10_lag)
+   * - 13
+     - After a 100% pause the valley hold stayed at the pause floor, so a 10% dip after a Type
+       A pause was never seen.
+     - high
+     - As 12. demod_mm's frame is idle, one 100% pause, 30 us of idle, one 10% dip.
+     - demod_mm over 30 samples (rows demod_mm_missed, demod_mm_extra)
+   * - 14
+     - An RC average leaves only 0.52 to 0.60 of the ENV step as ENV minus AVG when the
+       comparator must decide, so offset, hysteresis and step must be budgeted together.
+     - high
+     - Offset sigma 2 mV by design (98 um2 input pair a side), total hysteresis 18 to 26 mV at
+       every corner, ENV step 45 mV or more.
+     - cmp_offset.offset_mv over 30 samples (row cmp_offset), cmp_offset.hyst_mv at every corner
+       (row cmp_hyst), ask10.env_step_mv
+   * - 15
+     - A 10% dip moved ENV by 27 to 33 mV: fixed attenuator gains and a follower with its body
+       on VSS.
+     - high
+     - Compressive attenuator whose slopes are ratios of poly resistors; lvt follower with its
+       body on its source in its own p-well pocket.
+     - ask10.env_step_mv, printed at every corner and drive
+   * - 16
+     - At field-on DEMOD's first state was the sign of the comparator offset.
+     - medium
+     - AVG is held at VSS through a switch until the reference runs, so DEMOD starts high.
+     - fieldon from an empty rail at every corner (row demod_ready); 10 mismatch samples once,
+       outside CI (make fieldon-mm)
+   * - 17
+     - Bench presets of ENV and the holds, fitted per drive and corner, hid case 13.
+     - medium
+     - Decks preset only the storage capacitor; the first data edge is at 30 us (80 us in
+       fieldon, from an empty rail).
+     - every ASK bench: the only .ic in benches/ is v(VDD)
+   * - 18
+     - A brown-out of the rail below the reference's working voltage was never simulated.
+     - medium
+     - Bench refrestart; the start-up node is held by a MIM capacitor and released weakly.
+     - refrestart at every corner (row ref_restart); refstart with a 10 ms ramp among the
+       crossings
+   * - 19
+     - pump_leak reads device currents that the extracted core renumbers.
+     - medium
+     - pump_leak is a command bench on the rectifier's schematic and says so.
+     - pump_leak.reverse_pct at fast (row pump_reverse)
+   * - 20
+     - The backscatter figure (0.003% of the reader current) tells a user nothing about load
+       modulation.
+     - low
+     - depth_pct at LA and the reader coil's 847.5 kHz sideband in dBc, both recorded.
+     - not built yet: listed in signoff/pending (backscatter_sideband)
+
