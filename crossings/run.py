@@ -124,8 +124,10 @@ def write_results(out_root):
         "",
         "# Crossings",
         "",
-        "Each block's shortest benches, run once outside CI at the crossings of the corners. "
-        "Every figure is from the schematic (ngspice, transistor level).",
+        "Each block's shortest benches, run once outside CI at the crossings of the corners, "
+        "in ngspice at transistor level. Cases on signoff/circlet.toml simulate the extracted "
+        "rectifier core in the benches that hold it (every whole-chip bench); cases on "
+        "crossings/crossings.toml use the schematics throughout.",
         "",
         "| Case | Corner | Block | Run | Result | Figures | Rows |",
         "|---|---|---|---|---|---|---|",

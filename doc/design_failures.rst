@@ -199,3 +199,13 @@ DEMOD late after a short 100% pause
   Block runs that did not help enough: a 3.6 uA comparator tail (0.04 us), a bleed current
   into the comparator's first-stage nodes (none), a w=6 follower (0.07 us, with more ripple and
   a smaller ENV step at fast).
+
+Hysteresis spread under mismatch (open)
+  demod_mm at tt over 30 samples, on the envelope with three sinks, gave one sample (15) with 2
+  missed and 2 extra edges: DEMOD fell by itself in idle, with ENV within 1 mV of AVG. The
+  cmp_offset run over 30 samples shows why: the hysteresis spreads from 12.4 to 30.6 mV (sigma
+  4.5 mV) and the offset from -5.9 to 4.1 mV, so in the worst samples half the hysteresis is
+  barely above the offset. The load units (w=4, l=0.6, weak inversion) carry the mismatch
+  at full gain. On the present envelope all 30 demod_mm samples pass, but the margin is not
+  designed in; larger load units slow the comparator that ask100 at slow already needs at full
+  speed. Listed in signoff/pending.
