@@ -283,8 +283,9 @@ xrg4_9 rg4_9 G4 VSS sky130_fd_pr__res_high_po w=0.35 l=50
 * OVER-VOLTAGE CLAMP
 * 2 mA knee at 1.82 V tt, 1.70 V fast, 1.92 V slow: one pfet diode plus the nfet threshold of the gain stage.
 * pfet_01v8 and nfet_01v8 spread least over corners; a pfet_01v8_lvt stack spread 0.9 V.
-xmsense CG CG SENSE SENSE sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* rsense: 20 segments (1000 um)
+xmsense CG CG SENSE SENSE sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* rsense: 10 segments (500 um), 0.45 MOhm with a w=2 sense diode: the knee of 0.9 MOhm and w=1,
+* with the CG pole twice as high, above the loop's crossover with the drawn wiring on CG
 xrsense_0 CG rsense_1 VSS sky130_fd_pr__res_high_po w=0.35 l=50
 xrsense_1 rsense_1 rsense_2 VSS sky130_fd_pr__res_high_po w=0.35 l=50
 xrsense_2 rsense_2 rsense_3 VSS sky130_fd_pr__res_high_po w=0.35 l=50
@@ -294,17 +295,7 @@ xrsense_5 rsense_5 rsense_6 VSS sky130_fd_pr__res_high_po w=0.35 l=50
 xrsense_6 rsense_6 rsense_7 VSS sky130_fd_pr__res_high_po w=0.35 l=50
 xrsense_7 rsense_7 rsense_8 VSS sky130_fd_pr__res_high_po w=0.35 l=50
 xrsense_8 rsense_8 rsense_9 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-xrsense_9 rsense_9 rsense_10 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-xrsense_10 rsense_10 rsense_11 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-xrsense_11 rsense_11 rsense_12 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-xrsense_12 rsense_12 rsense_13 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-xrsense_13 rsense_13 rsense_14 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-xrsense_14 rsense_14 rsense_15 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-xrsense_15 rsense_15 rsense_16 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-xrsense_16 rsense_16 rsense_17 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-xrsense_17 rsense_17 rsense_18 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-xrsense_18 rsense_18 rsense_19 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-xrsense_19 rsense_19 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=50
+xrsense_9 rsense_9 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=50
 * gain stage, 150 kOhm poly load; a loop gain near 3 and fast inner poles keep 45 deg at both ends of the shunt current
 xmgain PG CG VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * rpull: 3 segments (150 um)
@@ -312,8 +303,8 @@ xrpull_0 VDD rpull_1 VSS sky130_fd_pr__res_high_po w=0.35 l=50
 xrpull_1 rpull_1 rpull_2 VSS sky130_fd_pr__res_high_po w=0.35 l=50
 xrpull_2 rpull_2 PG VSS sky130_fd_pr__res_high_po w=0.35 l=50
 * shunt, 2 mA at 1.92 V slow; W 40 keeps its gate pole above the heavy-current crossover
-* drawn as 4 fingers of 10 um
-xmshunt VSS PG VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* drawn as 4 fingers of 7 um; l=0.25 halves the gate load on PG against w=40, l=0.35
+xmshunt VSS PG VDD VDD sky130_fd_pr__pfet_01v8 w=28 l=0.25 ad=8.12 as=8.12 pd=56.58 ps=56.58
 
 .ends rectifier
 

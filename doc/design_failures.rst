@@ -199,3 +199,15 @@ DEMOD late after a short 100% pause
   Block runs that did not help enough: a 3.6 uA comparator tail (0.04 us), a bleed current
   into the comparator's first-stage nodes (none), a w=6 follower (0.07 us, with more ripple and
   a smaller ENV step at fast).
+
+Clamp loop margin lost on the drawn core
+  clamp_pm on the extracted core was 29.5, 32.1 and 36.3 deg at slow, tt and fast (schematic
+  50.8 deg at slow), against 45 deg. Magic found 26 fF from CG to PG and 25 fF from CG to the
+  ladder tap T4: the CG trunk ran beside both over the whole 336 um height, and CG, at 0.9 MOhm,
+  turned the CG to PG coupling into a Miller load. Moving CG next to a VSS shield line took
+  the margin only to 33 deg, because the schematic itself had 6 deg to spare. Fix: rsense of
+  0.45 MOhm with a w=2 sense diode (same knee, CG pole twice as high), the shunt at w=28, l=0.25
+  (half the gate load on PG), PG with a spare pitch on each side, and the CG trunk only as long
+  as it needs to be. Extracted: 49.4, 53.5 and 59.7 deg; overdrive 1.920 V at slow. A first
+  try with a 100 kOhm gain-stage load gave 51.5 deg but a 1.967 V rail at slow, over 1.95 V.
+  The l=0.25 shunt also needed the gate bar to run 0.05 um past its end fingers (licon.8, li.5).

@@ -72,13 +72,19 @@ def wire(layer, x0, y0, x1, y1, net, w=0.3):
 
 
 # TRUNKS: one vertical met3 line per net between the array and the devices
-NETS = ["VSS", "LA", "RFX", "N2", "N3", "VDD", "SENSE", "G1", "G2", "G3", "G4", "T2", "T4", "CG", "PG"]
+# The clamp's gate nodes sit on quiet neighbours: PG between VDD and SENSE with a spare pitch on
+# each side, and CG (0.45 MOhm to VSS) last, 2.4 um from a VSS shield line, since 25 fF from PG
+# and from a ladder tap along the whole trunk took the clamp loop's phase margin from 51 to 30 deg.
+NETS = ["VSS", "LA", "RFX", "N2", "N3", "G1", "G2", "G3", "G4", "T2", "T4", "VDD", "PG", "SENSE", "CG"]
 PITCH_MIM = 32.0
 COLS, ROWS = 7, 8
 ARRAY_W = COLS * PITCH_MIM - 1.6
 X_TRUNK0 = ARRAY_W + 4.0
-TRUNK = {net: X_TRUNK0 + 1.2 * k for k, net in enumerate(NETS)}
-X_COL = TRUNK[NETS[-1]] + 4.0  # left edge of the device column
+TRUNK = {net: X_TRUNK0 + 1.2 * k + (1.2 if k >= NETS.index("PG") else 0.0) + (1.2 if k > NETS.index("PG") else 0.0)
+         for k, net in enumerate(NETS)}
+X_SHIELD = TRUNK["CG"]
+TRUNK["CG"] = X_SHIELD + 2.4
+X_COL = TRUNK["CG"] + 4.0  # left edge of the device column
 
 
 def to_trunk(x, y, net, layer="m2"):
@@ -175,10 +181,12 @@ def mos(x, y, w, l, nf, kind, nets, lvt=False):
         gx = x + sd + i * pitch
         rect("poly", gx, y - 0.13, gx + l, y + w + 0.64)
         rect("licon", gx + l / 2 - 0.085, y + w + 0.39, gx + l / 2 + 0.085, y + w + 0.56)
-    rect("poly", x + sd, y + w + 0.31, xd1 - sd, y + w + 0.64)
-    rect("npc", x + sd - 0.1, y + w + 0.29, xd1 - sd + 0.1, y + w + 0.66)
+    # below l = 0.35 the end gate contacts need the bar to run on past their fingers
+    ext = 0.05 if l < 0.35 else 0.0
+    rect("poly", x + sd - ext, y + w + 0.31, xd1 - sd + ext, y + w + 0.64)
+    rect("npc", x + sd - ext - 0.1, y + w + 0.29, xd1 - sd + ext + 0.1, y + w + 0.66)
     xg = x - 1.0
-    rect("li", xg - 0.3, y + w + 0.39, xd1 - sd, y + w + 0.56)
+    rect("li", xg - 0.3, y + w + 0.39, xd1 - sd + ext, y + w + 0.56)
     stack(xg, y + w + 0.475, "li", "m2", g_net)
     if lvt:
         rect("lvtn", x + sd - 0.18, y - 0.18, xd1 - sd + 0.18, y + w + 0.18)
@@ -369,16 +377,17 @@ dn_pocket((box3[0], box3[1], max(box3[2], boxr[2]), boxr[3]), y + 8.0)
 y += 44.0
 
 # clamp: gain nfet in the substrate, sense pfet in its n-well on SENSE, shunt pfet on VDD
+Y_CLAMP = y
 mos(X + 2, y, 6, 0.5, 1, "n", ("VSS", "CG", "PG"))
-nwell_for(mos(X + 20, y + 2, 1, 2.0, 1, "p", ("SENSE", "CG", "CG")))
+nwell_for(mos(X + 20, y + 2, 2, 2.0, 1, "p", ("SENSE", "CG", "CG")))
 y += 12.0
-nwell_for(mos(X + 4, y, 10, 0.35, 4, "p", ("VDD", "PG", "VSS")))
+nwell_for(mos(X + 4, y, 7, 0.25, 4, "p", ("VDD", "PG", "VSS")))
 
 # RESISTOR BANK below the array: ladders N2-T2-G1 and VDD-T4-G3, the taps to G2 and G4,
 # rpull and rsense; one row of equal segments
 Y_BANK = -4.0 - 14 * 0.8 - 1.0 - (SEG_L + 2 * HEAD)
 bank_row(1.0, Y_BANK, [(("N2", "T2", "G1"), [20, 78]), (("T2", "G2"), [10]), (("VDD", "PG"), [3]),
-                       (("VDD", "T4", "G3"), [30, 68]), (("T4", "G4"), [10]), (("CG", "VSS"), [20])], 1.0)
+                       (("VDD", "T4", "G3"), [30, 68]), (("T4", "G4"), [10]), (("CG", "VSS"), [10])], 1.0)
 
 # smoothing capacitors of the static gates, below the column
 cap(X, -34.0, 20.0, "G1", "VSS")  # Cg1
@@ -387,13 +396,17 @@ cap(X, -60.0, 20.0, "G3", "N2")  # Cg3
 # substrate tap ring around the whole core on VSS, joined to the VSS trunk at the bottom
 (bx0, by0), (bx1, by1) = top.bounding_box()
 ring(bx0 - 3.0, by0 - 3.0, bx1 + 3.0, by1 + 3.0, "p", "VSS")
-stack(TRUNK["VSS"], by0 - 3.25, "m1", "m3", "VSS")
-rect("m3", TRUNK["VSS"] - 0.3, by0 - 3.5, TRUNK["VSS"] + 0.3, by0)
+for xv in (TRUNK["VSS"], X_SHIELD):
+    stack(xv, by0 - 3.25, "m1", "m3", "VSS")
+    rect("m3", xv - 0.3, by0 - 3.5, xv + 0.3, by0)
+rect("m3", X_SHIELD - 0.3, by0 - 1.0, X_SHIELD + 0.3, by1 + 1.0)
 
 # TRUNKS and labels
+# CG runs only from the resistor bank up to the clamp
 for net, xt in TRUNK.items():
-    rect("m3", xt - 0.3, by0 - 1.0, xt + 0.3, by1 + 1.0)
-    label("m3", xt, by1, net)
+    top_y = Y_CLAMP + 14.0 if net == "CG" else by1 + 1.0
+    rect("m3", xt - 0.3, by0 - 1.0, xt + 0.3, top_y)
+    label("m3", xt, top_y - 1.0, net)
 
 
 # Wires are not checked by a router, so every registered met2 and met4 wire is compared with
