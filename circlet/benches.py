@@ -108,7 +108,7 @@ def ask10(path, start=5e-6, match=4e-6):
 
 
 def fieldon(path, start=5e-6):
-    """1 if DEMOD is high before the first falling edge of the envelope and stays so, else 0."""
+    """1 if DEMOD is high before the first falling edge of the envelope and stays so, else 0, and when it first went high."""
     wave = read(path, ASK)
     time = wave["time"]
     figures = Figures()
@@ -117,6 +117,8 @@ def fieldon(path, start=5e-6):
         if rising.all():
             raise MeasurementError("no falling edge of the envelope")
         figures["demod_ready"] = int(edges.ready(time, wave["v(demod)"], wave["v(vdd)"], times[~rising][0]))
+    with figures.measuring("ready_us"):
+        figures["ready_us"] = edges.first_high(time, wave["v(demod)"], wave["v(vdd)"]) * 1e6
     return figures
 
 

@@ -119,3 +119,22 @@ def ready(time, values, rail, edge, floor=0.9):
     times, rising = crossings(time[inside], values[inside], rail[inside] / 2)
     level = np.interp(edge, time, values) > np.interp(edge, time, rail) / 2
     return bool(level and rising.all())
+
+
+def first_high(time, values, rail, floor=0.9):
+    """First time, once the rail has reached floor, at which values is above half the rail."""
+    up = np.flatnonzero(rail >= floor)
+    if not up.size:
+        raise MeasurementError(f"the rail never reaches {floor} V")
+    start = up[0]
+    high = np.flatnonzero(values[start:] > rail[start:] / 2)
+    if not high.size:
+        raise MeasurementError("DEMOD is never high once the rail is up")
+    k = start + high[0]
+    if k == start:
+        return float(time[k])
+    # interpolate the crossing of half the rail between the last low and the first high sample
+    a = values[k - 1] - rail[k - 1] / 2
+    b = values[k] - rail[k] / 2
+    return float(time[k - 1] + (time[k] - time[k - 1]) * a / (a - b))
+

@@ -223,7 +223,24 @@ def fieldon(path, demod, demod_initial=0.0, rail_up=2e-6):
 def test_demod_high_before_the_first_edge_is_ready(tmp_path):
     result = run("fieldon", fieldon(tmp_path / "fieldon.dat", [4e-6, FALL + 0.3e-6]))
     assert result.returncode == 0, result.stderr
-    assert figures(result.stdout) == {"demod_ready": 1}
+    found = figures(result.stdout)
+    assert found["demod_ready"] == 1
+    assert found["ready_us"] == pytest.approx(4.0, abs=0.01)
+
+
+def test_demod_already_high_is_ready_when_the_rail_comes_up(tmp_path):
+    found = benches.fieldon(fieldon(tmp_path / "fieldon.dat", [FALL + 0.3e-6], demod_initial=1.0, rail_up=4e-6))
+    assert found["demod_ready"] == 1
+    assert found["ready_us"] == pytest.approx(4.0 * 0.9 / RAIL, abs=0.01)
+
+
+def test_demod_never_high_has_no_ready_time(tmp_path):
+    result = run("fieldon", fieldon(tmp_path / "fieldon.dat", []))
+    assert result.returncode == 1
+    found = figures(result.stdout)
+    assert found["demod_ready"] == 0
+    assert "ready_us" not in found
+    assert "never high" in result.stderr
 
 
 def test_demod_glitch_before_the_first_edge_is_not_ready(tmp_path):
