@@ -168,3 +168,21 @@ above are replaced by cases 12 to 17: the peak and valley holds are gone.
      - depth_pct at LA and the reader coil's 847.5 kHz sideband in dBc, both recorded.
      - not built yet: listed in signoff/pending (backscatter_sideband)
 
+
+Status after the second round, from the sign-off run of `bash .ci/run` on a clean clone
+(2026-12-23, every whole-chip bench on the extracted rectifier core):
+
+- Cases 12 and 15: ask10 has no missed or extra edge at any corner and drive, its worst lag is
+  0.646 us (slow, 0.7 V), and the smallest ENV step is 46.3 mV (fast, 0.7 V).
+- Case 13: demod_mm holds all 30 samples with no missed or extra edge. ask100's worst lag is
+  0.967 us (slow, 0.7 V), after the envelope's sink and average were reworked for it
+  (doc/design_failures.rst).
+- Case 14: offset sigma 2.10 mV, hysteresis 19.9 to 21.3 mV over the corners without
+  mismatch. Over mismatch the hysteresis spreads from 12.4 to 30.6 mV, which the case did not
+  foresee; it is listed in signoff/pending.
+- Case 16: demod_ready is 1 at every corner, and in all 10 samples of `make fieldon-mm`.
+- Case 17: the only preset in the benches is the storage capacitor.
+- Case 18: refrestart settles in 2.9 to 9.9 us; refstart with a 10 ms ramp passes at every
+  crossing (crossings/results.md).
+- Case 19: pump_reverse is 3.28% at fast from the command bench on the schematic.
+- Case 20: not built; signoff/pending lists it.

@@ -29,73 +29,142 @@ node, and each device sits in its own deep n-well pocket with its p-well on the 
 
 ## Results
 
-All figures come from the `signoff run signoff/circlet.toml` of `bash .ci/run` on a clean clone (2026-12-23),
-simulated on the schematic with estimated wire and well loads; nothing is extracted yet. Each
-row holds at every corner (tt 1.2 V 27 C, slow ss 1.0 V 0 C high passives, fast ff 1.95 V 70 C
-low passives) unless it says otherwise, and the worst figure is given with where it occurred.
+Figures come from the `signoff run signoff/circlet.toml` of `bash .ci/run` on a clean clone
+(2026-12-23, 19 min wall, 136 core-minutes on 8 cores). Every whole-chip bench (rectify,
+overdrive, ask10, ask100, demod_mm, fieldon, backscatter, quiescent, clamp_loop) simulates the
+rectifier core's extracted netlist (Magic, capacitance only, 669 coupling capacitors) with the
+other blocks as schematics; signoff's own table calls these "on the schematic" because the
+configuration is of kind models. cmp_offset, refstart and refrestart run on the comparator's
+and the reference's schematics, and pump_leak on the rectifier's schematic, because it reads
+device currents that extraction renumbers. Each row holds at every corner (tt 1.2 V 27 C, slow
+ss 1.0 V 0 C high passives, fast ff 1.95 V 70 C low passives) unless it says otherwise; the
+worst figure is given with where it occurred.
 
-| Row | Figure | Limit | Worst | Where | Status |
-|---|---|---|---|---|---|
-| vout_tt | rectify.vout | at least 1.0 V | 1.409 V | tt, 0.7 V | met |
-| vout | rectify.vout | at least 1.0 V | 1.371 V | slow, 0.7 V | met |
-| pce | rectify.pce_pct | at least 25% | 39.2% | tt, 0.7 V | met |
-| rail_max | overdrive.vdd_max | at most 1.95 V | 1.910 V | slow, 3.0 V | met |
-| ask10_missed | ask10.missed | 0 | 10 | fast, 3.0 V | missed, pending |
-| ask10_extra | ask10.extra | 0 | 1 | slow, 0.7 V | missed, pending |
-| ask10_lag | ask10.lag_us | at most 1 us | 1.94 us | tt, 0.7 V | missed, pending |
-| ask100_missed | ask100.missed | 0 | 0 | all | met |
-| ask100_extra | ask100.extra | 0 | 0 | all | met |
-| ask100_lag | ask100.lag_us | at most 1 us | 0.91 us | slow, 3.0 V | met |
-| cmp_offset | cmp_offset.offset_mv | sigma at most 4 mV | 2.92 mV | tt, 30 samples | met |
-| clk_duty_min | ask10.duty_min_pct | at least 40% | 42.2% | fast, 0.7 V | met |
-| clk_duty_max | ask10.duty_max_pct | at most 60% | 51.2% | slow, 3.0 V | met |
-| clk_missing | ask10.clk_missing | 0 | 0 | all | met |
-| iq | quiescent.iq_ua | at most 6.4 uA | 2.59 uA | tt, 1.0 V | met |
-| clamp_pm | clamp_loop.pm_deg | at least 45 deg | 49.3 deg | slow, heavy shunt current | met |
-| ref_start | refstart.settle_us | at most 50 us | 0 us | all | met |
-| model_vout | model.vout_err_pct | at most 5% | | | no model yet, pending |
-| pce_slow (stretch) | rectify.pce_pct | at least 30% | 39.9% | slow, 0.7 V | met |
-| vout_0p5 (stretch) | rectify.vout | at least 1.0 V | 0.565 V | slow, 0.5 V | missed |
-| pump_reverse | pump_leak.reverse_pct | at most 5% | 3.07% | fast, 0.7 V | met |
-| backscatter_rail | backscatter.vdd_min | at least 0.9 V | 1.125 V | slow, 0.7 V | met |
-| backscatter_depth (reported) | backscatter.depth_pct | none | 0.0031% | slow, 0.7 V | recorded |
-| demod_mm_missed | demod_mm.missed | 0 | 2 | tt, 30 samples | missed, pending |
-| demod_mm_extra | demod_mm.extra | 0 | 1 | tt, 30 samples | missed, pending |
-| ask10_rail | ask10.vdd_min | at least 0.9 V | 1.069 V | slow, 0.7 V | met |
-| ask100_rail | ask100.vdd_min | at least 0.9 V | 1.209 V | fast, 0.7 V | met |
+| Row | Figure | Limit | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|---|
+| vout_tt | rectify.vout | at least 1.0 V | 1.260 V | tt, 0.7 V | extracted core | met |
+| vout | rectify.vout | at least 1.0 V | 1.237 V | slow, 0.7 V | extracted core | met |
+| pce | rectify.pce_pct | at least 25% | 31.0% | tt, 0.7 V | extracted core | met |
+| rail_max | overdrive.vdd_max | at most 1.95 V | 1.920 V | slow, 3.0 V | extracted core | met |
+| ask10_missed | ask10.missed | 0 | 0 | all 9 runs | extracted core | met |
+| ask10_extra | ask10.extra | 0 | 0 | all 9 runs | extracted core | met |
+| ask10_lag | ask10.lag_us | at most 1 us | 0.646 us | slow, 0.7 V | extracted core | met |
+| ask100_missed | ask100.missed | 0 | 0 | all 9 runs | extracted core | met |
+| ask100_extra | ask100.extra | 0 | 0 | all 9 runs | extracted core | met |
+| ask100_lag | ask100.lag_us | at most 1 us | 0.967 us | slow, 0.7 V | extracted core | met, 33 ns to spare |
+| cmp_offset | cmp_offset.offset_mv | sigma at most 4 mV | 2.10 mV | tt, 30 samples | schematic | met |
+| cmp_hyst | cmp_offset.hyst_mv | 18 to 26 mV | 19.9 to 21.3 mV | slow to fast | schematic | met |
+| clk_duty_min | ask10.duty_min_pct | at least 40% | 42.7% | fast, 0.7 V | extracted core | met |
+| clk_duty_max | ask10.duty_max_pct | at most 60% | 51.6% | slow, 0.7 V | extracted core | met |
+| clk_missing | ask10.clk_missing | 0 | 0 | all | extracted core | met |
+| iq | quiescent.iq_ua | at most 6.4 uA | 4.41 uA | tt, 1.0 V | extracted core | met |
+| clamp_pm | clamp_loop.pm_deg | at least 45 deg | 49.4 deg | slow, heavy shunt current | extracted core | met |
+| ref_start | refstart.settle_us | at most 50 us | 0 us | all | schematic | met |
+| ref_restart | refrestart.settle_us | at most 50 us | 9.9 us | slow | schematic | met |
+| demod_mm_missed | demod_mm.missed | 0 | 0 | tt, 30 samples | extracted core | met |
+| demod_mm_extra | demod_mm.extra | 0 | 0 | tt, 30 samples | extracted core | met |
+| demod_ready | fieldon.demod_ready | 1 | 1 | every corner | extracted core | met |
+| ask10_rail | ask10.vdd_min | at least 0.9 V | 0.949 V | slow, 0.7 V | extracted core | met |
+| ask100_rail | ask100.vdd_min | at least 0.9 V | 1.065 V | fast, 0.7 V | extracted core | met |
+| pump_reverse | pump_leak.reverse_pct | at most 5% | 3.28% | fast, 0.7 V | schematic | met |
+| backscatter_rail | backscatter.vdd_min | at least 0.9 V | 1.006 V | slow, 0.7 V | extracted core | met |
+| backscatter_depth (reported) | backscatter.depth_pct | none | 0.0068% | slow, 0.7 V | extracted core | recorded |
+| pce_slow (stretch) | rectify.pce_pct | at least 30% | 32.2% | slow, 0.7 V | extracted core | met |
+| vout_0p5 (stretch) | rectify.vout | at least 1.0 V | 0.503 V | slow, 0.5 V | extracted core | missed |
+| model_vout | model.vout_err_pct | at most 5% | | | | no model yet, pending |
 
-Every row that fails in that run stands in `signoff/pending`, so the verdict of `bash .ci/run`
-on a clean clone is SIGNOFF OPEN: nothing is signed off yet. The 10% ASK recovery is the open design
-problem (see doc/design_failures.rst). The modulation depth at the reader is small because the
-reader's 50 Ohm source dominates its loop at k = 0.02; it is recorded, not bounded.
+The same run gives SIGNOFF OPEN for circlet (model_vout is the one open row, in
+`signoff/pending`) and SIGNOFF PASS for the drawn rectifier (`signoff/rectifier.toml`: DRC
+clean in Magic and KLayout, LVS match, core_vout 1.258 V worst on the extracted core, the
+layout fault caught). Nothing of the front end as a whole is signed off yet.
+
+The rail at 0.7 V drive is lower than in earlier runs: 1.409 V and 39.2% on the first schematic,
+1.321 V and 36.4% on the first extracted core, 1.275 V and 31.7% (tt, a `signoff sim` run of
+rectify) after the demodulator rework, and 1.260 V after the clamp's rework. The blocks draw more
+from the rail than at first: iq was 2.59 uA in the first clean-clone run and is 4.41 uA now,
+mostly the comparator's 2.4 uA tail. The rows still hold, with 49 mV to spare in ask10_rail at slow.
+
+### Demodulator design figures
+
+These are read off the waveforms, not judged by signoff:
+
+- ENV step of a 10% dip (ask10.env_step_mv, printed beside the ask10 figures of the same
+  run): 46.3 mV at fast, 0.7 V, the smallest, to 66.9 mV at slow, 1.4 V; 48.8 and 48.9 mV at tt
+  and slow, 0.7 V.
+- DEMOD first high after field-on (fieldon.ready_us, same run): 30.6, 33.3 and 38.1 us at
+  fast, tt and slow, before the first data edge at 80 us.
+- ENV ripple at the carrier, in idle: at most 2.3 mV peak (fast, 3 V drive), from the same ask10
+  runs, as ENV less its one-period moving average; the script that read it is not part of the
+  project.
+- AVG time constant: 3.2 us at tt, 2.6 us at fast and 3.9 us at slow, from block runs of the
+  envelope alone (a 10% step, the exponential fitted between two points), not committed. The
+  plan's 3 to 5 us holds at tt and slow; at fast it is 2.6 us, and a longer average made DEMOD
+  rise late after a short pause (doc/design_failures.rst).
+- The comparator's hysteresis spreads from 12.4 to 30.6 mV over the 30 mismatch samples of
+  cmp_offset (listed in `signoff/pending`).
+- Field-on over mismatch: `make fieldon-mm` (fieldon at tt over 10 mismatch samples, outside
+  CI, 2026-12-23) gave demod_ready = 1 in all 10, with DEMOD first high 32.8 to 33.8 us after
+  field-on.
+
+### Crossings
+
+`make crossings` runs each block's shortest benches once, outside CI, at the crossings of the
+corners; crossings/results.md holds every run, generated by crossings/run.py. The runs of
+2026-12-23: the clamp and pump benches (clamp_loop, overdrive, rectify) on the present core; the
+reference, loadmod, clock, comparator and envelope benches on the core before the clamp's rework
+(commit efc8bac), whose whole-chip figures differ from the present ones only through that block.
+
+| Case | Result |
+|---|---|
+| slow at 70 C | every run passes; rectify 1.254 V and 31.1%, ask10 and demod_mm without a missed or extra edge |
+| fast at 0 C | every run passes; overdrive 1.883 V |
+| fast at 70 C, 1.0 V rail | the reference and comparator runs pass; whole-chip benches not run, since the pump makes their rail |
+| ss, 0 C, low poly and MIM (crossings/crossings.toml) | overdrive 1.984 V, over 1.95 V; clamp_loop's light-current point has no unity-gain crossing, so no margin; every other run passes. Listed in `signoff/pending` |
+| ff, 70 C, high poly and MIM | every run passes; clamp margin 70 deg |
+
+Before the clamp's rework, clamp_loop failed at slow, 70 C (33.2 deg) and fast, 0 C (32.3 deg);
+the rework (doc/design_failures.rst) came out of those runs and the same figure at the corners.
 
 ### Run times
 
-Wall time of each run at tt in the same sign-off run, with eight runs sharing eight cores, against
-the CPU plan of the architecture. The whole spec check took 592 s and about 80 core-minutes,
-against 140 planned.
+Wall time of each run in the same sign-off run, with eight runs sharing eight cores. The spec
+check took 1027 s; the rectifier configuration 89 s.
 
-| Bench | Runs | tt run time | Plan per run |
+| Bench | Runs | Run time | Plan per run |
 |---|---|---|---|
-| rectify | 6 | 145 s (0.7 V), 134 s (0.5 V) | under 2 min |
-| overdrive | 3 | 58 s | under 2 min |
-| backscatter | 1 | 181 s (slow, 200 us) | under 2 min |
-| ask10 | 9 | 182 s, 198 s, 217 s (0.7, 1.4, 3.0 V) | under 3 min |
-| ask100 | 9 | 55 s, 60 s, 67 s | under 2 min |
-| demod_mm | 30 | about 31 s a sample | under 1 min |
-| cmp_offset | 30 | 2 s a sample | under 20 s |
-| quiescent | 1 | 3 s | |
-| pump_leak | 1 | 6 s (fast) | |
-| clamp_loop, refstart | 3 each | under 1 s | |
+| rectify | 6 | 175 to 211 s | under 2 min |
+| overdrive | 3 | 73 to 81 s | under 2 min |
+| backscatter | 1 | 259 s (slow, 200 us) | under 2 min |
+| ask10 | 9 | 282 to 362 s | under 3 min |
+| ask100 | 9 | 98 to 128 s | under 2 min |
+| demod_mm | 30 | 61 to 72 s a sample | under 1 min |
+| fieldon | 3 | 75 to 77 s | |
+| cmp_offset | 33 | 2 to 3 s | under 20 s |
+| quiescent | 1 | 5 s | |
+| pump_leak | 1 | a few seconds (fast; a command bench) | |
+| clamp_loop, refstart, refrestart | 3 each | about 1 s | |
+| pump (rectifier configuration) | 3 | within the 89 s spec check | |
 
-rectify, backscatter and ask10 run over their plan by up to a minute under full load.
+ask10, rectify and backscatter run over their plan by one to three minutes under full load, and
+demod_mm by up to 12 s; the whole CI stays under its 30-minute aim.
 
+## Layout
+
+The rectifier core is drawn by layout/rectifier.py (gdstk) into build/gds/rectifier.gds by
+`make layout`, which .ci/run calls before the sign-off: C1 to C3 as one 7 x 8 array of 30 um MIM
+units with a ring of dummies, the pump devices in their p-well pockets, the resistor ladders as
+one row of equal 50 um poly segments, the clamp, and vertical met3 trunks with every port
+labelled. 296 x 336 um, 0.0995 mm2. `make layout-png` draws doc/rectifier_layout.png with
+KLayout's Python module.
+
+![rectifier core](doc/rectifier_layout.png)
 
 ## Setting up
 
-The project needs ngspice, the SKY130 kit under `PDK_ROOT`, Python 3.11 with numpy and pytest,
-and `signoff`, the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is
-signed off; SIGNOFF OPEN means every failure is on the list in `signoff/pending`.
+The project needs ngspice, Magic, Netgen and KLayout, the SKY130 kit under `PDK_ROOT`,
+Python 3.11 with numpy, pytest and gdstk, and `signoff`, the project's sign-off tool. Only a
+run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on the
+list in `signoff/pending`, which .ci/run prints at its end.
 
 Main job, the rail and PCE at 0.7 V drive at the typical corner (prints vout and pce_pct):
 
@@ -115,4 +184,7 @@ Tests, then the whole sign-off on every configuration in `signoff/`, as CI runs 
 | tests/ | pytest tests of circlet |
 | sizing/ | gm/ID sweep script and its generated tables (`make tables`) |
 | signoff/ | sign-off configuration, the locked limits and the list of open items |
-| doc/ | design review table and design failure notes |
+| layout/ | the gdstk script of the rectifier core and the script of its picture |
+| crossings/ | crossing runs outside CI (`make crossings`) and their generated results |
+| sweeps/ | the field-on mismatch sweep outside CI (`make fieldon-mm`) |
+| doc/ | design review table, design failure notes and the layout picture |
