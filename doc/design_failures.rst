@@ -170,7 +170,8 @@ Carrier ripple on ENV at slow, 3 V drive
   pair's gate. A block run with 12 mV of ripple on a 1.873 V rail gave 4.5 mV peak to peak
   on ENV, and 1.7 mV at 1.15 V. Fix: 0.13 pF of MIM on ENV, with a third follower sink and a
   w=1.5 follower so that ENV keeps its level and the falling edge its speed; the same block run
-  gives 1.8 mV peak to peak.
+  gives 1.8 mV peak to peak. The follower and sink were reworked again for ask100 (below); the
+  ask10 waveforms then show at most 2.3 mV peak, at fast, 3 V drive.
 
 First data edge too early for fieldon
   With the first edge 30 us after field-on from an empty rail, the rail was at 0.92 V and the
@@ -216,7 +217,7 @@ Clamp loop margin lost on the drawn core
   ladder tap T4: the CG trunk ran beside both over the whole 336 um height, and CG, at 0.9 MOhm,
   turned the CG to PG coupling into a Miller load. Moving CG next to a VSS shield line took
   the margin only to 33 deg, because the schematic itself had 6 deg to spare. Fix: rsense of
-  0.45 MOhm with a w=2 sense diode (same knee, CG pole twice as high), the shunt at w=28, l=0.25
+  0.45 MOhm with a w=2 sense diode (nearly the same knee, CG pole twice as high), the shunt at w=28, l=0.25
   (half the gate load on PG), PG with a spare pitch on each side, and the CG trunk only as long
   as it needs to be. Extracted: 49.4, 53.5 and 59.7 deg; overdrive 1.920 V at slow. A first
   try with a 100 kOhm gain-stage load gave 51.5 deg but a 1.967 V rail at slow, over 1.95 V.
