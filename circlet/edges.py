@@ -127,14 +127,9 @@ def first_high(time, values, rail, floor=0.9):
     if not up.size:
         raise MeasurementError(f"the rail never reaches {floor} V")
     start = up[0]
-    high = np.flatnonzero(values[start:] > rail[start:] / 2)
-    if not high.size:
+    if values[start] > rail[start] / 2:
+        return float(time[start])
+    times, rising = crossings(time[start:], values[start:], rail[start:] / 2)
+    if not rising.any():
         raise MeasurementError("DEMOD is never high once the rail is up")
-    k = start + high[0]
-    if k == start:
-        return float(time[k])
-    # interpolate the crossing of half the rail between the last low and the first high sample
-    a = values[k - 1] - rail[k - 1] / 2
-    b = values[k] - rail[k] / 2
-    return float(time[k - 1] + (time[k] - time[k - 1]) * a / (a - b))
-
+    return float(times[rising][0])
