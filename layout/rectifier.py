@@ -75,15 +75,19 @@ def wire(layer, x0, y0, x1, y1, net, w=0.3):
 # The clamp's gate nodes sit on quiet neighbours: PG between VDD and SENSE with a spare pitch on
 # each side, and CG (0.45 MOhm to VSS) last, 2.4 um from a VSS shield line, since 25 fF from PG
 # and from a ladder tap along the whole trunk took the clamp loop's phase margin from 51 to 30 deg.
-NETS = ["VSS", "LA", "RFX", "N2", "N3", "G1", "G2", "G3", "G4", "T2", "T4", "VDD", "PG", "SENSE", "CG"]
+SLOTS = ["VSS", "LA", "RFX", "N2", "N3", "G1", "G2", "G3", "G4", "T2", "T4", "VDD", "PG", "SENSE", "shield", "CG"]
+SPARE = {"PG": 1.2, "SENSE": 1.2, "CG": 1.2}  # space left before these trunks
 PITCH_MIM = 32.0
 COLS, ROWS = 7, 8
 ARRAY_W = COLS * PITCH_MIM - 1.6
 X_TRUNK0 = ARRAY_W + 4.0
-TRUNK = {net: X_TRUNK0 + 1.2 * k + (1.2 if k >= NETS.index("PG") else 0.0) + (1.2 if k > NETS.index("PG") else 0.0)
-         for k, net in enumerate(NETS)}
-X_SHIELD = TRUNK["CG"]
-TRUNK["CG"] = X_SHIELD + 2.4
+TRUNK = {}
+x_slot = X_TRUNK0
+for k, slot in enumerate(SLOTS):
+    if k:
+        x_slot += 1.2 + SPARE.get(slot, 0.0)
+    TRUNK[slot] = x_slot
+X_SHIELD = TRUNK.pop("shield")  # a second VSS line
 X_COL = TRUNK["CG"] + 4.0  # left edge of the device column
 
 
@@ -181,8 +185,9 @@ def mos(x, y, w, l, nf, kind, nets, lvt=False):
         gx = x + sd + i * pitch
         rect("poly", gx, y - 0.13, gx + l, y + w + 0.64)
         rect("licon", gx + l / 2 - 0.085, y + w + 0.39, gx + l / 2 + 0.085, y + w + 0.56)
-    # below l = 0.35 the end gate contacts need the bar to run on past their fingers
-    ext = 0.05 if l < 0.35 else 0.0
+    # the end gate contacts sit centred on their fingers; li must enclose them by 0.08 um (li.5),
+    # so the bar runs on past a finger narrower than that allows (0.01 um beyond the rule)
+    ext = max(0.0, 0.085 + 0.08 + 0.01 - l / 2)
     rect("poly", x + sd - ext, y + w + 0.31, xd1 - sd + ext, y + w + 0.64)
     rect("npc", x + sd - ext - 0.1, y + w + 0.29, xd1 - sd + ext + 0.1, y + w + 0.66)
     xg = x - 1.0
