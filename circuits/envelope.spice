@@ -44,7 +44,7 @@ xms2 envr NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=
 xms3 envr NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ iu sink
 xms4 envr NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ iu sink
 xms5 envr NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ iu sink
-xms6 envr NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ iu sink: 0.6 uA into 0.9 pF falls 0.65 V/us
+xms6 envr NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ iu sink: by I/C, 0.6 uA into the 0.9 pF of hold and filter falls 0.65 V/us
 xce envr VSS sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 0.58 pF hold
 
 * RIPPLE FILTER

@@ -284,7 +284,7 @@ xrg4_9 rg4_9 G4 VSS sky130_fd_pr__res_high_po w=0.35 l=50
 * 2 mA knee at 1.82 V tt, 1.70 V fast, 1.92 V slow: one pfet diode plus the nfet threshold of the gain stage.
 * pfet_01v8 and nfet_01v8 spread least over corners; a pfet_01v8_lvt stack spread 0.9 V.
 xmsense CG CG SENSE SENSE sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* rsense: 10 segments (500 um), 0.45 MOhm with a w=2 sense diode: the knee of 0.9 MOhm and w=1,
+* rsense: 10 segments (500 um), 0.45 MOhm with a w=2 sense diode: about the knee of 0.9 MOhm and w=1,
 * with the CG pole twice as high, above the loop's crossover with the drawn wiring on CG
 xrsense_0 CG rsense_1 VSS sky130_fd_pr__res_high_po w=0.35 l=50
 xrsense_1 rsense_1 rsense_2 VSS sky130_fd_pr__res_high_po w=0.35 l=50
