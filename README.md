@@ -104,7 +104,12 @@ These are read off the waveforms, not judged by signoff:
   cmp_offset (listed in `signoff/pending`).
 - Field-on over mismatch: `make fieldon-mm` (fieldon at tt over 10 mismatch samples, outside
   CI, 2026-12-23) gave demod_ready = 1 in all 10, with DEMOD first high 32.8 to 33.8 us after
-  field-on.
+  field-on. demod_ready judges DEMOD only once the rail has reached 0.9 V, where the blocks are
+  specified to work. Below that, the waveforms show DEMOD low for 3 to 4 us while the
+  reference starts (rail 0.53 to 0.72 V; tt, fast and the mismatch samples), and at slow it
+  toggles twice between 0.77 and 0.81 V; logic that reads DEMOD must hold it in reset until the
+  rail is up (fieldon runs of the CI-equivalent `signoff sim` at each corner and of `make
+  fieldon-mm`, extracted core, read by their half-rail crossings).
 
 ### Crossings
 
