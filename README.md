@@ -101,7 +101,11 @@ These are read off the waveforms, not judged by signoff:
   plan's 3 to 5 us holds at tt and slow; at fast it is 2.6 us, and a longer average made DEMOD
   rise late after a short pause (doc/design_failures.rst).
 - The comparator's hysteresis spreads from 12.4 to 30.6 mV over the 30 mismatch samples of
-  cmp_offset (listed in `signoff/pending`).
+  cmp_offset (listed in `signoff/pending`). demod_mm prints its lag beside the judged counts:
+  0.60 to 1.20 us over the 30 samples (`signoff sim` of demod_mm at tt, extracted core). The
+  1.20 us is sample 15's rise after the 10% dip, where AVG has caught up with the dipped ENV
+  and the sample's offset takes most of the half hysteresis; no row bounds demod_mm's lag, but
+  ask10_lag's 1 us would not hold for that sample.
 - Field-on over mismatch: `make fieldon-mm` (fieldon at tt over 10 mismatch samples, outside
   CI, 2026-12-23) gave demod_ready = 1 in all 10, with DEMOD first high 32.8 to 33.8 us after
   field-on. demod_ready judges DEMOD only once the rail has reached 0.9 V, where the blocks are
