@@ -1,7 +1,7 @@
 CONFIG := signoff/circlet.toml
 CORNER ?= tt
 
-.PHONY: rectify test pytest signoff tables frames bench crossings fieldon-mm clean layout layout-png
+.PHONY: rectify test pytest signoff tables frames bench crossings fieldon-mm clean layout layout-png model
 
 # Main job: the rail and PCE at 0.7 V drive, typical corner
 rectify:
@@ -28,6 +28,13 @@ crossings:
 # DEMOD's field-on state over 10 mismatch samples at tt, outside CI (about 4 min a sample)
 fieldon-mm: layout
 	signoff sim sweeps/fieldon_mm.toml fieldon --corner tt --samples 10 -j 8 --out build/sweeps/fieldon_mm
+
+# The Verilog-A model, compiled by OpenVAF for ngspice
+model: build/models/circlet.osdi
+
+build/models/circlet.osdi: models/circlet.va
+	mkdir -p build/models
+	openvaf models/circlet.va -o $@
 
 # Generated inputs
 tables:

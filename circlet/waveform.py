@@ -7,8 +7,8 @@ class WaveformError(Exception):
     """A waveform file that is missing, incomplete or not ngspice wrdata."""
 
 
-def read(path, columns):
-    """Read an ngspice wrdata file into arrays keyed "time" and each of columns.
+def read(path, columns, scale="time"):
+    """Read an ngspice wrdata file into arrays keyed by scale (the first column) and each of columns.
 
     The file must be written with wr_singlescale and wr_vecnames. Names
     match case-insensitively.
@@ -32,8 +32,8 @@ def read(path, columns):
 
     # Header
     header = [name.lower() for name in lines[0][1]]
-    if header[0] != "time":
-        fail(f"header starts with '{lines[0][1][0]}', not 'time'")
+    if header[0] != scale:
+        fail(f"header starts with '{lines[0][1][0]}', not '{scale}'")
     for name in header:
         if header.count(name) > 1:
             fail(f"column '{name}' appears twice; write with 'set wr_singlescale'")
@@ -64,9 +64,9 @@ def read(path, columns):
     time = data[:, 0]
     backwards = np.diff(time) < 0
     if backwards.any():
-        fail(f"line {rows[np.argmax(backwards) + 1][0]}: time goes backwards")
+        fail(f"line {rows[np.argmax(backwards) + 1][0]}: {scale} goes backwards")
 
-    wave = {"time": time}
+    wave = {scale: time}
     for name in columns:
         wave[name] = data[:, header.index(name.lower())]
     return wave
