@@ -36,6 +36,14 @@ tables:
 frames:
 	python3 benches/frames.py
 
+# Device sizes from the gm/ID tables and the budgets
+.PHONY: sizing
+sizing:
+	python3 sizing/pump.py
+	python3 sizing/comparator.py
+	python3 sizing/reference.py
+	python3 sizing/envelope.py
+
 # The drawn rectifier core (gdstk): build/gds/rectifier.gds
 layout:
 	python3 layout/rectifier.py build/gds/rectifier.gds

@@ -1,0 +1,92 @@
+import math
+
+import lookup
+from lookup import Run, Size
+
+SINK = "nfet_01v8"
+SOURCES = ("pfet_01v8", "pfet_01v8_lvt")
+UNIT = (1.0, 4.0)  # W, L of every bias unit
+MULTIPLIER = 4
+IU = 100e-9
+BUDGET = 0.5e-6
+RAIL_MIN = 0.9
+
+# One res_high_po segment, w 0.35 l 50, at tt and 27 C is 325 Ohm/sq over a 0.326 um effective
+# width plus the head term (SkyWater SKY130 device models, res_high_po)
+SEGMENT = 50.7e3
+SEGMENT_SIZE = (0.35, 50.0)
+
+# SET BY SIMULATION
+RELEASE = ("pfet_01v8_lvt", 0.42, 8.0)
+
+# RUNS
+SIGNOFF = "clean-clone sign-off run"
+RESTART = Run("refrestart", "settle_us 9.9 us", "slow", "schematic", SIGNOFF)
+RESTART_BEFORE = Run("refrestart", "settle_us 29.9 us with a MOS hold on SX", "slow", "schematic",
+                     "failure note 'Slow reference restart after a brown-out'")
+OPERATING_POINT = Run("reference operating point", "RS at 51.2 mV, 201 nA from the rail", "tt, 27 C, 1.0 V rail",
+                      "schematic", "ngspice op of the cell alone, deck not committed")
+QUIESCENT = Run("quiescent", "iq_ua 4.41 uA", "tt, 1.0 V", "extracted core", SIGNOFF)
+
+
+def size(folder=lookup.FOLDER):
+    report = lookup.Report()
+    width, length = UNIT
+    density = IU / width
+
+    # UNITS
+    report.say(f"BIAS UNITS (W {width:g} L {length:g}, {IU * 1e9:g} nA)")
+    report.say(f"  core {2 * IU * 1e6:g} uA of the {BUDGET * 1e6:g} uA budget")
+    sink = lookup.load(SINK, folder)
+    vgs = {corner: sink.sweep(corner, length).vgs_at(density) for corner in lookup.CORNERS}
+    gm_id = {corner: sink.sweep(corner, length).gm_id_at(density) for corner in lookup.CORNERS}
+    report.say(f"  NB, {SINK}: VGS {lookup.corners_text(vgs, 'V')}")
+    report.say(f"      gm/ID {lookup.corners_text(gm_id, '/V', 1)}")
+    source = None
+    for device in SOURCES:
+        table = lookup.load(device, folder)
+        vgs = {corner: table.sweep(corner, length).vgs_at(density) for corner in lookup.CORNERS}
+        fits = max(vgs.values()) < RAIL_MIN
+        report.say(f"  PB, {device}: |VGS| {lookup.corners_text(vgs, 'V')}"
+                   f"{'' if fits else f', above the {RAIL_MIN} V rail'}")
+        if fits and source is None:
+            source = device
+    if source is None:
+        raise SystemExit(f"error: no source device fits the {RAIL_MIN} V rail")
+    report.add(Size("reference", "NB diode", "xm1", 1, SINK, width, length, set_by="chosen"))
+    report.add(Size("reference", f"multiplier, K = {MULTIPLIER}", "xm2[a-z]", MULTIPLIER, SINK, width, length,
+                    set_by="chosen"))
+    report.add(Size("reference", "PB units", "xm[34]", 2, source, width, length, set_by="chosen, table"))
+
+    # DEGENERATION
+    # The multiplier's body is on VSS, where deep weak inversion would give UT ln K. The units run
+    # at a gm/ID near 20, and n UT ln K is the estimate that the core's operating point bears out.
+    core = sink.sweep("tt", length)
+    slope = core.slope_factor()
+    drop = slope * lookup.thermal_voltage("tt") * math.log(MULTIPLIER)
+    segments = round(drop / IU / SEGMENT)
+    resistance = segments * SEGMENT
+    report.say()
+    report.say("DEGENERATION (res_high_po)")
+    report.say(f"  n {slope:.3f} at tt from the {SINK} L {length:g} sweep: n UT ln {MULTIPLIER} = {drop * 1e3:.1f} mV, "
+               f"{drop / IU / 1e3:.0f} kOhm for {IU * 1e9:g} nA")
+    report.say(f"  {segments} segments of {SEGMENT / 1e3:g} kOhm: {resistance / 1e3:.0f} kOhm, "
+               f"{resistance * IU * 1e3:.1f} mV at {IU * 1e9:g} nA")
+    spread = {corner: sink.sweep(corner, length).slope_factor() * lookup.thermal_voltage(corner)
+              * math.log(MULTIPLIER) / resistance * 1e9 for corner in lookup.CORNERS}
+    report.say(f"  Iu with the resistor at tt: {lookup.corners_text(spread, 'nA', 1)}")
+    report.add(Size("reference", "degeneration", r"xr\d+", segments, "res_high_po", *SEGMENT_SIZE))
+    report.check(OPERATING_POINT)
+    report.check(QUIESCENT)
+
+    # START-UP
+    report.say()
+    report.say("START-UP RELEASE (sized by simulation)")
+    report.say("  weak, so that PB riding up with a returning rail does not release SX before the core runs")
+    report.add(Size("reference", "start-up release", "xs2", 1, *RELEASE, set_by="simulation",
+                    runs=(RESTART, RESTART_BEFORE)))
+    return report
+
+
+if __name__ == "__main__":
+    lookup.main(size)

@@ -168,6 +168,54 @@ KLayout's Python module.
 
 ![rectifier core](doc/rectifier_layout.png)
 
+## Sizing
+
+The sizes in circuits/ start from gm/ID tables that sizing/gmid.py sweeps in ngspice (`make
+tables`). Each table gives |ID| per um of width and gm/ID against |VGS| at |VDS| = 0.1 V, with
+source and body at 0 V, at tt, ss and ff. `make sizing` runs one script per block
+(sizing/pump.py, comparator.py, reference.py and envelope.py). Each reads the tables through
+sizing/lookup.py, works from the block's budget and prints the figures behind every size, then a
+list of the sizes with what set each one. tests/test_sizing.py checks that every listed size is
+the one in the netlist, instance for instance, and that a missing or garbled table stops the
+scripts with an error.
+
+We size these from the tables and the budgets:
+
+- Pump stages. L 0.5 is the shortest length whose forward to reverse current ratio at ff is
+  within 90% of the best. W comes from 25 uA a stage at a forward drive of 0.5 V and is rounded
+  down to four 15 um fingers, because the reverse charge bounds it from above. The drive is a
+  chosen value between the bias plus the forward drop (0.475 V at tt) and that sum plus the
+  largest forward body bias that the slope factor allows.
+- Comparator input pair. The pfet_01v8_lvt Pelgrom coefficient and the 2 mV offset target, less
+  the load diodes' part, ask for about 96 um2 a side. W/L 50 is a choice, and L rounded up to
+  0.1 um gives W 70 and L 1.4. The load ratio k = 4/3 is the one ratio whose 2 n UT ln k lies
+  inside 18 to 26 mV at every corner.
+- Reference. The PB unit is a pfet_01v8_lvt, since a pfet_01v8 unit needs more than the 0.9 V
+  rail for 100 nA. The degeneration is ten res_high_po segments, from n UT ln 4 at 100 nA.
+- Pump capacitors. An output resistance of 15 kOhm would need 10.8 units a capacitor, but the
+  drawn array holds ten, which gives 16.2 kOhm by 4 / (f C). The rail rows hold with them.
+
+These sizes were set by simulation. The scripts print the figure of each run with its bench,
+corner and netlist.
+
+| Block | Sizes | Runs that set them |
+|---|---|---|
+| clamp | shunt W 28 L 0.25, gain stage W 6 L 0.5, sense diode W 2 L 2 | clamp_loop and overdrive at slow, extracted core |
+| comparator | tail of 12 sources W 2 L 4 (2.4 uA), load units W 4 L 0.6 | ask10 at slow and fast, 0.7 V, whole chip (the note names no netlist), and cmp_offset at fast, 70 C on a 1.0 V rail, schematic (design failure 'Comparator too slow at 1.2 uA') |
+| envelope | follower W 4 L 1, six sinks, hold and ripple filter capacitors | ask100 at slow, 0.7 V, extracted core (design failure 'DEMOD late after a short 100% pause'), and for the capacitor on ENV a block run on the schematic (design failure 'Carrier ripple on ENV at slow, 3 V drive') |
+| reference | start-up release W 0.42 L 8 | refrestart at slow, schematic |
+
+Note the gaps:
+
+- The comparator's offset estimate counts only the load diodes and comes to 1.98 mV, under the
+  2 mV design target, while the cmp_offset row is above it and within the specification's limit.
+- The pump capacitors are over the 15 kOhm budget by the formula above.
+- The envelope's sinks draw 0.6 uA against the envelope's 0.3 uA line in the quiescent budget.
+  The iq row holds.
+- No script covers the gate-bias ladders and capacitors, the clamp's resistors, the comparator's
+  second stage and inverter, the envelope's attenuator, clamp and average, or the clock and
+  loadmod blocks.
+
 ## Setting up
 
 The project needs ngspice, Magic, Netgen and KLayout, the SKY130 kit under `PDK_ROOT`,
@@ -191,7 +239,7 @@ Tests, then the whole sign-off on every configuration in `signoff/`, as CI runs 
 | benches/ | ngspice testbenches, the reader and antenna model (field.spice) and the ASK frame generator (frames.py) |
 | circlet/ | Python package that turns bench waveforms into figures, run as each bench's post script |
 | tests/ | pytest tests of circlet |
-| sizing/ | gm/ID sweep script and its generated tables (`make tables`) |
+| sizing/ | gm/ID sweep script, its generated tables (`make tables`) and the sizing scripts (`make sizing`) |
 | signoff/ | sign-off configuration, the locked limits and the list of open items |
 | layout/ | the gdstk script of the rectifier core and the script of its picture |
 | crossings/ | crossing runs outside CI (`make crossings`) and their generated results |
