@@ -1,4 +1,4 @@
-backscatter: rail and reader current while LM toggles at 847.5 kHz
+backscatter: rail, LA depth and reader sideband while LM toggles at fc/16 (847.5 kHz)
 .include field.spice
 .include reader.spice
 .include ../circuits/frontend.spice
@@ -10,7 +10,9 @@ rload VDD 0 120k
 .include loads.spice
 
 * subcarrier from 10 us, through a kit inverter from the rail
-vlmwave lmwave 0 pulse(1 0 10u 5n 5n 590n 1.18u)
+* The period is exactly 16 carrier periods, so carrier and sidebands fall on DFT bins.
+.param t_subcarrier = {16/f_carrier}
+vlmwave lmwave 0 pulse(1 0 10u 5n 5n {t_subcarrier/2 - 5n} {t_subcarrier})
 blmin lmin 0 v = v(VDD) * v(lmwave)
 xlmdrive lmin 0 0 VDD VDD LM sky130_fd_sc_hd__inv_1
 
@@ -22,10 +24,10 @@ ac lin 1 13.56meg 13.56meg
 let scale = 1 / mag(v(lafree))
 alterparam gain = $&scale
 reset
-save v(vdd) v(lm) v(src) v(rdr)
+save v(vdd) v(lm) v(la) v(src) v(rdr)
 tran 1n 200u 0 1n
 set wr_singlescale
 set wr_vecnames
-wrdata backscatter.dat v(vdd) v(lm) v(src) v(rdr)
+wrdata backscatter.dat v(vdd) v(lm) v(la) v(src) v(rdr)
 .endc
 .end

@@ -58,9 +58,9 @@ def parser():
     command = bench(benches.fieldon, "demod_ready from time v(la) v(vdd) v(demod)")
     start(command, 5e-6)
 
-    command = bench(benches.backscatter, "vdd_min, depth_pct from time v(vdd) v(lm) v(src) v(rdr)")
+    command = bench(benches.backscatter, "vdd_min, depth_pct, sideband_dbc, upper_dbc, lower_dbc "
+                    "from time v(vdd) v(lm) v(la) v(src) v(rdr)")
     start(command, 20e-6)
-    command.add_argument("--source-ohm", type=positive, default=50.0, help="reader source resistance, ohm (default 50)")
 
     command = bench(benches.pump_leak, "reverse1_pct to reverse4_pct, reverse_pct from time v(la) i1 i2 i3 i4")
     command.add_argument("--window", type=positive, default=5e-6, help="last seconds measured (default 5e-6)")

@@ -2,7 +2,7 @@ from contextlib import contextmanager
 
 import numpy as np
 
-from circlet import clock, edges, power
+from circlet import clock, edges, power, spectrum
 from circlet.cycles import MeasurementError, carrier_cycles, clip, extremes, mean, tail
 from circlet.waveform import read
 
@@ -122,16 +122,27 @@ def fieldon(path, start=5e-6):
     return figures
 
 
-def backscatter(path, start=20e-6, source_ohm=50.0):
-    """Lowest rail and reader current modulation depth while LM toggles."""
-    wave = read(path, ["v(vdd)", "v(lm)", "v(src)", "v(rdr)"])
-    time, rail = wave["time"], wave["v(vdd)"]
+def backscatter(path, start=20e-6):
+    """Lowest rail, LA depth and the reader current's subcarrier sidebands while LM toggles."""
+    wave = read(path, ["v(vdd)", "v(lm)", "v(la)", "v(src)", "v(rdr)"])
+    time, rail, switch = wave["time"], wave["v(vdd)"], wave["v(lm)"]
     figures = Figures()
     with figures.measuring("vdd_min"):
         figures["vdd_min"] = minimum_after(time, rail, start)
     with figures.measuring("depth_pct"):
-        current = (wave["v(src)"] - wave["v(rdr)"]) / source_ohm
-        figures["depth_pct"] = power.depth_pct(time, current, wave["v(lm)"], rail, start)
+        figures["depth_pct"] = power.depth_pct(time, wave["v(la)"], switch, rail, start)
+
+    # The source resistance scales carrier and sidebands alike, so the voltage across it will do.
+    sides = {"upper_dbc": "upper sideband", "lower_dbc": "lower sideband"}
+    with figures.measuring("sideband_dbc", *sides):
+        period = spectrum.switch_period(time, switch, rail, start)
+        if abs(period * spectrum.SUBCARRIER - 1) > 1e-3:
+            raise MeasurementError(f"v(lm) toggles every {period:.6g} s, not every 16 carrier periods")
+        carrier, upper, lower = spectrum.sidebands(time, wave["v(src)"] - wave["v(rdr)"], start)
+        figures["sideband_dbc"] = spectrum.dbc(max(upper, lower), carrier, "sideband")
+        for (name, about), level in zip(sides.items(), (upper, lower)):
+            with figures.measuring(name):
+                figures[name] = spectrum.dbc(level, carrier, about)
     return figures
 
 

@@ -65,6 +65,30 @@ def extremes(time, values, bounds):
     return highest, lowest
 
 
+def peaks(time, values, bounds):
+    """Time and value of the highest point in each window between consecutive bounds.
+
+    The highest sample and its two neighbours are fitted with a parabola, so
+    the peak does not depend on where the time steps fall.
+    """
+    index = np.searchsorted(time, bounds)
+    if np.any(index[1:] - index[:-1] < 1) or index[-1] >= time.size:
+        raise MeasurementError("a carrier cycle holds no sample")
+    top = np.array([first + np.argmax(values[first:last]) for first, last in zip(index[:-1], index[1:])])
+    top = np.clip(top, 1, time.size - 2)
+    before, after = time[top - 1] - time[top], time[top + 1] - time[top]
+    rise, fall = values[top - 1] - values[top], values[top + 1] - values[top]
+    with np.errstate(divide="ignore", invalid="ignore"):
+        left, right = rise / before, fall / after
+        curve = (right - left) / (after - before)
+        slope = left - curve * before
+        shift = -slope / (2 * curve)
+    fitted = (curve < 0) & np.isfinite(shift) & (shift >= before) & (shift <= after)
+    shift = np.where(fitted, shift, 0.0)
+    height = np.where(fitted, values[top] + slope * shift + curve * shift**2, values[top])
+    return time[top] + shift, height
+
+
 def clip(time, values, start, stop):
     """Samples in [start, stop], with values interpolated at both ends."""
     if not time[0] <= start < stop <= time[-1]:

@@ -1,6 +1,6 @@
 import numpy as np
 
-from circlet.cycles import MeasurementError, centres, extremes, mean, positive_integral, windows
+from circlet.cycles import MeasurementError, carrier_cycles, crossings, mean, peaks, positive_integral
 
 
 def efficiency_pct(time, antenna, current, rail, load, start, stop):
@@ -23,20 +23,27 @@ def reverse_pct(time, current, start, stop):
     return 100 * positive_integral(time, -current, start, stop) / forward
 
 
-def depth_pct(time, current, switch, rail, start):
-    """Modulation depth of the reader coil current in percent, per carrier window after start.
+def depth_pct(time, antenna, switch, rail, start):
+    """Drop of the antenna peak from switch off to switch on, in percent of the off peak.
 
-    A window is on when the switch is above half the rail at its centre;
-    depth compares the mean current amplitude of on and off windows.
+    Each state is read at the last carrier peak before the switch crosses half
+    the rail to leave it, where the antenna has settled furthest. The result
+    is negative if the peak rises with the switch on.
     """
-    bounds = windows(time, start)
-    highest, lowest = extremes(time, current, bounds)
-    amplitude = (highest - lowest) / 2
-    middle = centres(bounds)
-    on = np.interp(middle, time, switch) > np.interp(middle, time, rail) / 2
-    if on.all() or not on.any():
-        raise MeasurementError(f"v(lm) stays {'on' if on.all() else 'off'} after {start:.4g} s")
-    on_amplitude, off_amplitude = amplitude[on].mean(), amplitude[~on].mean()
-    if off_amplitude <= 0:
-        raise MeasurementError("no reader current with v(lm) off")
-    return float(100 * abs(off_amplitude - on_amplitude) / off_amplitude)
+    bounds = carrier_cycles(time, antenna, start)
+    times, heights = peaks(time, antenna, bounds)
+    edges, rising = crossings(time, switch, rail / 2)
+    keep = (edges > times[0]) & (edges <= bounds[-1])
+    edges, rising = edges[keep], rising[keep]
+
+    # A tank of high Q lags the switch by about a quarter of the subcarrier, so the
+    # mean over each state would hide most of the swing.
+    last = np.searchsorted(times, edges) - 1
+    held = times[last] > np.concatenate(([times[0] - 1], edges[:-1]))
+    off = heights[last[held & rising]]
+    on = heights[last[held & ~rising]]
+    if not off.size or not on.size:
+        raise MeasurementError(f"v(lm) never leaves the {'off' if not off.size else 'on'} state after {start:.4g} s")
+    if off.mean() <= 0:
+        raise MeasurementError("antenna peak is not positive with v(lm) off")
+    return float(100 * (off.mean() - on.mean()) / off.mean())
