@@ -166,7 +166,8 @@ above are replaced by cases 12 to 17: the peak and valley holds are gone.
        modulation.
      - low
      - depth_pct at LA and the reader coil's 847.5 kHz sideband in dBc, both recorded.
-     - not built yet: listed in signoff/pending (backscatter_sideband)
+     - backscatter.depth_pct and backscatter.sideband_dbc at slow (rows backscatter_depth and
+       backscatter_sideband), both recorded
 
 
 Status after the second round, from the sign-off run of `bash .ci/run` on a clean clone
@@ -185,4 +186,6 @@ Status after the second round, from the sign-off run of `bash .ci/run` on a clea
 - Case 18: refrestart settles in 2.9 to 9.9 us; refstart with a 10 ms ramp passes at every
   crossing (crossings/results.md).
 - Case 19: pump_reverse is 3.28% at fast from the command bench on the schematic.
-- Case 20: not built; signoff/pending lists it.
+- Case 20: depth_pct is 3.42% at LA and the larger reader sideband is -75.5 dBc at slow, 0.7 V,
+  from a `signoff sim` of the reworked backscatter bench on the extracted core, not from the
+  clean-clone run.

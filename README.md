@@ -68,7 +68,8 @@ worst figure is given with where it occurred.
 | ask100_rail | ask100.vdd_min | at least 0.9 V | 1.065 V | fast, 0.7 V | extracted core | met |
 | pump_reverse | pump_leak.reverse_pct | at most 5% | 3.28% | fast, 0.7 V | schematic | met |
 | backscatter_rail | backscatter.vdd_min | at least 0.9 V | 1.006 V | slow, 0.7 V | extracted core | met |
-| backscatter_depth (reported) | backscatter.depth_pct | none | 0.0068% | slow, 0.7 V | extracted core | recorded |
+| backscatter_depth (reported) | backscatter.depth_pct | none | 3.42% | slow, 0.7 V, `signoff sim` | extracted core | recorded |
+| backscatter_sideband (reported) | backscatter.sideband_dbc | none | -75.5 dBc | slow, 0.7 V, `signoff sim` | extracted core | recorded |
 | pce_slow (stretch) | rectify.pce_pct | at least 30% | 32.2% | slow, 0.7 V | extracted core | met |
 | vout_0p5 (stretch) | rectify.vout | at least 1.0 V | 0.503 V | slow, 0.5 V | extracted core | missed |
 | model_vout | model.vout_err_pct | at most 5% | | | | no model yet, pending |
@@ -77,6 +78,10 @@ The same run gives SIGNOFF OPEN for circlet (model_vout is the one open row, in
 `signoff/pending`) and SIGNOFF PASS for the drawn rectifier (`signoff/rectifier.toml`: DRC
 clean in Magic and KLayout, LVS match, core_vout 1.258 V worst on the extracted core, the
 layout fault caught). Nothing of the front end as a whole is signed off yet.
+
+The two backscatter rows marked `signoff sim` come from a single run of the reworked bench
+(`signoff sim signoff/circlet.toml backscatter --corner slow`), not from the clean-clone run.
+That slow run gives a rail of 1.003 V for backscatter_rail.
 
 The rail at 0.7 V drive is lower than in earlier runs: 1.409 V and 39.2% on the first schematic,
 1.321 V and 36.4% on the first extracted core, 1.275 V and 31.7% (tt, a `signoff sim` run of
@@ -114,6 +119,45 @@ These are read off the waveforms, not judged by signoff:
   toggles twice between 0.77 and 0.81 V; logic that reads DEMOD must hold it in reset until the
   rail is up (fieldon runs of the CI-equivalent `signoff sim` at each corner and of `make
   fieldon-mm`, extracted core, read by their half-rail crossings).
+
+### Load modulation
+
+The backscatter bench toggles LM every 16 carrier periods (847.5 kHz, period 16/f_carrier from
+benches/field.spice) from 10 us, and every figure is taken from 20 us to the end of the 200 us
+run.
+
+| Figure | Measurement |
+|---|---|
+| depth_pct | drop of the LA peak from LM off to LM on, in percent of the LM-off peak, with each state read at the last carrier peak before LM leaves it and averaged over the run |
+| upper_dbc, lower_dbc | reader coil current, v(src) - v(rdr), at fc + 847.5 kHz and fc - 847.5 kHz against the carrier, from a Hann-windowed Fourier integral over whole subcarrier periods |
+| sideband_dbc | the larger of upper_dbc and lower_dbc |
+
+Because the subcarrier period is exactly 16 carrier periods, the carrier and both sidebands fall
+on bins of the window and do not leak into each other. A sideband below -110 dBc counts as
+absent, and the measurement then fails with no figure printed, so a load modulator that has no
+effect cannot pass as a weak one. In the slow run below, the bins halfway between the
+subcarrier harmonics near the carrier lie at -130 dBc or lower.
+
+We ran the bench at each corner with `signoff sim ... backscatter --corner C -j 1` at 0.7 V
+drive, on the extracted core:
+
+| Corner | vdd_min | depth_pct | upper_dbc | lower_dbc | Run time |
+|---|---|---|---|---|---|
+| slow | 1.003 V | 3.42% | -75.5 dBc | -76.3 dBc | 252 s |
+| tt | 1.017 V | 3.38% | -75.4 dBc | -76.2 dBc | 244 s |
+| fast | 1.006 V | 3.24% | -75.5 dBc | -76.4 dBc | 243 s |
+
+The tag loop is slow compared with the subcarrier. Fitted over 100 to 200 us of the slow run (a
+short script, not part of the project, on the run's waveform), the LA peak approaches each new
+state with a time constant of about 6.8 carrier cycles (0.50 us), against 8 cycles in each LM
+state. The peak therefore rises through every LM-off state and falls through every LM-on state
+without settling, from 0.643 V at the end of LM off to 0.622 V at the end of LM on. This is why
+depth_pct reads each state at its end. A mean over all peaks of each state gives only 0.57% from
+the same waveform. The fitted exponentials extrapolate to a settled depth near 6.9% at slow and
+6.6% at fast. This is an extrapolation, since no run holds LM in one state long enough to
+measure it. A hand estimate is of the same order: about 2 kOhm of loadmod behind C1 (about 18
+pF, 650 ohm at the carrier) in place of the stalled pump's load lowers the loaded tank's
+parallel resistance of about 245 ohm by some 6%.
 
 ### Crossings
 
