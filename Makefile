@@ -1,7 +1,7 @@
 CONFIG := signoff/circlet.toml
 CORNER ?= tt
 
-.PHONY: rectify test pytest signoff tables frames bench crossings fieldon-mm clean layout layout-png model
+.PHONY: rectify test pytest signoff tables frames bench crossings fieldon-mm clean layout layout-png model pce-sweep
 
 # Main job: the rail and PCE at 0.7 V drive, typical corner
 rectify:
@@ -35,6 +35,12 @@ model: build/models/circlet.osdi
 build/models/circlet.osdi: models/circlet.va
 	mkdir -p build/models
 	openvaf models/circlet.va -o $@
+
+# PCE against input power from the model fitted at each corner, outside CI: the model bench
+# at tt, slow and fast, then a sweep of the compiled model; a failed corner is recorded in the CSV
+pce-sweep: layout model
+	-signoff sim $(CONFIG) model -j 3 --out build/sweeps/pce
+	python3 sweeps/pce_sweep.py build/sweeps/pce doc/figures/pce_input_power.csv doc/figures/pce_input_power.png
 
 # Generated inputs
 tables:

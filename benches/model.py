@@ -19,11 +19,22 @@ INVERTER = "sky130_fd_sc_hd__inv_1"
 # OPERATING POINTS
 # Fit: amplitude at the drive source (V) against a held rail (V). Check: amplitude against a
 # load resistor with the clamp in the loop; none of these is a fit point.
-FIT_AMPLITUDES = [0.4, 0.5, 0.6, 0.75, 0.9, 1.1, 1.4, 1.8]
+# Below 0.5 V the pump's internal nodes take longer than 40 us to settle (0.45 V into 120 kOhm
+# fell 2.8% in the last 8 us of a 40 us run at slow), so the model starts at 0.5 V.
+# Steps are finer at low drive, where the current rises tenfold per 0.1 V; each check drive lies
+# between two fit drives.
+FIT_AMPLITUDES = [0.5, 0.575, 0.65, 0.75, 0.9, 1.1, 1.4, 1.8]
 FIT_RAILS = [0.4, 0.8, 1.2, 1.8]
-CHECKS = [(0.45, 120e3), (0.65, 120e3), (0.65, 60e3), (0.8, 120e3), (1.0, 30e3), (1.6, 20e3)]
-FIT_RUN = 20e-6
-CHECK_RUN = 26e-6
+CHECKS = [(0.54, 120e3), (0.61, 120e3), (0.7, 120e3), (0.7, 60e3), (1.0, 30e3), (1.6, 20e3)]
+# The gate-bias networks and the flying nodes' DC levels settle slowly at low drive: at slow,
+# 0.5 V, the current 40 us into a held-rail run was within 1.5% of its value at 100 us, 20 us in
+# within 15%. The checks start from the op, with only the rail and N2 preset, and are longer still.
+SETTLED_AMPLITUDE = 0.8
+FIT_RUN = {"low": 40e-6, "high": 20e-6}
+# A 2 ns step moved a fit point's current by 0.35% against 1 ns (tt, 0.6 V, 0.8 V rail) in half the time
+CHECK_RUN = 80e-6
+CHECK_WINDOW = 4e-6
+SETTLED = 0.003
 
 # Comparator common modes as fractions of the corner's supply, the last one checked only
 FIT_COMMONS = [0.25, 0.33, 0.42]
@@ -95,8 +106,9 @@ def pump_runs(folder, env):
     for amplitude in FIT_AMPLITUDES:
         for rail in FIT_RAILS:
             name = f"fit_{amplitude}_{rail}.dat"
+            run = FIT_RUN["low" if amplitude < SETTLED_AMPLITUDE else "high"]
             lines += [f"alterparam amp = {amplitude}", f"alterparam hold = {rail}", "reset",
-                      f"tran 1n {FIT_RUN * 1e6:g}u 0 1n", f"wrdata {name} v(la) i(vla) v(vdd) i(vhold)"]
+                      f"tran 2n {run * 1e6:g}u 0 2n", f"wrdata {name} v(la) i(vla) v(vdd) i(vhold)"]
             names.append(name)
     ngspice(folder, "pump_fit", lines + [".endc", ".end"])
     return [model.pump_point(folder / name) for name in names]
@@ -113,20 +125,27 @@ def clamp_run(folder, env):
     return wave["v-sweep"], wave["i(von)"] - wave["i(voff)"]
 
 
-def check_runs(folder, env):
+def check_runs(folder, env, presets):
+    """Transistor runs at the check points, the rail preset where the model puts it."""
     lines = ["model: pump and clamp into load resistors",
              f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
-             ".param amp = 0.7", ".param load = 120k",
+             ".param amp = 0.7", ".param load = 120k", ".param preset = 1.2",
              "vdrive drive 0 sin(0 {amp} 13.56meg)", "rdrive drive feed 5", "vla feed LA 0",
              "xdut LA RFX VDD VDD 0 rectifier",
              "* a 3 us rail time constant in place of the storage cell, so the rail settles within the run",
              "cout VDD 0 {3u / load}", "rload VDD 0 {load}",
-             ".ic v(VDD)=1.2 v(xdut.N2)=0.6", ".control"] + waves_section()
-    for index, (amplitude, load) in enumerate(CHECKS):
-        lines += [f"alterparam amp = {amplitude}", f"alterparam load = {load:g}", "reset",
-                  f"tran 1n {CHECK_RUN * 1e6:g}u 0 1n", f"wrdata check_{index}.dat v(la) i(vla) v(vdd)"]
+             ".ic v(VDD)={preset} v(xdut.N2)={preset / 2}", ".control"] + waves_section()
+    for index, ((amplitude, load), preset) in enumerate(zip(CHECKS, presets)):
+        lines += [f"alterparam amp = {amplitude}", f"alterparam load = {load:g}", f"alterparam preset = {preset:.4f}",
+                  "reset",
+                  f"tran 2n {CHECK_RUN * 1e6:g}u 0 2n", f"wrdata check_{index}.dat v(la) i(vla) v(vdd)"]
     ngspice(folder, "pump_check", lines + [".endc", ".end"])
-    return [model.load_point(folder / f"check_{index}.dat", load) for index, (_, load) in enumerate(CHECKS)]
+    points = [model.load_point(folder / f"check_{index}.dat", load) for index, (_, load) in enumerate(CHECKS)]
+    for index, point in enumerate(points):
+        if point["drift"] > SETTLED:
+            raise MeasurementError(f"check {index} has not settled: its rail moved {100 * point['drift']:.2g}% "
+                                   f"between the last two {CHECK_WINDOW * 1e6:g} us windows")
+    return points
 
 
 def comparator_triangle(common, swing=0.04, slope=0.8e3):
@@ -201,6 +220,16 @@ def model_comparator(folder, cards, supply, common):
                              wave["v(out)"][keep], wave["v(vdd)"][keep])
 
 
+def operating_rail(pump, clamp, amplitude, load):
+    """Rail where the fitted pump feeds the load and the clamp, by bisection; a preset only."""
+    low, high = 0.0, 2.5
+    for _ in range(60):
+        rail = 0.5 * (low + high)
+        surplus = model.pump_current(pump, amplitude, rail) - rail / load - model.clamp_current(clamp, rail)
+        low, high = (rail, high) if surplus > 0 else (low, rail)
+    return 0.5 * (low + high)
+
+
 def main():
     env = environment()
     if not OSDI.is_file():
@@ -229,7 +258,7 @@ def main():
         + "\n".join(cards) + "\n")
 
     # CHECK
-    checks = check_runs(folder, env)
+    checks = check_runs(folder, env, [operating_rail(pump, clamp, amplitude, load) for amplitude, load in CHECKS])
     rails, powers = model_checks(folder, cards, checks)
     figures = {
         "vout_err_pct": model.worst_error_pct(rails, [point["rail"] for point in checks]),

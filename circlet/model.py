@@ -208,17 +208,20 @@ def pump_point(path, window=2e-6):
 
 
 def load_point(path, load, window=4e-6):
-    """Amplitude at LA, rail and RF power into LA of a run into a resistive load."""
+    """Amplitude at LA, rail and RF power into LA of a run into a resistive load, over the last
+    window, and how far the rail moved from the window before (drift, relative)."""
     wave = read(path, ["v(la)", "i(vla)", "v(vdd)"])
-    time, antenna = wave["time"], wave["v(la)"]
+    time, antenna, rail = wave["time"], wave["v(la)"], wave["v(vdd)"]
     cycles = carrier_cycles(time, antenna, *tail(time, window))
+    earlier = carrier_cycles(time, antenna, time[-1] - 2 * window, cycles[0])
     highest, lowest = extremes(time, antenna, cycles)
-    rail = wave["v(vdd)"]
+    settled = mean(time, rail, cycles[0], cycles[-1])
     return {
         "amplitude": float(np.mean((highest - lowest) / 2)),
-        "rail": mean(time, rail, cycles[0], cycles[-1]),
+        "rail": settled,
         "power": mean(time, antenna * wave["i(vla)"], cycles[0], cycles[-1]),
         "load": load,
+        "drift": abs(settled - mean(time, rail, earlier[0], earlier[-1])) / abs(settled),
     }
 
 

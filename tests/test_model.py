@@ -160,3 +160,20 @@ def test_pump_run_without_current_column_fails(tmp_path):
     path = write(tmp_path / "fit.dat", time, {"v(la)": np.sin(OMEGA * time), "i(vla)": time, "v(vdd)": time})
     with pytest.raises(WaveformError, match="i\\(vhold\\)"):
         model.pump_point(path)
+
+
+def load_run(path, rail):
+    time = grid(20e-6)
+    return write(path, time, {"v(la)": 0.7 * np.sin(OMEGA * time), "i(vla)": 1e-4 * np.sin(OMEGA * time),
+                              "v(vdd)": rail(time)})
+
+
+def test_settled_load_run_has_no_drift(tmp_path):
+    point = model.load_point(load_run(tmp_path / "check.dat", lambda time: np.full(time.size, 1.3)), 120e3)
+    assert point["rail"] == pytest.approx(1.3)
+    assert point["drift"] == pytest.approx(0, abs=1e-9)
+
+
+def test_falling_rail_shows_its_drift(tmp_path):
+    point = model.load_point(load_run(tmp_path / "check.dat", lambda time: 1.3 - 1e3 * time), 120e3)
+    assert point["drift"] == pytest.approx(4e-3 / 1.286, rel=0.02)
