@@ -222,3 +222,16 @@ Clamp loop margin lost on the drawn core
   as it needs to be. Extracted: 49.4, 53.5 and 59.7 deg; overdrive 1.920 V at slow. A first
   try with a 100 kOhm gain-stage load gave 51.5 deg but a 1.967 V rail at slow, over 1.95 V.
   The l=0.25 shunt also needed the gate bar to run 0.05 um past its end fingers (licon.8, li.5).
+
+Model checked against runs that had not settled
+  The first model bench preset every check run at a 1.2 V rail and ran it for 26 us. At 0.45 V
+  of drive into 120 kOhm the rail was still falling at the end (0.315 V at slow, against 0.268 V
+  from the model), so the check compared the model with a transient; the held-rail fit runs at
+  0.5 V had the same fault, their current still changing by 4% per 2 us after 20 us. The pump's
+  gate-bias networks and the flying nodes' DC levels start from the operating point without a
+  carrier and settle over tens of microseconds at low drive. Fix: fit runs below 0.8 V of drive
+  last 40 us (within 1.5% of a 100 us run at slow, 0.5 V), checks last 80 us from a rail preset
+  where the model puts it, a check whose rail moves by more than 0.3% over its last 8 us fails
+  the bench, and the model is fitted and used from 0.5 V of drive only, because a 0.45 V check
+  still moved 2.8% at slow. The lowest check, 0.54 V into 120 kOhm at slow, is the worst at
+  4.2%.

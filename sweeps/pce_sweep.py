@@ -38,14 +38,14 @@ def sweep(cards):
         deck = scratch / "pce.spice"
         deck.write_text("\n".join([
             "pce against input power, compiled model",
-            f".include {cards}",
+            f".include {cards.resolve()}",
             "vamp amp 0 0.7", "npump amp out 0 pump", "nclamp out 0 clamp",
             f"rload out 0 {LOAD:g}", f"rblocks out 0 {BLOCKS:g}",
             ".control", f"pre_osdi {OSDI}", "set wr_singlescale", "set wr_vecnames",
             f"dc vamp {FITTED[0]} {FITTED[1]} 0.002", "wrdata pce.dat v(out) i(vamp)", ".endc", ".end", ""]))
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=scratch, capture_output=True, text=True)
-        if result.returncode != 0 or "error" in result.stdout.lower():
-            raise RuntimeError(f"ngspice failed on the sweep deck: {result.stdout[-400:]}")
+        if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower():
+            raise RuntimeError(f"ngspice failed on the sweep deck: {(result.stdout + result.stderr)[-400:]}")
         wave = read(scratch / "pce.dat", ["v(out)", "i(vamp)"], scale="v-sweep")
     amplitude, rail = wave["v-sweep"], wave["v(out)"]
     power = -wave["i(vamp)"] * amplitude
@@ -94,14 +94,20 @@ def plot(rows, transistor, path):
     figure.savefig(path)
 
 
-def transistor_points(path):
-    """rectify figures (corner, drive, vout, pce_pct) as input power and PCE."""
+def transistor_points(path, settled_mv=1.0):
+    """rectify figures (corner, vpk_v, vout_v, pce_pct, drift_mv) as input power and PCE.
+
+    A run whose rail still drifts carries charge out of its preset storage capacitor, which
+    counts as output power, so only settled runs are marked.
+    """
     if path is None:
         return []
     points = []
     with open(path) as source:
         for row in csv.DictReader(line for line in source if not line.startswith("#")):
-            vout, pce = float(row["vout"]), float(row["pce_pct"])
+            if abs(float(row["drift_mv"])) > settled_mv:
+                continue
+            vout, pce = float(row["vout_v"]), float(row["pce_pct"])
             points.append({"corner": row["corner"], "pce": pce,
                            "dbm": 10 * math.log10(vout**2 / LOAD / (pce / 100) / 1e-3)})
     return points
@@ -112,7 +118,7 @@ def main():
     parser.add_argument("runs", type=Path, help="folder holding one model bench run per corner (make pce-sweep)")
     parser.add_argument("csv", type=Path)
     parser.add_argument("png", type=Path)
-    parser.add_argument("--rectify", type=Path, help="CSV of rectify figures (corner, vpk, vout, pce_pct) to mark")
+    parser.add_argument("--rectify", type=Path, help="CSV of rectify figures (corner, vpk_v, vout_v, pce_pct, drift_mv) to mark")
     arguments = parser.parse_args()
     if not OSDI.is_file():
         sys.exit(f"{OSDI} is missing; run make model")

@@ -212,6 +212,75 @@ KLayout's Python module.
 
 ![rectifier core](doc/rectifier_layout.png)
 
+## Model
+
+models/circlet.va holds a behavioural model of the rectifier core and the comparator in
+Verilog-A. `make model` compiles it with OpenVAF into build/models/circlet.osdi, which ngspice
+loads with `pre_osdi`; .ci/run builds it before the sign-off.
+
+| Module | Ports | Gives |
+|---|---|---|
+| circlet_pump | amp out gnd | rail current against the carrier's peak amplitude at LA (the voltage on amp) and the rail; amp draws the RF power into LA divided by the amplitude, so PCE comes out of a DC operating point |
+| circlet_clamp | vdd gnd | sense path and shunt current against the rail |
+| circlet_comparator | inp inn out vdd vss | a latch whose offset and hysteresis are straight lines in the input common mode, the hysteresis counted in thermal voltages |
+
+The pump's equations, with A the amplitude, V the rail and four stages:
+
+    V_open = 4 (A - drop - drop_slope (A - 0.7 V))
+    R      = share_res + device_res exp(-(A - 0.7 V) / device_scale)
+    I_fwd  = (1 + rail_slope (V - 1.2 V)) / R * w ln(1 + exp((V_open - V) / w)),  w = 4 softness
+    I_out  = I_fwd - V / bias_res
+    P_in   = transfer 4 A I_fwd - conduction_res I_fwd^2 + idle_conductance A^2 / 2
+
+share_res is the part of the output resistance that the pump capacitors set, device_res the
+part of the devices, which falls as the drive grows, and bias_res the gate-bias ladders on the
+rail. The clamp is a softened sense-diode current through sense_res plus a shunt that turns on
+over knee_width about knee.
+
+The model bench (benches/model.py, a command bench of signoff/circlet.toml) fits the model at
+the corner it runs at and then checks it against the transistors:
+
+- 32 pump runs on the extracted core, at eight drives from 0.5 to 1.8 V and rails held at 0.4,
+  0.8, 1.2 and 1.8 V, with SENSE on VSS so that the shunt stays off. Each run is 40 us below
+  0.8 V of drive and 20 us above, with a 2 ns step, and is read over its last 2 us.
+- A DC sweep of the rail current with and without the shunt, no carrier, for the clamp.
+- Triangle runs of the comparator schematic at common modes of 0.25, 0.33 and 0.42 of the
+  supply, for its offset and hysteresis lines.
+- Six check runs into load resistors, with the clamp in the loop and the rail preset where the
+  model puts it, at drives between the fit drives (0.54, 0.61, 0.7, 0.7, 1.0 and 1.6 V into 120,
+  120, 120, 60, 30 and 20 kOhm). A check whose rail still moves by more than 0.3% over its last
+  8 us fails the bench. The compiled model then gives its rail at the same amplitudes and loads.
+
+It prints vout_err_pct (the worst relative error of the rail, row model_vout), pin_err_pct (the
+same for the RF power into LA), rout_kohm (the model's output resistance at 1.2 V amplitude and
+a 1.2 V rail, row pump_rout) and the comparator's offset and hysteresis errors at 0.375 of the
+supply, a common mode that was not fitted. Figures of `signoff sim signoff/circlet.toml model`
+at each corner, extracted core (2026-12-23, the runs of `make pce-sweep`):
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| vout_err_pct (row: at most 5%) | 1.24 | 4.20 | 1.68 |
+| rout_kohm (row: at most 24 kOhm) | 20.8 | 20.6 | 20.4 |
+| pin_err_pct | 5.7 | 1.3 | 11.8 |
+| offset_err_mv | 0.01 | 0.00 | 0.00 |
+| hyst_err_mv | 0.12 | 2.14 | 2.73 |
+
+The worst rail error is at the lowest check, 0.54 V into 120 kOhm at slow, where the model
+gives 0.671 V against 0.700 V. Below 0.5 V of drive the pump's internal nodes take longer than
+the runs to settle (a 0.45 V check still fell by 2.8% over its last 8 us at slow), so the model
+is fitted and used from 0.5 V only. The pump_rout row bounds the capacitor arrays: the drawn
+design gives 20 to 21 kOhm, the plan's budget of 15 kOhm is missed (listed in
+`signoff/pending`), and the planted fault tests/faults/flying_arrays_halved.patch, with C1 and
+C3 at five units each, must fail it.
+
+### PCE against input power
+
+`make pce-sweep` runs the model bench at tt, slow and fast, then sweeps the compiled model of
+each corner from 0.5 to 1.8 V of amplitude into 120 kOhm and the other blocks' load (a 223 kOhm
+resistor, 6.5 uA at 1.45 V), and records the rail and PCE at each input power from -25 to 0 dBm
+in doc/figures/pce_input_power.csv and .png (sweeps/pce_sweep.py). Input powers outside the
+fitted amplitudes, and corners whose model run failed, are recorded as such.
+
 ## Sizing
 
 The sizes in circuits/ start from gm/ID tables that sizing/gmid.py sweeps in ngspice (`make
