@@ -1,7 +1,7 @@
 CONFIG := signoff/circlet.toml
 CORNER ?= tt
 
-.PHONY: rectify test pytest signoff tables frames bench crossings fieldon-mm clean layout layout-png
+.PHONY: rectify test pytest signoff tables frames bench crossings fieldon-mm clean layout layout-png plot-runs plots
 
 # Main job: the rail and PCE at 0.7 V drive, typical corner
 rectify:
@@ -43,6 +43,21 @@ layout:
 # Picture of the drawn core for the documentation (KLayout's Python module)
 layout-png: layout
 	$(PYTHON_EXE) layout/png.py build/gds/rectifier.gds doc/rectifier_layout.png
+
+# Datasheet plots: the bench runs into build/plots (about 35 min on 3 cores), then the drawing
+# signoff sim exits 1 when a drive misses a row's limit, as 0.5 and 3.0 V do, so that status is let
+# through; make plots fails on any run folder without figures.
+PLOT_DRIVES := 0.5,0.6,0.7,0.85,1.0,1.4,2.0,3.0
+plot-runs: layout
+	for corner in tt slow fast; do \
+		signoff sim $(CONFIG) rectify --corner $$corner --at vpk=$(PLOT_DRIVES) -j 3 --out build/plots/rectify_$$corner || [ $$? -eq 1 ] || exit 1; \
+	done
+	for bench in ask10 ask100; do \
+		signoff sim $(CONFIG) $$bench --corner tt --at vpk=0.7 -j 1 --out build/plots/$${bench}_tt || [ $$? -eq 1 ] || exit 1; \
+	done
+
+plots:
+	python3 -m plots --runs build/plots --out doc/figures
 
 clean:
 	rm -rf build

@@ -168,6 +168,27 @@ KLayout's Python module.
 
 ![rectifier core](doc/rectifier_layout.png)
 
+## Plots
+
+The datasheet plots in doc/figures/ are drawn by the plots package from bench runs kept in
+build/plots/. `make plot-runs` runs rectify at tt, slow and fast at eight drives from 0.5 to 3.0 V
+peak, and one ask10 and one ask100 run at tt, 0.7 V, all on the extracted rectifier core (about
+35 min on 3 cores). `make plots` then draws each PNG and writes beside it a CSV of the plotted
+figures, whose first line names the generator and the runs, so the plots can be redrawn without
+simulating again. A missing run, column or figure stops `make plots` with an error.
+
+| Plot | Contents | Runs |
+|---|---|---|
+| rectify | rail and PCE against drive | rectify, tt, slow and fast, 0.5 to 3.0 V |
+| clamp | mean and peak rail over the last 20 us, 1.4 to 3.0 V drive | the same rectify runs |
+| ask10, ask100 | LA envelope (peak per carrier cycle) with its mid-level edges, VDD and DEMOD with its half-rail edges | ask10 and ask100, tt, 0.7 V |
+| clock | LA and CLK over eight carrier cycles in idle and into the first 10% dip, with the duty of each period | the ask10 run |
+
+The 1.0 V and 25% lines are the specification's limits at 0.7 V drive. At 0.5 and 0.6 V the rail
+is still falling when the 150 us run ends (drift_mv in rectify.csv, the change of the mean rail
+between the two halves of the measured window), so vout there is above its settled value and
+pce_pct includes charge drawn from the storage capacitor.
+
 ## Setting up
 
 The project needs ngspice, Magic, Netgen and KLayout, the SKY130 kit under `PDK_ROOT`,
@@ -196,4 +217,5 @@ Tests, then the whole sign-off on every configuration in `signoff/`, as CI runs 
 | layout/ | the gdstk script of the rectifier core and the script of its picture |
 | crossings/ | crossing runs outside CI (`make crossings`) and their generated results |
 | sweeps/ | the field-on mismatch sweep outside CI (`make fieldon-mm`) |
-| doc/ | design review table, design failure notes and the layout picture |
+| plots/ | scripts of the datasheet plots (`make plots`) and their tests in tests/test_plots.py |
+| doc/ | design review table, design failure notes, the layout picture and the datasheet plots (figures/) |
