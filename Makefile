@@ -44,9 +44,9 @@ layout:
 layout-png: layout
 	$(PYTHON_EXE) layout/png.py build/gds/rectifier.gds doc/rectifier_layout.png
 
-# Datasheet plots: the bench runs into build/plots (about 35 min on 3 cores), then the drawing
+# Datasheet plots, runs into build/plots (about 35 min on 3 cores)
 # signoff sim exits 1 when a drive misses a row's limit, as 0.5 and 3.0 V do, so that status is let
-# through; make plots fails on any run folder without figures.
+# through. make plots fails on any run folder without figures.
 PLOT_DRIVES := 0.5,0.6,0.7,0.85,1.0,1.4,2.0,3.0
 plot-runs: layout
 	for corner in tt slow fast; do \

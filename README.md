@@ -192,9 +192,9 @@ pce_pct includes charge drawn from the storage capacitor.
 ## Setting up
 
 The project needs ngspice, Magic, Netgen and KLayout, the SKY130 kit under `PDK_ROOT`,
-Python 3.11 with numpy, pytest and gdstk, and `signoff`, the project's sign-off tool. Only a
-run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on the
-list in `signoff/pending`, which .ci/run prints at its end.
+Python 3.11 with numpy, pytest, gdstk and matplotlib, and `signoff`, the project's sign-off
+tool. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure
+is on the list in `signoff/pending`, which .ci/run prints at its end.
 
 Main job, the rail and PCE at 0.7 V drive at the typical corner (prints vout and pce_pct):
 
