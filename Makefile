@@ -1,7 +1,7 @@
 CONFIG := signoff/circlet.toml
 CORNER ?= tt
 
-.PHONY: rectify test pytest signoff tables frames bench crossings fieldon-mm clean layout layout-png model pce-sweep
+.PHONY: rectify test pytest signoff tables frames bench crossings fieldon-mm clean layout layout-png model pce-sweep plot-runs plots
 
 # Main job: the rail and PCE at 0.7 V drive, typical corner
 rectify:
@@ -37,10 +37,11 @@ build/models/circlet.osdi: models/circlet.va
 	openvaf models/circlet.va -o $@
 
 # PCE against input power from the model fitted at each corner, outside CI: the model bench
-# at tt, slow and fast, then a sweep of the compiled model; a failed corner is recorded in the CSV
+# at tt, slow and fast, then a sweep of the compiled model, marked with the settled rectify runs of
+# make plot-runs; a failed corner is recorded in the CSV
 pce-sweep: layout model
 	-signoff sim $(CONFIG) model -j 3 --out build/sweeps/pce
-	python3 sweeps/pce_sweep.py build/sweeps/pce doc/figures/pce_input_power.csv doc/figures/pce_input_power.png
+	python3 sweeps/pce_sweep.py build/sweeps/pce doc/figures/pce_input_power.csv doc/figures/pce_input_power.png --rectify doc/figures/rectify.csv
 
 # Generated inputs
 tables:
@@ -64,6 +65,21 @@ layout:
 # Picture of the drawn core for the documentation (KLayout's Python module)
 layout-png: layout
 	$(PYTHON_EXE) layout/png.py build/gds/rectifier.gds doc/rectifier_layout.png
+
+# Datasheet plots, runs into build/plots (about 35 min on 3 cores)
+# signoff sim exits 1 when a drive misses a row's limit, as 0.5 and 3.0 V do, so that status is let
+# through. make plots fails on any run folder without figures.
+PLOT_DRIVES := 0.5,0.6,0.7,0.85,1.0,1.4,2.0,3.0
+plot-runs: layout
+	for corner in tt slow fast; do \
+		signoff sim $(CONFIG) rectify --corner $$corner --at vpk=$(PLOT_DRIVES) -j 3 --out build/plots/rectify_$$corner || [ $$? -eq 1 ] || exit 1; \
+	done
+	for bench in ask10 ask100; do \
+		signoff sim $(CONFIG) $$bench --corner tt --at vpk=0.7 -j 1 --out build/plots/$${bench}_tt || [ $$? -eq 1 ] || exit 1; \
+	done
+
+plots:
+	python3 -m plots --runs build/plots --out doc/figures
 
 clean:
 	rm -rf build
