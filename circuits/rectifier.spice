@@ -2,7 +2,7 @@
 .param w_replica = 20
 
 * PUMP CAPACITORS
-* C1 and C3 fly on LA, C2 holds N2; ten 30 x 30 um units each, about 19 pF, for 15 kOhm out.
+* C1 and C3 fly on LA, C2 holds N2; ten 30 x 30 um units each, 18.2 pF in the kit model, 16 kOhm by 4 / (f C).
 * Drawn as one 7 x 8 array: these 30 units inside a ring of 26 dummies, both plates on VSS,
 * which LVS drops. Bottom plates on LA and VSS, where their substrate load costs least.
 xc1_0 RFX LA unit_cap
@@ -50,7 +50,7 @@ xs4 VDD G4 N3 pump_stage
 * Vb above the DC anode is the VGS of a diode-connected replica at about 5 nA/um, so it
 * follows the pump device's threshold over corners and bounds its reverse leakage.
 * About 100 nA per ladder; T2 and T4 sit a replica drop above mid-way between the DC nodes.
-* Every ladder is a chain of equal res_high_po segments, w 0.35 l 50 (about 46 kOhm each),
+* Every ladder is a chain of equal res_high_po segments, w 0.35 l 50 (about 51 kOhm each in the kit model),
 * as drawn: ra1 20 (1000 um), rb1 78 (3900 um), ra3 30 (1500 um), rb3 68 (3400 um).
 xra1_0 N2 ra1_1 VSS sky130_fd_pr__res_high_po w=0.35 l=50
 xra1_1 ra1_1 ra1_2 VSS sky130_fd_pr__res_high_po w=0.35 l=50
