@@ -17,24 +17,23 @@ OSDI = ROOT / "build" / "models" / "circlet.osdi"
 INVERTER = "sky130_fd_sc_hd__inv_1"
 
 # OPERATING POINTS
-# Fit: amplitude at the drive source (V) against a held rail (V). Check: amplitude against a
-# load resistor with the clamp in the loop; none of these is a fit point.
-# Below 0.5 V the pump's internal nodes take longer than 40 us to settle (0.45 V into 120 kOhm
-# fell 2.8% in the last 8 us of a 40 us run at slow), so the model starts at 0.5 V.
-# Steps are finer at low drive, where the current rises tenfold per 0.1 V; each check drive lies
-# between two fit drives.
+# Fit drives (V at the source) against held rails; check drives lie between fit drives, into
+# load resistors with the clamp in the loop. Steps are finer at low drive, where the current
+# rises tenfold per 0.1 V. Below 0.5 V the pump does not settle within a run (a 0.45 V check
+# still fell 2.8% over its last 8 us at slow), so the model starts there.
 FIT_AMPLITUDES = [0.5, 0.575, 0.65, 0.75, 0.9, 1.1, 1.4, 1.8]
 FIT_RAILS = [0.4, 0.8, 1.2, 1.8]
 CHECKS = [(0.54, 120e3), (0.61, 120e3), (0.7, 120e3), (0.7, 60e3), (1.0, 30e3), (1.6, 20e3)]
-# The gate-bias networks and the flying nodes' DC levels settle slowly at low drive: at slow,
-# 0.5 V, the current 40 us into a held-rail run was within 1.5% of its value at 100 us, 20 us in
-# within 15%. The checks start from the op, with only the rail and N2 preset, and are longer still.
+
+# RUN LENGTHS
+# The gate-bias networks and the flying nodes' DC levels settle slowly at low drive: at slow and
+# 0.5 V, a held-rail run was within 1.5% of its 100 us current after 40 us. A 2 ns step moved a
+# fit current by 0.35% against 1 ns, in half the time.
 SETTLED_AMPLITUDE = 0.8
 FIT_RUN = {"low": 40e-6, "high": 20e-6}
-# A 2 ns step moved a fit point's current by 0.35% against 1 ns (tt, 0.6 V, 0.8 V rail) in half the time
 CHECK_RUN = 80e-6
 CHECK_WINDOW = 4e-6
-SETTLED = 0.003
+SETTLED = 0.003  # largest change of a check's rail between its last two windows
 
 # Comparator common modes as fractions of the corner's supply, the last one checked only
 FIT_COMMONS = [0.25, 0.33, 0.42]
@@ -42,7 +41,7 @@ CHECK_COMMON = 0.375
 SHARPNESS = 0.1e-3
 DELAY = 0.05e-6
 
-# Output resistance figure: large-signal, at this amplitude and rail
+# Output resistance figure: small-signal, at this amplitude and rail
 ROUT_AMPLITUDE = 1.2
 ROUT_RAIL = 1.2
 
@@ -264,11 +263,7 @@ def main():
         "vout_err_pct": model.worst_error_pct(rails, [point["rail"] for point in checks]),
         "pin_err_pct": model.worst_error_pct(powers, [point["power"] for point in checks]),
     }
-    open_rail = ROUT_RAIL
-    delivered = model.pump_current(pump, ROUT_AMPLITUDE, open_rail)
-    step = 1e-3
-    slope = (model.pump_current(pump, ROUT_AMPLITUDE, open_rail + step) - delivered) / step
-    figures["rout_kohm"] = -1 / slope / 1e3
+    figures["rout_kohm"] = model.output_resistance(pump, ROUT_AMPLITUDE, ROUT_RAIL) / 1e3
     model_rise, model_fall = model_comparator(folder, cards, supply, CHECK_COMMON * supply)
     check_rise, check_fall = trips[-1]
     figures["offset_err_mv"] = abs((model_rise + model_fall) - (check_rise + check_fall)) / 2 * 1e3

@@ -40,6 +40,14 @@ def pump_current(params, amplitude, rail):
     return pump_forward(params, amplitude, rail) - rail / params["bias_res"]
 
 
+def output_resistance(params, amplitude, rail, step=1e-3):
+    """Small-signal output resistance of the pump, -dV/dI, at amplitude and rail."""
+    slope = (pump_current(params, amplitude, rail + step) - pump_current(params, amplitude, rail - step)) / (2 * step)
+    if slope >= 0:
+        raise MeasurementError(f"pump current does not fall with the rail at {amplitude:g} V, {rail:g} V")
+    return -1 / slope
+
+
 def input_power(params, amplitude, rail):
     """RF power into LA."""
     forward = pump_forward(params, amplitude, rail)

@@ -177,3 +177,13 @@ def test_settled_load_run_has_no_drift(tmp_path):
 def test_falling_rail_shows_its_drift(tmp_path):
     point = model.load_point(load_run(tmp_path / "check.dat", lambda time: 1.3 - 1e3 * time), 120e3)
     assert point["drift"] == pytest.approx(4e-3 / 1.286, rel=0.02)
+
+
+def test_output_resistance_of_a_linear_pump():
+    linear = PUMP | {"device_res": 0.0, "rail_slope": 0.0, "bias_res": 1e15, "softness": 1e-4}
+    assert model.output_resistance(linear, 1.2, 1.2) == pytest.approx(17e3, rel=1e-6)
+
+
+def test_output_resistance_rises_with_halved_capacitors():
+    halved = PUMP | {"share_res": 2 * PUMP["share_res"]}
+    assert model.output_resistance(halved, 1.2, 1.2) > 1.5 * model.output_resistance(PUMP, 1.2, 1.2)
