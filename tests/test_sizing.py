@@ -173,12 +173,17 @@ def columns(text):
     return text.replace(lookup.HEADER, "corner,l_um,vgs_v,id_a,gm_id_per_v")
 
 
-def word(text):
+def current_field(text, change):
+    """The drain current of one data row, changed."""
     lines, first = rows(text)
     fields = lines[first + 20].split(",")
-    fields[3] = "abc"
+    fields[3] = change(fields[3])
     lines[first + 20] = ",".join(fields)
     return "".join(lines)
+
+
+def word(text):
+    return current_field(text, lambda _: "abc")
 
 
 def short_row(text):
@@ -188,19 +193,11 @@ def short_row(text):
 
 
 def not_a_number(text):
-    lines, first = rows(text)
-    fields = lines[first + 20].split(",")
-    fields[3] = "nan"
-    lines[first + 20] = ",".join(fields)
-    return "".join(lines)
+    return current_field(text, lambda _: "nan")
 
 
 def negative(text):
-    lines, first = rows(text)
-    fields = lines[first + 20].split(",")
-    fields[3] = "-" + fields[3]
-    lines[first + 20] = ",".join(fields)
-    return "".join(lines)
+    return current_field(text, lambda value: "-" + value)
 
 
 def swapped(text):
