@@ -63,10 +63,12 @@ def conditions(row):
     for name, value in row.get("at", {}).items():
         values = value if isinstance(value, list) else [value]
         text = ", ".join(f"{item:g}" for item in values)
-        parts.append(f"{text} V peak drive" if name == "vpk" else f"{name} {text}")
+        words = {"vpk": f"{text} V peak drive", "vdd": f"rail held at {text} V"}
+        parts.append(words.get(name, f"{name} {text}"))
     if "samples" in row:
         parts.append(f"{row['samples']} mismatch samples ({row.get('statistic', 'each')})")
-    parts.append(", ".join(row.get("corners", CORNERS)))
+    # mismatch samples run at the typical corner alone
+    parts.append(", ".join(row.get("corners", ["tt"] if "samples" in row else CORNERS)))
     return "; ".join(parts)
 
 

@@ -27,18 +27,23 @@ node, and each device sits in its own deep n-well pocket with its p-well on the 
 | DEMOD | output | recovered ASK data, high while the carrier is high |
 | CLK | output | recovered carrier clock |
 
+The datasheet, with the table of every row and the main curves, is
+[doc/datasheet.rst](doc/datasheet.rst).
+
 ## Results
 
-Figures come from the `signoff run signoff/circlet.toml` of `bash .ci/run` on a clean clone
-(2026-12-23, 19 min wall, 136 core-minutes on 8 cores). Every whole-chip bench (rectify,
-overdrive, ask10, ask100, demod_mm, fieldon, backscatter, quiescent, clamp_loop) simulates the
-rectifier core's extracted netlist (Magic, capacitance only, 669 coupling capacitors) with the
-other blocks as schematics; signoff's own table calls these "on the schematic" because the
-configuration is of kind models. cmp_offset, refstart and refrestart run on the comparator's
-and the reference's schematics, and pump_leak on the rectifier's schematic, because it reads
-device currents that extraction renumbers. Each row holds at every corner (tt 1.2 V 27 C, slow
-ss 1.0 V 0 C high passives, fast ff 1.95 V 70 C low passives) unless it says otherwise; the
-worst figure is given with where it occurred.
+Figures come from the `signoff run signoff/circlet.toml` of `bash .ci/run` on a clean clone of
+commit fe7ab83 (2026-12-23, 28 min wall, about 175 core-minutes on 8 cores). Every whole-chip
+bench (rectify, overdrive, ask10, ask100, demod_mm, fieldon, backscatter, quiescent, clamp_loop)
+simulates the rectifier core's extracted netlist (Magic, capacitance only, 669 coupling
+capacitors) with the other blocks as schematics; signoff's own table calls these "on the
+schematic" because the configuration is of kind models. The model bench fits and checks the
+model against the same extracted core. cmp_offset, refstart and refrestart run on the
+comparator's and the reference's schematics, and pump_leak on the rectifier's schematic, because
+it reads device currents that extraction renumbers. Each row holds at every corner (tt 1.2 V
+27 C, slow ss 1.0 V 0 C high passives, fast ff 1.95 V 70 C low passives) unless it says
+otherwise; the worst figure is given with where it occurred. The datasheet's table gives the
+least, typical and greatest figure of every row from the same run.
 
 | Row | Figure | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -67,21 +72,20 @@ worst figure is given with where it occurred.
 | ask10_rail | ask10.vdd_min | at least 0.9 V | 0.949 V | slow, 0.7 V | extracted core | met |
 | ask100_rail | ask100.vdd_min | at least 0.9 V | 1.065 V | fast, 0.7 V | extracted core | met |
 | pump_reverse | pump_leak.reverse_pct | at most 5% | 3.28% | fast, 0.7 V | schematic | met |
-| backscatter_rail | backscatter.vdd_min | at least 0.9 V | 1.006 V | slow, 0.7 V | extracted core | met |
-| backscatter_depth (reported) | backscatter.depth_pct | none | 3.42% | slow, 0.7 V, `signoff sim` | extracted core | recorded |
-| backscatter_sideband (reported) | backscatter.sideband_dbc | none | -75.5 dBc | slow, 0.7 V, `signoff sim` | extracted core | recorded |
+| backscatter_rail | backscatter.vdd_min | at least 0.9 V | 1.003 V | slow, 0.7 V | extracted core | met |
+| backscatter_depth (reported) | backscatter.depth_pct | none | 3.42% | slow, 0.7 V | extracted core | recorded |
+| backscatter_sideband (reported) | backscatter.sideband_dbc | none | -75.5 dBc | slow, 0.7 V | extracted core | recorded |
+| pump_rout | model.rout_kohm | at most 24 kOhm | 20.8 kOhm | tt | model of the extracted core | met |
 | pce_slow (stretch) | rectify.pce_pct | at least 30% | 32.2% | slow, 0.7 V | extracted core | met |
 | vout_0p5 (stretch) | rectify.vout | at least 1.0 V | 0.503 V | slow, 0.5 V | extracted core | missed |
-| model_vout | model.vout_err_pct | at most 5% | | | | no model yet, pending |
+| model_vout | model.vout_err_pct | at most 5% | 4.20% | slow, 0.54 V into 120 kOhm | model against extracted core | met |
 
-The same run gives SIGNOFF OPEN for circlet (model_vout is the one open row, in
-`signoff/pending`) and SIGNOFF PASS for the drawn rectifier (`signoff/rectifier.toml`: DRC
-clean in Magic and KLayout, LVS match, core_vout 1.258 V worst on the extracted core, the
-layout fault caught). Nothing of the front end as a whole is signed off yet.
-
-The two backscatter rows marked `signoff sim` come from a single run of the reworked bench
-(`signoff sim signoff/circlet.toml backscatter --corner slow`), not from the clean-clone run.
-That slow run gives a rail of 1.003 V for backscatter_rail.
+The same run gives SIGNOFF PASS for circlet, with both planted circuit faults caught
+(injector_on_pb by ref_start, flying_arrays_halved by pump_rout at 33.3 to 34.0 kOhm), and
+SIGNOFF PASS for the drawn rectifier (`signoff/rectifier.toml`: DRC clean in Magic and KLayout,
+LVS match, core_vout 1.258 V worst on the extracted core, the layout fault caught).
+`signoff/pending` still lists the stretch row vout_0p5, which gates nothing, and the plan's
+budgets and records that are not met, each with its figure.
 
 The rail at 0.7 V drive is lower than in earlier runs: 1.409 V and 39.2% on the first schematic,
 1.321 V and 36.4% on the first extracted core, 1.275 V and 31.7% (tt, a `signoff sim` run of
@@ -180,26 +184,29 @@ the rework (doc/design_failures.rst) came out of those runs and the same figure 
 
 ### Run times
 
-Wall time of each run in the same sign-off run, with eight runs sharing eight cores. The spec
-check took 1027 s; the rectifier configuration 89 s.
+Wall time of each run in the same sign-off run, with eight runs sharing eight cores, read off
+the run folders' file times. The spec check took 1176 s, the two faults 394 s and the rectifier
+configuration about 90 s; the runs add up to about 175 core-minutes.
 
 | Bench | Runs | Run time | Plan per run |
 |---|---|---|---|
-| rectify | 6 | 175 to 211 s | under 2 min |
-| overdrive | 3 | 73 to 81 s | under 2 min |
-| backscatter | 1 | 259 s (slow, 200 us) | under 2 min |
-| ask10 | 9 | 282 to 362 s | under 3 min |
-| ask100 | 9 | 98 to 128 s | under 2 min |
-| demod_mm | 30 | 61 to 72 s a sample | under 1 min |
-| fieldon | 3 | 75 to 77 s | |
-| cmp_offset | 33 | 2 to 3 s | under 20 s |
-| quiescent | 1 | 5 s | |
-| pump_leak | 1 | a few seconds (fast; a command bench) | |
+| rectify | 6 | 194 to 214 s | under 2 min |
+| overdrive | 3 | 72 to 79 s | under 2 min |
+| backscatter | 1 | 268 s (slow, 200 us) | under 2 min |
+| ask10 | 9 | 279 to 366 s | under 3 min |
+| ask100 | 9 | 103 to 124 s | under 2 min |
+| demod_mm | 30 | 62 to 75 s a sample | under 1 min |
+| fieldon | 3 | 69 to 74 s | |
+| model | 3 | 382 to 389 s (a command bench of 32 fit, 6 check and 4 comparator runs) | |
+| cmp_offset | 33 | 2 to 4 s | under 20 s |
+| quiescent | 1 | 4 s | |
+| pump_leak | 1 | 18 s (fast; a command bench) | |
 | clamp_loop, refstart, refrestart | 3 each | about 1 s | |
-| pump (rectifier configuration) | 3 | within the 89 s spec check | |
+| faults: flying_arrays_halved | 3 model runs | 378 to 390 s | |
+| pump (rectifier configuration) | 3 | within its 75 s spec check | |
 
-ask10, rectify and backscatter run over their plan by one to three minutes under full load, and
-demod_mm by up to 12 s; the whole CI stays under its 30-minute aim.
+ask10, rectify and backscatter run over their plan by one to four minutes under full load, and
+demod_mm by up to 15 s; the whole CI stays under its 30-minute aim.
 
 ## Layout
 
@@ -254,8 +261,8 @@ the corner it runs at and then checks it against the transistors:
 It prints vout_err_pct (the worst relative error of the rail, row model_vout), pin_err_pct (the
 same for the RF power into LA), rout_kohm (the model's output resistance at 1.2 V amplitude and
 a 1.2 V rail, row pump_rout) and the comparator's offset and hysteresis errors at 0.375 of the
-supply, a common mode that was not fitted. Figures of `signoff sim signoff/circlet.toml model`
-at each corner, extracted core (2026-12-23, the runs of `make pce-sweep`):
+supply, a common mode that was not fitted. Figures of the model bench at each corner, extracted
+core, in the clean-clone CI run above (the runs of `make pce-sweep` gave the same figures):
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -352,7 +359,7 @@ pce_pct includes charge drawn from the storage capacitor.
 
 ## Setting up
 
-The project needs ngspice, Magic, Netgen and KLayout, the SKY130 kit under `PDK_ROOT`,
+The project needs ngspice, OpenVAF, Magic, Netgen and KLayout, the SKY130 kit under `PDK_ROOT`,
 Python 3.11 with numpy, pytest, gdstk and matplotlib, and `signoff`, the project's sign-off
 tool. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure
 is on the list in `signoff/pending`, which .ci/run prints at its end.
@@ -361,22 +368,27 @@ Main job, the rail and PCE at 0.7 V drive at the typical corner (prints vout and
 
     make rectify
 
-Tests, then the whole sign-off on every configuration in `signoff/`, as CI runs them:
+Tests, then the layout, the model and the whole sign-off on every configuration in `signoff/`,
+as CI runs them:
 
     bash .ci/run
+
+Outside CI: `make plot-runs` and `make plots` for the datasheet's curves, `make pce-sweep` for the
+PCE record, `make crossings` and `make fieldon-mm`.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit per block; frontend.spice wires them |
-| benches/ | ngspice testbenches, the reader and antenna model (field.spice) and the ASK frame generator (frames.py) |
+| benches/ | ngspice testbenches, the reader and antenna model (field.spice), the ASK frame generator (frames.py) and the model bench (model.py) |
+| models/ | the Verilog-A model (`make model`) |
 | circlet/ | Python package that turns bench waveforms into figures, run as each bench's post script |
-| tests/ | pytest tests of circlet |
+| tests/ | pytest tests of circlet, the sizing scripts, the plots and the datasheet table; planted faults in tests/faults/ |
 | sizing/ | gm/ID sweep script, its generated tables (`make tables`) and the sizing scripts (`make sizing`) |
 | signoff/ | sign-off configuration, the locked limits and the list of open items |
 | layout/ | the gdstk script of the rectifier core and the script of its picture |
 | crossings/ | crossing runs outside CI (`make crossings`) and their generated results |
-| sweeps/ | the field-on mismatch sweep outside CI (`make fieldon-mm`) |
+| sweeps/ | the field-on mismatch sweep (`make fieldon-mm`) and the PCE record (`make pce-sweep`), outside CI |
 | plots/ | scripts of the datasheet plots (`make plots`) and their tests in tests/test_plots.py |
-| doc/ | design review table, design failure notes, the layout picture and the datasheet plots (figures/) |
+| doc/ | datasheet and the generator of its table (rows.py), design review table, design failure notes, the layout picture and the datasheet plots (figures/) |
