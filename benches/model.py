@@ -17,11 +17,8 @@ OSDI = ROOT / "build" / "models" / "circlet.osdi"
 INVERTER = "sky130_fd_sc_hd__inv_1"
 
 # OPERATING POINTS
-# Fit drives (V at the source) against held rails; check drives lie between fit drives, into
-# load resistors with the clamp in the loop. Steps are finer at low drive, where the current
-# rises tenfold per 0.1 V. Below 0.5 V the pump does not settle within a run (a 0.45 V check
-# still fell 2.8% over its last 8 us at slow), so the model starts there.
-FIT_AMPLITUDES = [0.5, 0.575, 0.65, 0.75, 0.9, 1.1, 1.4, 1.8]
+# Fit drives (model.FIT_AMPLITUDES) against held rails; check drives lie between fit drives,
+# into load resistors with the clamp in the loop.
 FIT_RAILS = [0.4, 0.8, 1.2, 1.8]
 CHECKS = [(0.54, 120e3), (0.61, 120e3), (0.7, 120e3), (0.7, 60e3), (1.0, 30e3), (1.6, 20e3)]
 
@@ -87,8 +84,14 @@ def inverter_netlist(folder):
     return path
 
 
-def waves_section():
-    return ["set wr_singlescale", "set wr_vecnames"]
+WAVES = ["set wr_singlescale", "set wr_vecnames"]
+
+
+def trips_of(path):
+    """Trip points of a triangle run's comparator, after the 20 us start."""
+    wave = read(path, ["v(inp)", "v(inn)", "v(out)", "v(vdd)"])
+    keep = wave["time"] > 20e-6
+    return model.trip_points(*(wave[name][keep] for name in ["time", "v(inp)", "v(inn)", "v(out)", "v(vdd)"]))
 
 
 # TRANSISTOR RUNS
@@ -100,9 +103,9 @@ def pump_runs(folder, env):
              "* SENSE on VSS keeps the shunt off, so only the pump feeds the held rail",
              "xdut LA RFX VDD 0 0 rectifier",
              "vhold hold 0 {hold}", "rhold hold VDD 10",
-             ".ic v(xdut.N2)={hold/2}", ".control"] + waves_section()
+             ".ic v(xdut.N2)={hold/2}", ".control"] + WAVES
     names = []
-    for amplitude in FIT_AMPLITUDES:
+    for amplitude in model.FIT_AMPLITUDES:
         for rail in FIT_RAILS:
             name = f"fit_{amplitude}_{rail}.dat"
             run = FIT_RUN["low" if amplitude < SETTLED_AMPLITUDE else "high"]
@@ -118,7 +121,7 @@ def clamp_run(folder, env):
              f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
              "vrail rail 0 1.0", "von rail vddon 0", "voff rail vddoff 0",
              "xon 0 rfxon vddon vddon 0 rectifier", "xoff 0 rfxoff vddoff 0 0 rectifier",
-             ".control"] + waves_section() + ["dc vrail 0.5 2.1 0.005", "wrdata clamp.dat i(von) i(voff)", ".endc", ".end"]
+             ".control"] + WAVES + ["dc vrail 0.5 2.1 0.005", "wrdata clamp.dat i(von) i(voff)", ".endc", ".end"]
     ngspice(folder, "clamp", lines)
     wave = read(folder / "clamp.dat", ["i(von)", "i(voff)"], scale="v-sweep")
     return wave["v-sweep"], wave["i(von)"] - wave["i(voff)"]
@@ -133,13 +136,13 @@ def check_runs(folder, env, presets):
              "xdut LA RFX VDD VDD 0 rectifier",
              "* a 3 us rail time constant in place of the storage cell, so the rail settles within the run",
              "cout VDD 0 {3u / load}", "rload VDD 0 {load}",
-             ".ic v(VDD)={preset} v(xdut.N2)={preset / 2}", ".control"] + waves_section()
+             ".ic v(VDD)={preset} v(xdut.N2)={preset / 2}", ".control"] + WAVES
     for index, ((amplitude, load), preset) in enumerate(zip(CHECKS, presets)):
         lines += [f"alterparam amp = {amplitude}", f"alterparam load = {load:g}", f"alterparam preset = {preset:.4f}",
                   "reset",
                   f"tran 2n {CHECK_RUN * 1e6:g}u 0 2n", f"wrdata check_{index}.dat v(la) i(vla) v(vdd)"]
     ngspice(folder, "pump_check", lines + [".endc", ".end"])
-    points = [model.load_point(folder / f"check_{index}.dat", load) for index, (_, load) in enumerate(CHECKS)]
+    points = [model.load_point(folder / f"check_{index}.dat", load, CHECK_WINDOW) for index, (_, load) in enumerate(CHECKS)]
     for index, point in enumerate(points):
         if point["drift"] > SETTLED:
             raise MeasurementError(f"check {index} has not settled: its rail moved {100 * point['drift']:.2g}% "
@@ -171,14 +174,11 @@ def comparator_runs(folder, env, commons):
                  f"vinp inpr 0 {triangle}", "rinp inpr inp 10k",
                  "xdut inp inn out vdd 0 pb nb comparator",
                  f"xload out 0 0 vdd vdd y {INVERTER}", "cload y 0 20f",
-                 ".control"] + waves_section() + [
+                 ".control"] + WAVES + [
                  f"tran 20n {stop * 1e6:.6g}u 0 20n", f"wrdata cmp_{index}.dat v(inp) v(inn) v(out) v(vdd)",
                  ".endc", ".end"]
         ngspice(folder, f"comparator_{index}", lines)
-        wave = read(folder / f"cmp_{index}.dat", ["v(inp)", "v(inn)", "v(out)", "v(vdd)"])
-        keep = wave["time"] > 20e-6
-        results.append(model.trip_points(wave["time"][keep], wave["v(inp)"][keep], wave["v(inn)"][keep],
-                                         wave["v(out)"][keep], wave["v(vdd)"][keep]))
+        results.append(trips_of(folder / f"cmp_{index}.dat"))
     return results
 
 
@@ -210,13 +210,10 @@ def model_comparator(folder, cards, supply, common):
     lines = ["model: compiled comparator, slow triangle", *cards,
              f"vsup vdd 0 {supply}", f"vinn inn 0 {common:.6g}", f"vinp inp 0 {triangle}",
              "ncmp inp inn out vdd 0 comparator",
-             ".control", f"pre_osdi {OSDI}"] + waves_section() + [
+             ".control", f"pre_osdi {OSDI}"] + WAVES + [
              f"tran 20n {stop * 1e6:.6g}u 0 20n", "wrdata model_cmp.dat v(inp) v(inn) v(out) v(vdd)", ".endc", ".end"]
     ngspice(folder, "model_comparator", lines)
-    wave = read(folder / "model_cmp.dat", ["v(inp)", "v(inn)", "v(out)", "v(vdd)"])
-    keep = wave["time"] > 20e-6
-    return model.trip_points(wave["time"][keep], wave["v(inp)"][keep], wave["v(inn)"][keep],
-                             wave["v(out)"][keep], wave["v(vdd)"][keep])
+    return trips_of(folder / "model_cmp.dat")
 
 
 def operating_rail(pump, clamp, amplitude, load):

@@ -3,7 +3,7 @@ from contextlib import contextmanager
 import numpy as np
 
 from circlet import clock, edges, power, spectrum
-from circlet.cycles import MeasurementError, carrier_cycles, clip, extremes, mean, tail
+from circlet.cycles import MeasurementError, amplitude, carrier_cycles, clip, mean, tail
 from circlet.waveform import read
 
 ASK = ["v(la)", "v(vdd)", "v(demod)"]
@@ -43,8 +43,7 @@ def rectify(path, load=120e3, window=20e-6):
         cycles = carrier_cycles(time, antenna, *tail(time, window))
         with figures.measuring("pce_pct"):
             figures["pce_pct"] = power.efficiency_pct(time, antenna, current, rail, load, cycles[0], cycles[-1])
-        highest, lowest = extremes(time, antenna, cycles)
-        figures["vin_peak"] = float(np.mean((highest - lowest) / 2))
+        figures["vin_peak"] = amplitude(time, antenna, cycles)
     return figures
 
 

@@ -65,6 +65,12 @@ def extremes(time, values, bounds):
     return highest, lowest
 
 
+def amplitude(time, values, bounds):
+    """Mean of half the peak-to-peak swing over the windows between consecutive bounds."""
+    highest, lowest = extremes(time, values, bounds)
+    return float(np.mean((highest - lowest) / 2))
+
+
 def peaks(time, values, bounds):
     """Time and value of the highest point in each window between consecutive bounds.
 

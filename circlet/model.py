@@ -1,12 +1,18 @@
 import numpy as np
 
-from circlet.cycles import MeasurementError, carrier_cycles, crossings, extremes, mean, tail
+from circlet.cycles import MeasurementError, carrier_cycles, crossings, mean, tail
+from circlet.cycles import amplitude as swing_amplitude
 from circlet.waveform import read
 
 STAGES = 4
 AMP_REF = 0.7
 RAIL_REF = 1.2
 CURRENT_FLOOR = 2e-6
+
+# Drives the pump is fitted at (V at the source), so the model holds from the first to the last.
+# Steps are finer at low drive, where the current rises tenfold per 0.1 V. Below 0.5 V the pump
+# does not settle within a run (a 0.45 V check still fell 2.8% over its last 8 us at slow).
+FIT_AMPLITUDES = [0.5, 0.575, 0.65, 0.75, 0.9, 1.1, 1.4, 1.8]
 
 # FITTED PARAMETERS
 # Names are those of models/circlet.va. Positive ones are fitted as logarithms.
@@ -201,36 +207,34 @@ def fit_comparator(common, rise, fall, thermal_voltage, reference, sharpness):
 
 
 # RUNS
+def carrier_figures(wave, cycles):
+    """Amplitude at LA, mean rail and RF power into LA over whole carrier cycles."""
+    time, antenna = wave["time"], wave["v(la)"]
+    return {
+        "amplitude": swing_amplitude(time, antenna, cycles),
+        "rail": mean(time, wave["v(vdd)"], cycles[0], cycles[-1]),
+        "power": mean(time, antenna * wave["i(vla)"], cycles[0], cycles[-1]),
+    }
+
+
 def pump_point(path, window=2e-6):
     """Amplitude at LA, rail, current into the held rail and RF power into LA over the last whole cycles."""
     wave = read(path, ["v(la)", "i(vla)", "v(vdd)", "i(vhold)"])
-    time, antenna = wave["time"], wave["v(la)"]
-    cycles = carrier_cycles(time, antenna, *tail(time, window))
-    highest, lowest = extremes(time, antenna, cycles)
-    return {
-        "amplitude": float(np.mean((highest - lowest) / 2)),
-        "rail": mean(time, wave["v(vdd)"], cycles[0], cycles[-1]),
-        "current": mean(time, wave["i(vhold)"], cycles[0], cycles[-1]),
-        "power": mean(time, antenna * wave["i(vla)"], cycles[0], cycles[-1]),
-    }
+    time = wave["time"]
+    cycles = carrier_cycles(time, wave["v(la)"], *tail(time, window))
+    return carrier_figures(wave, cycles) | {"current": mean(time, wave["i(vhold)"], cycles[0], cycles[-1])}
 
 
 def load_point(path, load, window=4e-6):
     """Amplitude at LA, rail and RF power into LA of a run into a resistive load, over the last
     window, and how far the rail moved from the window before (drift, relative)."""
     wave = read(path, ["v(la)", "i(vla)", "v(vdd)"])
-    time, antenna, rail = wave["time"], wave["v(la)"], wave["v(vdd)"]
+    time, antenna = wave["time"], wave["v(la)"]
     cycles = carrier_cycles(time, antenna, *tail(time, window))
     earlier = carrier_cycles(time, antenna, time[-1] - 2 * window, cycles[0])
-    highest, lowest = extremes(time, antenna, cycles)
-    settled = mean(time, rail, cycles[0], cycles[-1])
-    return {
-        "amplitude": float(np.mean((highest - lowest) / 2)),
-        "rail": settled,
-        "power": mean(time, antenna * wave["i(vla)"], cycles[0], cycles[-1]),
-        "load": load,
-        "drift": abs(settled - mean(time, rail, earlier[0], earlier[-1])) / abs(settled),
-    }
+    figures = carrier_figures(wave, cycles)
+    before = mean(time, wave["v(vdd)"], earlier[0], earlier[-1])
+    return figures | {"load": load, "drift": abs(figures["rail"] - before) / abs(figures["rail"])}
 
 
 def model_card(name, module, params):

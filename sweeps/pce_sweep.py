@@ -11,6 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from circlet.model import FIT_AMPLITUDES  # noqa: E402
 from circlet.waveform import WaveformError, read  # noqa: E402
 
 OSDI = ROOT / "build" / "models" / "circlet.osdi"
@@ -19,8 +20,7 @@ POWERS_DBM = list(range(-25, 1))
 LOAD = 120e3
 # The other blocks as the kit resistor of the pump bench: 6.5 uA at a 1.45 V rail
 BLOCKS = 223e3
-# Amplitudes the model was fitted over (benches/model.py)
-FITTED = (0.5, 1.8)
+FITTED = (min(FIT_AMPLITUDES), max(FIT_AMPLITUDES))
 
 
 def cards_of(folder, corner):
