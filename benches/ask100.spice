@@ -5,7 +5,7 @@ ask100: ASK recovery on DEMOD from the reader field
 .include ../circuits/frontend.spice
 .param vpk = 0.7
 
-xdut LA 0 VDD LM DEMOD CLK frontend
+xdut LA 0 VDD LM 0 0 DEMOD CLK frontend
 rload VDD 0 120k
 .include loads.spice
 * LM held off by a kit inverter from the rail

@@ -6,7 +6,7 @@ overdrive: highest rail at 3 V drive with a pause and an LM burst
 
 * carrier on, one 3 us pause at 20 us
 venvelope envelope 0 pwl(0 0 1u 1 20u 1 20.3u 0 23u 0 23.3u 1 60u 1)
-xdut LA 0 VDD LM DEMOD CLK frontend
+xdut LA 0 VDD LM 0 0 DEMOD CLK frontend
 rload VDD 0 120k
 
 * LM burst at 847.5 kHz from 30 us to 42 us, through a kit inverter from the rail

@@ -9,7 +9,7 @@ xfield src rdr LA 0 field
 * rail ramps to {vdd} and is held
 vsupply supply 0 pwl(0 0 20u {vdd})
 rsupply supply VDD 10
-xdut LA 0 VDD LM DEMOD CLK frontend
+xdut LA 0 VDD LM 0 0 DEMOD CLK frontend
 
 * LM held off by a kit inverter from the rail
 xlmdrive VDD 0 0 VDD VDD LM sky130_fd_sc_hd__inv_1

@@ -5,7 +5,7 @@ rectify: rail and PCE into 120 kOhm from the reader field
 .param vpk = 0.7
 
 venvelope envelope 0 pwl(0 0 1u 1)
-xdut LA 0 VDD LM DEMOD CLK frontend
+xdut LA 0 VDD LM 0 0 DEMOD CLK frontend
 rload VDD 0 120k
 * LM held off by a kit inverter from the rail
 xlmdrive VDD 0 0 VDD VDD LM sky130_fd_sc_hd__inv_1
