@@ -76,8 +76,8 @@ def main(argv=None):
     except WaveformError as error:
         print(f"circlet {bench}: {error}", file=sys.stderr)
         return 2
-    for name, value in figures.items():
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    for line in figures.lines():
+        print(line)
     for failure in figures.failures:
         print(f"circlet {bench}: {path}: {failure}", file=sys.stderr)
     return 1 if figures.failures else 0

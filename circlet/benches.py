@@ -2,9 +2,9 @@ from contextlib import contextmanager
 
 import numpy as np
 
-from circlet import clock, edges, power, spectrum
+from circlet import clock, edges, power, spectrum, trim
 from circlet.cycles import MeasurementError, amplitude, carrier_cycles, clip, mean, tail
-from circlet.waveform import read
+from circlet.waveform import WaveformError, read
 
 ASK = ["v(la)", "v(vdd)", "v(demod)"]
 ENV = "v(xdut.env)"
@@ -25,6 +25,10 @@ class Figures(dict):
             yield
         except MeasurementError as error:
             self.failures.append(f"{', '.join(names)}: {error}")
+
+    def lines(self):
+        """One 'name = value' line for each figure."""
+        return [f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}" for name, value in self.items()]
 
 
 def minimum_after(time, values, start):
@@ -121,9 +125,16 @@ def fieldon(path, start=5e-6):
     return figures
 
 
+BACKSCATTER = ["v(vdd)", "v(lm)", "v(la)", "v(src)", "v(rdr)"]
+
+
 def backscatter(path, start=20e-6):
     """Lowest rail, LA depth and the reader current's subcarrier sidebands while LM toggles."""
-    wave = read(path, ["v(vdd)", "v(lm)", "v(la)", "v(src)", "v(rdr)"])
+    return load_modulation(read(path, BACKSCATTER), start)
+
+
+def load_modulation(wave, start):
+    """The backscatter figures of a waveform already read."""
     time, rail, switch = wave["time"], wave["v(vdd)"], wave["v(lm)"]
     figures = Figures()
     with figures.measuring("vdd_min"):
@@ -142,6 +153,54 @@ def backscatter(path, start=20e-6):
         for (name, about), level in zip(sides.items(), (upper, lower)):
             with figures.measuring(name):
                 figures[name] = spectrum.dbc(level, carrier, about)
+    return figures
+
+
+def depth_trim(paths, start=20e-6):
+    """Depth, lowest rail, sideband and rail drift of each trim code, the smallest depth step and the deepest code
+    that holds the rail.
+
+    paths holds one backscatter waveform per code in code order; None stands
+    for a code whose simulation failed. A code whose rail still drifts by more
+    than trim.SETTLED_MV fails, since its lowest rail is not the settled one.
+    """
+    figures = Figures()
+    codes = []
+    for code, path in enumerate(paths):
+        names = {key: f"{key}_{code}" for key in ("depth_pct", "vdd_min", "sideband_dbc")}
+        found = Figures()
+        codes.append(found)
+        if path is None:
+            figures.failures.append(f"{', '.join(names.values())}: the simulation of code {code} failed")
+            continue
+        try:
+            wave = read(path, BACKSCATTER)
+        except WaveformError as error:
+            figures.failures.append(f"{', '.join(names.values())}: {error}")
+            continue
+        measured = load_modulation(wave, start)
+        found.update(measured)
+        found.failures += measured.failures
+        with found.measuring("vdd_drift_mv"):
+            found["vdd_drift_mv"] = trim.drift(wave["time"], wave["v(vdd)"]) * 1e3
+        figures.update({name: found[key] for key, name in names.items() if key in found})
+        if "vdd_drift_mv" in found:
+            figures[f"vdd_drift_mv_{code}"] = found["vdd_drift_mv"]
+            if abs(found["vdd_drift_mv"]) > trim.SETTLED_MV:
+                found.failures.append(f"the rail moved {found['vdd_drift_mv']:.3g} mV between its last two "
+                                      f"{trim.WINDOW * 1e6:.3g} us windows, so vdd_min is not the settled rail")
+                del figures[names["vdd_min"]]
+                del found["vdd_min"]
+        figures.failures += [f"code {code}: {failure}" for failure in found.failures]
+
+    with figures.measuring("depth_step_min_pct"):
+        if any("depth_pct" not in found for found in codes):
+            raise MeasurementError("a code has no depth")
+        figures["depth_step_min_pct"] = trim.step_min([found["depth_pct"] for found in codes])
+    with figures.measuring("deepest_code"):
+        if any("vdd_min" not in found for found in codes):
+            raise MeasurementError("a code has no lowest rail")
+        figures["deepest_code"] = trim.deepest([found["vdd_min"] for found in codes])
     return figures
 
 

@@ -235,3 +235,32 @@ Model checked against runs that had not settled
   the bench, and the model is fitted and used from 0.5 V of drive only, because a 0.45 V check
   still moved 2.8% at slow. The lowest check, 0.54 V into 120 kOhm at slow, is the worst at
   4.2%.
+
+Trim switch coupled the carrier into LM
+  The first graded loadmod put each leg's LM switch next to its resistor and the trim switches
+  below it. In code 0 the LM switches of the legs that were off conducted onto floating nodes,
+  whose channel capacitance carried the carrier from RFX into LM: LM showed 97 mV of carrier above
+  the rail, code 0's depth fell from 3.42 to 3.29% and its rail from 1.003 to 0.998 V (depth_trim
+  at slow, 0.7 V, whole chip, extracted core). Fix: each trim switch sits next to its resistor and
+  the LM switches go to VSS, so a leg that is off is cut off from LM. LM then carries 2 mV.
+
+Trim steps under 1 point at slow (open)
+  The depth_step row asks for 1 point or more between neighbouring trim codes at slow, 0.7 V
+  drive. The legs sit behind C1 (578 Ohm at slow, 729 Ohm at fast), so the conductance that any
+  leg adds at LA, R/(R^2 + X^2), is at most 1/(2X), and depth_pct reads each LM state after only
+  8 carrier cycles, about one time constant of the tank. Runs of one leg at slow (the old loadmod
+  cell with its width and switch scaled, 100 us from a 1.0 V rail, whole chip, extracted core)
+  gave 3.39, 4.08, 4.73, 5.35 and 5.74% at 1, 1.33, 1.74, 2.3 and 2.9 times the conductance of
+  the 2 kOhm leg. A fit of those depths against the conductance at LA puts the deepest code any
+  leg can give near 5.9% at R = X, so the largest equal step from code 0 is about 0.85 point even
+  with code 3 at C1's reactance. Attempts:
+  1. The plan's totals, 2.0, 1.5, 1.15 and 0.87 kOhm, from the single-leg runs above: steps of
+     0.69, 0.65 and 0.62 point.
+  2. Graded legs of equal units with binary trim pins and a fourth leg for code 3 (circuits/
+     loadmod.spice), LM switch next to each resistor: 3.29, 3.99, 4.66 and 5.35%, smallest step
+     0.68 point (depth_trim at slow, 200 us runs). LM carried the carrier (note above).
+  3. The same legs with each trim switch next to its resistor, every code run 100 us from a
+     rail preset near its own settled rail: 3.25, 3.86, 4.49 and 5.13%, steps of 0.61, 0.63 and
+     0.64 point (depth_trim at slow, whole chip, extracted core).
+  A deeper code 3 would need a total at or below C1's reactance at fast, where the conductance at
+  LA no longer rises, and would still stay under 1 point.

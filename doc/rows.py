@@ -19,6 +19,7 @@ NETLISTS = {
     "demod_mm": "extracted core",
     "fieldon": "extracted core",
     "backscatter": "extracted core",
+    "depth_trim": "extracted core",
     "quiescent": "extracted core",
     "clamp_loop": "extracted core",
     "pump": "extracted core alone",
