@@ -156,6 +156,9 @@ def load_modulation(wave, start):
     return figures
 
 
+TRIM_FIGURES = ["depth_pct", "vdd_min", "sideband_dbc", "vdd_drift_mv"]
+
+
 def depth_trim(paths, start=20e-6):
     """Depth, lowest rail, sideband and rail drift of each trim code, the smallest depth step and the deepest code
     that holds the rail.
@@ -167,30 +170,27 @@ def depth_trim(paths, start=20e-6):
     figures = Figures()
     codes = []
     for code, path in enumerate(paths):
-        names = {key: f"{key}_{code}" for key in ("depth_pct", "vdd_min", "sideband_dbc")}
+        names = ", ".join(f"{key}_{code}" for key in TRIM_FIGURES)
         found = Figures()
         codes.append(found)
         if path is None:
-            figures.failures.append(f"{', '.join(names.values())}: the simulation of code {code} failed")
+            figures.failures.append(f"{names}: the simulation of code {code} failed")
             continue
         try:
             wave = read(path, BACKSCATTER)
         except WaveformError as error:
-            figures.failures.append(f"{', '.join(names.values())}: {error}")
+            figures.failures.append(f"{names}: {error}")
             continue
         measured = load_modulation(wave, start)
         found.update(measured)
         found.failures += measured.failures
         with found.measuring("vdd_drift_mv"):
             found["vdd_drift_mv"] = trim.drift(wave["time"], wave["v(vdd)"]) * 1e3
-        figures.update({name: found[key] for key, name in names.items() if key in found})
-        if "vdd_drift_mv" in found:
-            figures[f"vdd_drift_mv_{code}"] = found["vdd_drift_mv"]
             if abs(found["vdd_drift_mv"]) > trim.SETTLED_MV:
-                found.failures.append(f"the rail moved {found['vdd_drift_mv']:.3g} mV between its last two "
+                found.pop("vdd_min", None)
+                found.failures.append(f"vdd_min: the rail moved {found['vdd_drift_mv']:.3g} mV between its last two "
                                       f"{trim.WINDOW * 1e6:.3g} us windows, so vdd_min is not the settled rail")
-                del figures[names["vdd_min"]]
-                del found["vdd_min"]
+        figures.update({f"{key}_{code}": found[key] for key in TRIM_FIGURES if key in found})
         figures.failures += [f"code {code}: {failure}" for failure in found.failures]
 
     with figures.measuring("depth_step_min_pct"):
