@@ -1,7 +1,7 @@
 CONFIG := signoff/circlet.toml
 CORNER ?= tt
 
-.PHONY: rectify test pytest signoff tables frames bench crossings fieldon-mm clean layout layout-png model pce-sweep plot-runs plots
+.PHONY: rectify test pytest signoff tables frames bench crossings fieldon-mm clean layout layout-png model pce-sweep plot-runs plots depth-trim
 
 # Main job: the rail and PCE at 0.7 V drive, typical corner
 rectify:
@@ -42,6 +42,16 @@ build/models/circlet.osdi: models/circlet.va
 pce-sweep: layout model
 	-signoff sim $(CONFIG) model -j 3 --out build/sweeps/pce
 	python3 sweeps/pce_sweep.py build/sweeps/pce doc/figures/pce_input_power.csv doc/figures/pce_input_power.png --rectify doc/figures/rectify.csv
+
+# Depth, rail and sideband of every trim code at 0.7 and 1.4 V drive, outside CI (24 backscatter runs,
+# TRIM_JOBS at a time). signoff sim exits 1 when depth_step misses its limit, so that status is let
+# through; a failed run is recorded in the CSV. One corner: make depth-trim TRIM_CORNERS=tt TRIM_CSV=...
+TRIM_CORNERS ?= tt,slow,fast
+TRIM_CSV ?= doc/figures/depth_trim.csv
+TRIM_JOBS ?= 2
+depth-trim: layout
+	DEPTH_TRIM_JOBS=$(TRIM_JOBS) signoff sim $(CONFIG) depth_trim --corner $(TRIM_CORNERS) --at vpk=0.7,1.4 -j 1 --out build/sweeps/depth_trim || [ $$? -eq 1 ]
+	python3 sweeps/depth_trim.py build/sweeps/depth_trim $(TRIM_CSV)
 
 # Generated inputs
 tables:
