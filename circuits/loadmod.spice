@@ -10,7 +10,7 @@ xmla A1 LM VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps
 cw_a1 A1 VSS 20f
 
 * LEG B, LMT0
-* three units in series, a third of leg A, for the first step
+* three units in series, a third of leg A: code 1, 3.86% against code 0's 3.25% at slow
 xrb0 RFX B1 VSS sky130_fd_pr__res_high_po w=1 l=5
 xrb1 B1 B2 VSS sky130_fd_pr__res_high_po w=1 l=5
 xrb2 B2 B3 VSS sky130_fd_pr__res_high_po w=1 l=5
@@ -20,7 +20,7 @@ cw_b3 B3 VSS 20f
 cw_b4 B4 VSS 10f
 
 * LEG C, LMT1
-* three chains of four units, three quarters of leg A, for two steps
+* three chains of four units, three quarters of leg A: code 2, 4.49% at slow
 xrc0 RFX C01 VSS sky130_fd_pr__res_high_po w=1 l=5
 xrc1 C01 C02 VSS sky130_fd_pr__res_high_po w=1 l=5
 xrc2 C02 C03 VSS sky130_fd_pr__res_high_po w=1 l=5
@@ -39,8 +39,9 @@ cw_c1 C1 VSS 20f
 cw_c2 C2 VSS 10f
 
 * LEG D, LMT0 AND LMT1
-* four units in series, a quarter of leg A. Behind C1 the legs saturate, so code 3 needs this leg
-* beside B and C for a third step. Code 3's total (742 Ohm at fast) stays above C1's reactance (729 Ohm).
+* four units in series, a quarter of leg A: code 3, 5.13% at slow. Behind C1 the legs saturate,
+* so code 3 needs this leg beside B and C for a third step. Code 3's total (742 Ohm at fast) stays
+* above C1's reactance (729 Ohm).
 xrd0 RFX D1 VSS sky130_fd_pr__res_high_po w=1 l=5
 xrd1 D1 D2 VSS sky130_fd_pr__res_high_po w=1 l=5
 xrd2 D2 D3 VSS sky130_fd_pr__res_high_po w=1 l=5
