@@ -281,11 +281,14 @@ xrg4_8 rg4_8 rg4_9 VSS sky130_fd_pr__res_high_po w=0.35 l=50
 xrg4_9 rg4_9 G4 VSS sky130_fd_pr__res_high_po w=0.35 l=50
 
 * OVER-VOLTAGE CLAMP
-* 2 mA knee at 1.82 V tt, 1.70 V fast, 1.92 V slow: one pfet diode plus the nfet threshold of the gain stage.
-* pfet_01v8 and nfet_01v8 spread least over corners; a pfet_01v8_lvt stack spread 0.9 V.
-xmsense CG CG SENSE SENSE sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* rsense: 10 segments (500 um), 0.45 MOhm with a w=2 sense diode: about the knee of 0.9 MOhm and w=1,
-* with the CG pole twice as high, above the loop's crossover with the drawn wiring on CG
+* 2 mA knee at 1.68 V fast, 1.79 V tt, 1.87 V slow and 1.91 V at ss, 0 C with low poly: one pfet
+* diode plus the nfet threshold of the gain stage. pfet_01v8 and nfet_01v8 spread least over corners;
+* a pfet_01v8_lvt stack spread 0.9 V. The knee still falls by about 0.23 V from ss, 0 C to ff, 70 C,
+* two thirds of it with temperature, so a knee that holds 1.91 V at the crossing leaks at 1.6 V at fast.
+* Sense diode w 8: weak inversion, so its drop barely moves with the poly corner; at w 2 the knee
+* reached 1.98 V at ss, 0 C with low poly
+xmsense CG CG SENSE SENSE sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* rsense: 10 segments (500 um), 0.45 MOhm; CG pole above the loop's crossover with the drawn wiring on CG
 xrsense_0 CG rsense_1 VSS sky130_fd_pr__res_high_po w=0.35 l=50
 xrsense_1 rsense_1 rsense_2 VSS sky130_fd_pr__res_high_po w=0.35 l=50
 xrsense_2 rsense_2 rsense_3 VSS sky130_fd_pr__res_high_po w=0.35 l=50
@@ -302,7 +305,7 @@ xmgain PG CG VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 
 xrpull_0 VDD rpull_1 VSS sky130_fd_pr__res_high_po w=0.35 l=50
 xrpull_1 rpull_1 rpull_2 VSS sky130_fd_pr__res_high_po w=0.35 l=50
 xrpull_2 rpull_2 PG VSS sky130_fd_pr__res_high_po w=0.35 l=50
-* shunt, 2 mA at 1.92 V slow; W 40 keeps its gate pole above the heavy-current crossover
+* shunt, 2 mA at 1.87 V slow; W 28 keeps its gate pole above the heavy-current crossover
 * drawn as 4 fingers of 7 um; l=0.25 halves the gate load on PG against w=40, l=0.35
 xmshunt VSS PG VDD VDD sky130_fd_pr__pfet_01v8 w=28 l=0.25 ad=8.12 as=8.12 pd=56.58 ps=56.58
 

@@ -384,7 +384,7 @@ y += 44.0
 # clamp: gain nfet in the substrate, sense pfet in its n-well on SENSE, shunt pfet on VDD
 Y_CLAMP = y
 mos(X + 2, y, 6, 0.5, 1, "n", ("VSS", "CG", "PG"))
-nwell_for(mos(X + 20, y + 2, 2, 2.0, 1, "p", ("SENSE", "CG", "CG")))
+nwell_for(mos(X + 20, y + 1.225, 4, 2.0, 2, "p", ("SENSE", "CG", "CG")))  # sense diode, w 8 as two fingers
 y += 12.0
 nwell_for(mos(X + 4, y, 7, 0.25, 4, "p", ("VDD", "PG", "VSS")))
 

@@ -31,7 +31,7 @@ UNITS_DRAWN = 30  # inner 5 x 6 of the 7 x 8 MIM array
 # SET BY SIMULATION
 SHUNT = (28.0, 0.25, 4)
 GAIN = (6.0, 0.5)
-SENSE = (2.0, 2.0)
+SENSE = (8.0, 2.0, 2)
 
 # RUNS
 SIGNOFF = "clean-clone sign-off run"
@@ -41,10 +41,13 @@ PUMP_LEAK_WIDE = Run("reverse charge", "11.6% at W 80 with ladder taps at fixed 
                      "failure note 'Resistive gate bias leaked backwards at fast'")
 RAIL_TT_RUN = Run("rectify", "vout 1.260 V", "tt, 0.7 V", "extracted core", SIGNOFF)
 RAIL_SLOW_RUN = Run("rectify", "vout 1.237 V", "slow, 0.7 V", "extracted core", SIGNOFF)
-CLAMP_MARGIN = Run("clamp_loop", "pm_deg 49.4 deg", "slow, heavy shunt current", "extracted core", SIGNOFF)
+CLAMP_MARGIN = Run("clamp_loop", "pm_deg 52.8 deg", "slow, heavy shunt current", "extracted core", "signoff sim run")
 CLAMP_MARGIN_BEFORE = Run("clamp_loop", "pm_deg 29.5 deg with a w=1 sense diode, 0.9 MOhm rsense and a w=40 shunt",
                           "slow", "extracted core", "failure note 'Clamp loop margin lost on the drawn core'")
-CLAMP_RAIL = Run("overdrive", "vdd_max 1.920 V", "slow, 3.0 V", "extracted core", SIGNOFF)
+CLAMP_RAIL = Run("overdrive", "vdd_max 1.875 V", "ss, 0 C, low poly and MIM, 3.0 V", "extracted core",
+                 "signoff sim run of signoff/crossings.toml")
+CLAMP_KNEE_BEFORE = Run("overdrive", "vdd_max 1.984 V with a w=2 sense diode", "ss, 0 C, low poly and MIM, 3.0 V",
+                        "schematic", "make crossings")
 
 
 def size(folder=lookup.FOLDER):
@@ -126,8 +129,8 @@ def size(folder=lookup.FOLDER):
     report.add(Size("rectifier", "shunt", "xmshunt", 1, "pfet_01v8", *SHUNT, "simulation", (CLAMP_MARGIN, CLAMP_RAIL)))
     report.add(Size("rectifier", "gain stage", "xmgain", 1, "nfet_01v8", *GAIN, set_by="simulation",
                     runs=(CLAMP_MARGIN,)))
-    report.add(Size("rectifier", "sense diode", "xmsense", 1, "pfet_01v8", *SENSE, set_by="simulation",
-                    runs=(CLAMP_MARGIN, CLAMP_MARGIN_BEFORE)))
+    report.add(Size("rectifier", "sense diode", "xmsense", 1, "pfet_01v8", *SENSE, "simulation",
+                    (CLAMP_RAIL, CLAMP_KNEE_BEFORE, CLAMP_MARGIN, CLAMP_MARGIN_BEFORE)))
     return report
 
 
