@@ -235,3 +235,41 @@ Model checked against runs that had not settled
   the bench, and the model is fitted and used from 0.5 V of drive only, because a 0.45 V check
   still moved 2.8% at slow. The lowest check, 0.54 V into 120 kOhm at slow, is the worst at
   4.2%.
+
+Clamp knee over 1.91 V at ss, 0 C with low poly
+  At the crossing of ss, 0 C and a 1.0 V corner with low poly and MIM, overdrive reached 1.984 V
+  (make crossings, schematic) against the 1.91 V budget, and clamp_loop had no unity-gain
+  crossing at its light point, because the knee sat above the 2.2 V feed's open rail. The knee is
+  the drop of the pfet sense diode at about CG / rsense plus the gain stage's threshold, and low
+  poly raises that current and so the diode's drop. Fix: the sense diode at w=8 (two fingers of 4)
+  instead of w=2, a lower drop closer to weak inversion. Extracted core: overdrive 1.875 V at the
+  crossing (`signoff sim signoff/crossings.toml overdrive`), 1.841, 1.756 and 1.637 V at slow, tt and
+  fast; clamp_pm 52.8 to 92.3 deg at slow, 56.7 at tt, 62.5 at fast and 59.2 at the crossing.
+  The cost is leakage at fast (next note).
+
+Clamp leakage at fast (open)
+  clamp_leak (the clamp's own current at a rail held at 1.6 V, ff, 70 C, low passives) gives
+  20.9 uA on the extracted core with the w=8 sense diode, and 2.25 uA with the former w=2 diode,
+  against 0.2 uA. At 0.5 mA the knee of this clamp falls by 0.23 to 0.25 V from ss, 0 C with low
+  poly to ff, 70 C with low poly, about 0.15 V of it with temperature, so a knee that holds 1.91 V
+  at the crossing sits near 1.65 V at fast. Block DC sweeps of the clamp alone (schematic, scripts
+  not kept) gave, for each attempt:
+
+  1. A weaker sense path, rsense of 4 MOhm with the w=2 diode: the knee spread stays 0.24 V
+     (1.56 V at fast, 1.81 V at the crossing, at 0.5 mA), so with the crossing held at 1.91 V the
+     fast knee is no higher than before.
+  2. A sense device at its zero-temperature-coefficient current density, an nfet_01v8 diode of
+     w 0.42, l 5 under a 50 um poly resistor: the temperature part fell to 0.075 V, but in
+     strong inversion the drop follows the poly and the process, and the spread stayed 0.25 V
+     (3.7 uA at 1.6 V at fast with the crossing at 1.97 V).
+  3. A long pfet in triode (w 1, l 3, gate on VSS) above the sense diode, whose resistance rises
+     with temperature: no change of the spread, since its threshold falls with temperature too.
+
+  A 300 kOhm gain-stage load with a w=4 diode lowered the leakage by a third in the same sweep,
+  which is not worth its loss of phase margin. The floor is set by the topology: once the
+  shunt nears turn-on at fast, the gain stage draws its turn-on drop over the 150 kOhm load
+  (about 2.3 uA) and the sense path CG / rsense (about 1.2 uA). Under 0.2 uA at 1.6 V the gain
+  stage must be off there, which puts the fast knee at 1.79 V or more and, with 0.23 V of
+  spread, the crossing above 2.0 V. Meeting both needs a knee whose spread is under about 0.1 V,
+  a temperature-compensated reference inside the clamp, which is not built. Listed in
+  signoff/pending with the figure of the present design.
