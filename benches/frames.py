@@ -61,6 +61,9 @@ def main():
     write("demod_mm", pwl(short), "one 2.99 us 100% pause at 30 us, 30 us idle, then one 10% dip of 1 ETU")
     # From an empty rail the pump needs about 40 us at 0.7 V drive, so the start of frame waits longer.
     write("fieldon", pwl(type_b()[:12], 80e-6), "Type B start of frame, 10% ASK, from 80 us after field-on")
+    # The reference of the clock bench settles within 12 us of its supply ramp, so the dips follow it.
+    dips = [(0.0, 0.9), (ETU, 1.0), (2 * ETU, 0.9), (4 * ETU, 1.0)]
+    write("duty", pwl(dips, 15e-6), "10% dips of 1 and 2 ETU from 15 us, clock bench")
 
 
 if __name__ == "__main__":

@@ -55,6 +55,9 @@ def parser():
         start(command, 5e-6)
         command.add_argument("--match", type=positive, default=4e-6, help="widest envelope to DEMOD edge distance, s (default 4e-6)")
 
+    command = bench(benches.duty, "duty_min_pct, duty_max_pct, clk_missing from time v(la) v(vdd) v(clk)")
+    start(command, 12e-6)
+
     command = bench(benches.fieldon, "demod_ready from time v(la) v(vdd) v(demod)")
     start(command, 5e-6)
 

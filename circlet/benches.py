@@ -26,6 +26,11 @@ class Figures(dict):
         except MeasurementError as error:
             self.failures.append(f"{', '.join(names)}: {error}")
 
+    def merge(self, other):
+        """Take another set's figures and failures."""
+        self.update(other)
+        self.failures += other.failures
+
 
 def minimum_after(time, values, start):
     """Lowest value from start to the end of the run."""
@@ -92,6 +97,18 @@ def ask10(path, start=5e-6, match=4e-6):
     figures, envelope = demodulation(wave, start, match)
     with figures.measuring("vdd_min"):
         figures["vdd_min"] = minimum_after(time, wave["v(vdd)"], start)
+    figures.merge(clock_figures(wave, start))
+    with figures.measuring("env_step_mv"):
+        if envelope is None:
+            raise MeasurementError("no envelope edges")
+        figures["env_step_mv"] = float(edges.dip_steps(time, wave[ENV], envelope).min() * 1e3)
+    return figures
+
+
+def clock_figures(wave, start):
+    """Lowest and highest CLK duty per period, and carrier cycles without exactly one CLK rise."""
+    time = wave["time"]
+    figures = Figures()
     times, rising = edges.rail_edges(time, wave["v(clk)"], wave["v(vdd)"], start)
     with figures.measuring("duty_min_pct", "duty_max_pct"):
         duty = clock.duty_pct(times[rising], times[~rising])
@@ -99,11 +116,12 @@ def ask10(path, start=5e-6, match=4e-6):
         figures["duty_max_pct"] = float(duty.max())
     with figures.measuring("clk_missing"):
         figures["clk_missing"] = clock.missing(carrier_cycles(time, wave["v(la)"], start), times[rising])
-    with figures.measuring("env_step_mv"):
-        if envelope is None:
-            raise MeasurementError("no envelope edges")
-        figures["env_step_mv"] = float(edges.dip_steps(time, wave[ENV], envelope).min() * 1e3)
     return figures
+
+
+def duty(path, start=12e-6):
+    """The clock extractor alone: duty and missing cycles."""
+    return clock_figures(read(path, ["v(la)", "v(vdd)", "v(clk)"]), start)
 
 
 def fieldon(path, start=5e-6):

@@ -235,3 +235,28 @@ Model checked against runs that had not settled
   the bench, and the model is fitted and used from 0.5 V of drive only, because a 0.45 V check
   still moved 2.8% at slow. The lowest check, 0.54 V into 120 kOhm at slow, is the worst at
   4.2%.
+
+Clock duty spread over mismatch
+  The duty bench (the clock alone on the antenna model with the reference's schematic, 0.7 V
+  drive on a 0.9 V rail, 10% dips) over 30 samples at tt gave 36.3 to 61.4% (sigma 6 points),
+  3 parts outside 40 to 60%. The pair compared copies of its two drain currents through three
+  mirrors of lvt units at w=1, l=0.35, each worth about 26 mV at the input, against a swing of
+  0.17 V at the pair's gate. Attempts, each a schematic run of the clock alone:
+  1. The three mirrors and the pair enlarged (pair w=4 l=1, pfet units w=1.5 l=1, nfet units
+     w=1 l=1): 39.6 to 55.1% over 30 samples at tt.
+  2. One mirror between the pair and the output (pair w=4 l=1, mirror w=2 l=1): 48.8 to 57.0%
+     over 30 samples, but 66% at slow and 60% at tt with 3 V drive on a 1.9 V rail, because the
+     mirror turns off slowly after a large swing and the output falls late.
+  3. The same with 1.5 unit sinks on the output to speed its fall: 44 to 58% at every corner
+     and drive, but 39.8 to 54.4% over 30 samples (signoff sim duty, tt).
+  Fix: attempt 3 with the attenuator's shunt capacitor at 6.8 um (about 0.28 instead of 0.26),
+  so the pair sees a larger swing: 41.6 to 55.5% over 30 samples at tt (signoff sim duty), and
+  45.3 to 59.1% without mismatch at tt, slow and fast with 0.7 and 3 V drive. The clock now
+  draws about 0.5 uA in place of about 1 uA, since two mirror branches are gone.
+
+CLK overshoot above the rail
+  CLK rose about 0.1 V above the rail after each edge in the ask10 run (2 ns step) and 26 mV in
+  the duty bench (1 ns step). The same duty run with a 0.1 ns step gives 14 mV, with trapezoidal
+  and with Gear integration alike, so most of it is the step size. The 14 mV left is the output
+  stage's gate-drain charge kicked onto CLK by the fast edge of ob, as a kit inverter load
+  expects, and the circuit was left as it is.

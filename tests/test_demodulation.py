@@ -265,3 +265,30 @@ def test_fieldon_without_a_falling_edge_fails(tmp_path):
     assert result.returncode == 1
     assert "demod_ready" not in figures(result.stdout)
     assert "no falling edge" in result.stderr
+
+
+def test_duty_bench_prints_the_clock_figures(tmp_path):
+    path = ask(tmp_path / "duty.dat", rail_edges_after(0.3e-6), low=0.9, clock=clock_edges(0.45))
+    result = run("duty", path, "--start", START)
+    assert result.returncode == 0, result.stderr
+    printed = figures(result.stdout)
+    assert list(printed) == ["duty_min_pct", "duty_max_pct", "clk_missing"]
+    assert printed["duty_min_pct"] == pytest.approx(45, abs=0.1)
+    assert printed["duty_max_pct"] == pytest.approx(45, abs=0.1)
+    assert printed["clk_missing"] == 0
+
+
+@pytest.mark.parametrize("early, late", [(0.38, 0.63), (0.63, 0.38)])
+def test_duty_bench_extremes_in_either_order(tmp_path, early, late):
+    duty = np.full(len(clock_edges(0.5)) // 2, 0.5)
+    duty[150], duty[300] = early, late
+    found = benches.duty(ask(tmp_path / "duty.dat", rail_edges_after(0.3e-6), clock=clock_edges(duty)), start=START)
+    assert found["duty_min_pct"] == pytest.approx(38, abs=0.1)
+    assert found["duty_max_pct"] == pytest.approx(63, abs=0.1)
+
+
+def test_duty_bench_without_clock_column_fails(tmp_path):
+    path = ask(tmp_path / "duty.dat", rail_edges_after(0.3e-6))
+    result = run("duty", path)
+    assert result.returncode == 2
+    assert result.stdout == ""
