@@ -189,3 +189,63 @@ Status after the second round, from the sign-off run of `bash .ci/run` on a clea
 - Case 20: depth_pct is 3.42% at LA and the larger reader sideband is -75.5 dBc at slow, 0.7 V,
   from a `signoff sim` of the reworked backscatter bench on the extracted core, not from the
   clean-clone run.
+
+Third round, after the drawn core and the model, reviewed against the sign-off waveforms, one
+whole-chip Type B start of frame over 30 mismatch samples and the revised plan:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - After a long run of one level AVG reaches ENV, and a part whose offset eats its half
+       hysteresis raises DEMOD by itself (one of 30 samples, 12 us into a 94 us low).
+     - high
+     - A hold margin of 3 mV or more in every sample, and a hysteresis sample sigma of 1.5 mV
+       or less.
+     - cmp_offset.hold_mv and reach_mv over 30 samples at tt, slow and fast (rows cmp_hold,
+       cmp_reach), cmp_offset.hyst_mv sigma (row cmp_hyst_sigma); `make ask10-mm`
+   * - 22
+     - The clock's duty spreads from 33.6 to 70.2% over 30 mismatch samples, because three
+       small lvt mirrors move the switching point on a 0.17 V swing.
+     - high
+     - One mirror between the pair and the output, larger pair and mirror units, a larger
+       swing at the pair.
+     - duty bench of the clock alone over 30 samples at tt (rows clk_duty_mm_min and
+       clk_duty_mm_max)
+   * - 23
+     - A block bench of the envelope fed from the corner's vdd clips ENV at 3 V drive and
+       hides the 0.9 V pause floor at 0.7 V.
+     - high
+     - The clock and envelope block benches take the rail that the drive gives the chip, 0.9 V
+       at 0.7 V drive and 1.9 V at 3 V drive.
+     - the duty bench (benches/duty.spice) supplies 0.9 V or 1.9 V by drive; the envelope's
+       step bench comes with its drawn block
+   * - 24
+     - Equal trim legs behind C1 saturate, so codes 2 and 3 differ by 0.03 point.
+     - medium
+     - Graded legs of equal unit segments with totals near 2.0, 1.5, 1.15 and 0.87 kOhm.
+     - depth_trim at slow (row depth_step, at least 1 point); `make depth-trim` at every corner
+       and at 0.7 and 1.4 V drive
+   * - 25
+     - A corner band of 18 to 26 mV lets a sample one sigma low hold under the ripple.
+     - medium
+     - Corner band 21 to 25 mV, samples at tt, slow and fast.
+     - cmp_offset.hyst_mv at every corner (row cmp_hyst); row cmp_hold at every corner
+   * - 26
+     - The sign-off would grow past 180 core-minutes with the new rows and benches.
+     - low
+     - The backscatter frame runs 100 us from a rail preset, once, as code 0 of depth_trim,
+       with its four codes in parallel; run times measured.
+     - the run-time table of the README, from the clean-clone CI run
+   * - 27
+     - The comparator's 2.4 uA tail took iq from 2.59 to 4.41 uA and PCE at tt from 36.4 to
+       31.0%.
+     - medium
+     - Quiescent budget 3.2 uA, comparator 1.4 uA or less, and a clock with one mirror branch.
+     - quiescent.iq_ua at tt (row iq_budget), cmp_offset.icmp_ua at tt (row cmp_current)
