@@ -318,12 +318,12 @@ Clock duty spread over mismatch
      and drive, but 39.8 to 54.4% over 30 samples (signoff sim duty, tt).
   Fix: attempt 3 with the attenuator's shunt capacitor at 6.8 um (about 0.28 instead of 0.26),
   so the pair sees a larger swing: 41.6 to 55.5% over 30 samples at tt (signoff sim duty), and
-  45.3 to 59.1% without mismatch at tt, slow and fast with 0.7 and 3 V drive. The clock now
+  45.3 to 59.1% without mismatch at tt, slow and fast with 0.7 and 3 V drive (block runs of the same deck outside signoff). The clock now
   draws about 0.5 uA in place of about 1 uA, since two mirror branches are gone.
 
 CLK overshoot above the rail
   CLK rose about 0.1 V above the rail after each edge in the ask10 run (2 ns step) and 26 mV in
   the duty bench (1 ns step). The same duty run with a 0.1 ns step gives 14 mV, with trapezoidal
   and with Gear integration alike, so most of it is the step size. The 14 mV left is the output
-  stage's gate-drain charge kicked onto CLK by the fast edge of ob, as a kit inverter load
-  expects, and the circuit was left as it is.
+  stage's gate-drain charge, kicked onto CLK by the fast edge of ob. It is an ordinary property
+  of a CMOS output, so the circuit was left as it is.

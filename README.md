@@ -3,16 +3,17 @@
 circlet-front is the analog front end of a 13.56 MHz contactless tag in SKY130. It turns the
 voltage of a single-loop antenna into a 1.0 V or higher rail at 0.7 V peak drive, recovers the
 reader's 10% and 100% ASK data and its carrier clock, and load-modulates the antenna for the
-answer. The pump is a four-stage charge pump of nfet_01v8_lvt devices with static threshold
-compensation: each rectifying gate is biased just below conduction from a neighbouring stage
-node, and each device sits in its own deep n-well pocket with its p-well on the anode.
+answer, with the depth set in four steps by two static trim pins. The pump is a four-stage
+charge pump of nfet_01v8_lvt devices with static threshold compensation: each rectifying gate
+is biased just below conduction from a neighbouring stage node, and each device sits in its own
+deep n-well pocket with its p-well on the anode.
 
 ```
  reader 50 ohm --- Lr ~~k~~ Lt(Q) --+-- Ct --+------------ LA
                      (bench only)    |        |             |
                                     LB ------ +--- VSS      +--> rectifier (4-stage pump, clamp) --> VDD
                                                             |      | RFX                              storage
-                                                            |   loadmod <-- LM
+                                                            |   loadmod <-- LM, LMT0, LMT1
                                                             +--> envelope --ENV/AVG--> comparator --> DEMOD
                                                             +--> clock ---------------------------> CLK
                                                                  reference --> PB/NB to every block
@@ -23,7 +24,8 @@ node, and each device sits in its own deep n-well pocket with its p-well on the 
 | LA | analog | antenna terminal, swings about LB |
 | LB | ground | antenna return, chip ground (VSS) |
 | VDD | supply out | rail made by the pump, 1.0 V to 1.95 V, clamped |
-| LM | input | load modulation, high switches the loadmod resistor onto RFX |
+| LM | input | load modulation, high switches the loadmod legs of the trim code onto RFX |
+| LMT0, LMT1 | input, static | backscatter-depth trim code (LMT1 LMT0, 00 to 11), tied to VSS or VDD, never switched while the field is on |
 | DEMOD | output | recovered ASK data, high while the carrier is high |
 | CLK | output | recovered carrier clock |
 
@@ -102,13 +104,8 @@ These are read off the waveforms, not judged by signoff:
   and slow, 0.7 V.
 - DEMOD first high after field-on (fieldon.ready_us, same run): 30.6, 33.3 and 38.1 us at
   fast, tt and slow, before the first data edge at 80 us.
-- ENV ripple at the carrier, in idle: at most 2.3 mV peak (fast, 3 V drive), from the same ask10
-  runs, as ENV less its one-period moving average; the script that read it is not part of the
-  project.
-- AVG time constant: 3.2 us at tt, 2.6 us at fast and 3.9 us at slow, from block runs of the
-  envelope alone (a 10% step, the exponential fitted between two points), not committed. The
-  plan's 3 to 5 us holds at tt and slow; at fast it is 2.6 us, and a longer average made DEMOD
-  rise late after a short pause (doc/design_failures.rst).
+- The ENV ripple and the AVG time constant are not measured by committed code, so no figure is
+  given for them here.
 - The comparator's hysteresis spreads from 12.4 to 30.6 mV over the 30 mismatch samples of
   cmp_offset (listed in `signoff/pending`). demod_mm prints its lag beside the judged counts:
   0.60 to 1.20 us over the 30 samples (`signoff sim` of demod_mm at tt, extracted core). The
@@ -124,11 +121,56 @@ These are read off the waveforms, not judged by signoff:
   rail is up (fieldon runs of the CI-equivalent `signoff sim` at each corner and of `make
   fieldon-mm`, extracted core, read by their half-rail crossings).
 
+### Clock
+
+The clock extractor couples LA through a MIM divider (about 0.28) onto one gate of an
+nfet_01v8_lvt pair whose other gate is the same bias held by a large MIM, and a single pfet mirror
+turns the pair into one output node, which two inverters buffer onto CLK. A bleed of 1.5 unit
+sinks holds the output low without a carrier and speeds its fall at large drive. The pair's and
+the mirror's offsets move the switching point on the sine at the pair's gate, about 0.19 V peak
+at 0.7 V drive, so they are sized for a few millivolts (pair w=4 l=1, mirror w=2 l=1).
+
+The duty bench (benches/duty.spice) runs the clock alone on the antenna model, with the
+reference's schematic for NB and the rest of the chip as its nominal 3 pF. It is supplied at
+the rail that the drive gives the chip, 0.9 V at 0.7 V drive and 1.9 V above 1 V of drive, and
+sends two 10% dips from 15 us. duty_min_pct, duty_max_pct and clk_missing are measured from
+12 us, once the reference has settled from the supply ramp.
+
+| Run | duty_min_pct | duty_max_pct |
+|---|---|---|
+| before the rework, 30 samples at tt, 0.7 V | 36.3 | 61.4 |
+| now, 30 samples at tt, 0.7 V (rows clk_duty_mm_min, clk_duty_mm_max) | 41.6 | 55.5 |
+
+Both are `signoff sim signoff/circlet.toml duty --corner tt` on the schematic. The ask10 rows
+judge the clock inside the whole chip at every corner and drive, where the pump loads LA to
+about 2.3 V at 3 V drive.
+
+CLK overshoots the rail briefly after each edge in the ask10 runs. Runs of the duty deck with a
+tenth of the time step show most of it to be the 2 ns step of the whole-chip benches, and the rest
+the output stage's gate-drain charge (doc/design_failures.rst).
+
 ### Load modulation
 
+LM switches graded legs of equal res_high_po units (w=1, l=5, about 2 kOhm with its heads) from
+RFX to VSS, and the static pins LMT1 LMT0 choose which legs LM switches. Every leg sits behind
+C1, whose reactance (about 580 Ohm at slow, 730 Ohm at fast) bounds the conductance that any leg
+adds at LA, so the legs are graded rather than equal.
+
+| Code (LMT1 LMT0) | Legs switched by LM | Total at tt |
+|---|---|---|
+| 00 | A: one unit | about 2.0 kOhm |
+| 01 | A and B: B is three units in series | about 1.5 kOhm |
+| 10 | A and C: C is three parallel chains of four units | about 1.15 kOhm |
+| 11 | A, B, C and D: D is four units in series, through both trim switches | about 0.86 kOhm |
+
 The backscatter bench toggles LM every 16 carrier periods (847.5 kHz, period 16/f_carrier from
-benches/field.spice) from 10 us, and every figure is taken from 20 us to the end of the 200 us
-run.
+benches/field.spice) from 10 us, from a rail preset at 0.9 V, and every figure is taken from
+20 us to the end of the 100 us run. depth_trim is a command bench that runs the same deck at the
+four codes at once, each from a rail preset near its own toggling rail, and prints each code's
+figures with the code as a suffix, depth_step_min_pct (the smallest rise of depth_pct from one code
+to the next) and deepest_code (the deepest code whose rail holds 0.9 V). A code whose rail still
+drifts by more than 2 mV over the run prints no vdd_min. The rows backscatter_rail,
+backscatter_depth and backscatter_sideband take code 0 of depth_trim.
 
 | Figure | Measurement |
 |---|---|
@@ -139,29 +181,13 @@ run.
 Because the subcarrier period is exactly 16 carrier periods, the carrier and both sidebands fall
 on bins of the window and do not leak into each other. A sideband below -110 dBc counts as
 absent, and the measurement then fails with no figure printed, so a load modulator that has no
-effect cannot pass as a weak one. In the slow run below, the bins halfway between the
-subcarrier harmonics near the carrier lie at -130 dBc or lower.
+effect cannot pass as a weak one.
 
-We ran the bench at each corner with `signoff sim ... backscatter --corner C -j 1` at 0.7 V
-drive, on the extracted core:
+The tag loop is slow compared with the subcarrier, so the LA peak rises through every LM-off
+state and falls through every LM-on state without settling. This is why depth_pct reads each
+state at its end.
 
-| Corner | vdd_min | depth_pct | upper_dbc | lower_dbc | Run time |
-|---|---|---|---|---|---|
-| slow | 1.003 V | 3.42% | -75.5 dBc | -76.3 dBc | 252 s |
-| tt | 1.017 V | 3.38% | -75.4 dBc | -76.2 dBc | 244 s |
-| fast | 1.006 V | 3.24% | -75.5 dBc | -76.4 dBc | 243 s |
-
-The tag loop is slow compared with the subcarrier. Fitted over 100 to 200 us of the slow run (a
-short script, not part of the project, on the run's waveform), the LA peak approaches each new
-state with a time constant of about 6.8 carrier cycles (0.50 us), against 8 cycles in each LM
-state. The peak therefore rises through every LM-off state and falls through every LM-on state
-without settling, from 0.643 V at the end of LM off to 0.622 V at the end of LM on. This is why
-depth_pct reads each state at its end. A mean over all peaks of each state gives only 0.57% from
-the same waveform. The fitted exponentials extrapolate to a settled depth near 6.9% at slow and
-6.6% at fast. This is an extrapolation, since no run holds LM in one state long enough to
-measure it. A hand estimate is of the same order: about 2 kOhm of loadmod behind C1 (about 18
-pF, 650 ohm at the carrier) in place of the stalled pump's load lowers the loaded tank's
-parallel resistance of about 245 ohm by some 6%.
+DEPTH_TABLE_PLACEHOLDER
 
 ### Crossings
 
@@ -320,7 +346,7 @@ corner and netlist.
 
 | Block | Sizes | Runs that set them |
 |---|---|---|
-| clamp | shunt W 28 L 0.25, gain stage W 6 L 0.5, sense diode W 2 L 2 | clamp_loop and overdrive at slow, extracted core |
+| clamp | shunt W 28 L 0.25, gain stage W 6 L 0.5, sense diode W 8 L 2 | clamp_loop and overdrive at slow and at ss, 0 C with low passives, extracted core (design failure 'Clamp knee over 1.91 V at ss, 0 C with low poly') |
 | comparator | tail of 12 sources W 2 L 4 (2.4 uA), load units W 4 L 0.6 | ask10 at slow and fast, 0.7 V, whole chip (the note names no netlist), and cmp_offset at fast, 70 C on a 1.0 V rail, schematic (design failure 'Comparator too slow at 1.2 uA') |
 | envelope | follower W 4 L 1, six sinks, hold and ripple filter capacitors | ask100 at slow, 0.7 V, extracted core (design failure 'DEMOD late after a short 100% pause'), and for the capacitor on ENV a block run on the schematic (design failure 'Carrier ripple on ENV at slow, 3 V drive') |
 | reference | start-up release W 0.42 L 8 | refrestart at slow, schematic |

@@ -9,55 +9,55 @@ Each block's shortest benches, run once outside CI at the crossings of the corne
 | slow_hot | ss, 1.0 V, 70 C, res and cap high | reference | refstart | pass | slow temp=70.0: settle_us=0 | ref_start, met on the schematic: 0 us (at most 50) at slow temp=70.0 |
 | slow_hot | ss, 1.0 V, 70 C, res and cap high | reference | refrestart | pass | slow temp=70.0: ibefore=1.0223e-07, settle_us=4.5 | ref_restart, met on the schematic: 4.5 us (at most 50) at slow temp=70.0 |
 | slow_hot | ss, 1.0 V, 70 C, res and cap high | reference | refstart_10ms | pass | slow temp=70.0 tramp=10m: settle_us=0 | ref_start, met on the schematic: 0 us (at most 50) at slow temp=70.0 tramp=10m |
-| slow_hot | ss, 1.0 V, 70 C, res and cap high | clamp | clamp_loop | pass | slow temp=70.0: unity=2.5236e+05..4.4092e+06, phase_unity=-125.31..-89.119, pm_deg=54.691..90.881 | clamp_pm, met on the schematic: 54.691 deg (at least 45) at slow temp=70.0; 2 values from 54.691 to 90.881 |
-| slow_hot | ss, 1.0 V, 70 C, res and cap high | clamp | overdrive_3v0 | pass | slow temp=70.0 vpk=3.0: vdd_max=1.7685 | rail_max, met on the schematic: 1.76848 V (at most 1.95) at slow temp=70.0 vpk=3.0 |
-| slow_hot | ss, 1.0 V, 70 C, res and cap high | pump | rectify_0v7 | pass | slow temp=70.0 vpk=0.7: vout=1.2409, pce_pct=30.373, vin_peak=0.6687 | vout_tt, met on the schematic: 1.24085 V (at least 1) at slow temp=70.0 vpk=0.7<br>vout, met on the schematic: 1.24085 V (at least 1) at slow temp=70.0 vpk=0.7<br>pce, met on the schematic: 30.373 % (at least 25) at slow temp=70.0 vpk=0.7<br>pce_slow, met on the schematic: 30.373 % (at least 30) at slow temp=70.0 vpk=0.7<br>vout_0p5, met on the schematic: 1.24085 V (at least 1) at slow temp=70.0 vpk=0.7 |
-| slow_hot | ss, 1.0 V, 70 C, res and cap high | loadmod | backscatter_0v7 | pass | slow temp=70.0 vpk=0.7: vdd_min=1.0294, depth_pct=0.0052681 | backscatter_rail, met on the schematic: 1.02939 V (at least 0.9) at slow temp=70.0 vpk=0.7 |
-| slow_hot | ss, 1.0 V, 70 C, res and cap high | clock | ask10 | pass | slow temp=70.0 vpk=0.7: missed=0, extra=0, lag_us=0.69417, vdd_min=0.97003, duty_min_pct=43.942, duty_max_pct=47.908, clk_missing=0, env_step_mv=47.591<br>slow temp=70.0 vpk=3.0: missed=0, extra=0, lag_us=0.54973, vdd_min=1.711, duty_min_pct=45.874, duty_max_pct=50.38, clk_missing=0, env_step_mv=56.19 | ask10_missed, met on the schematic: 0 (at most 0) at slow temp=70.0 vpk=0.7; 2 values from 0 to 0<br>ask10_extra, met on the schematic: 0 (at most 0) at slow temp=70.0 vpk=0.7; 2 values from 0 to 0<br>ask10_lag, met on the schematic: 0.694173 us (at most 1) at slow temp=70.0 vpk=0.7; 2 values from 0.54973 to 0.69417<br>clk_duty_min, met on the schematic: 43.942 % (at least 40) at slow temp=70.0 vpk=0.7; 2 values from 43.942 to 45.874<br>clk_duty_max, met on the schematic: 50.3802 % (at most 60) at slow temp=70.0 vpk=3.0; 2 values from 47.908 to 50.38<br>clk_missing, met on the schematic: 0 (at most 0) at slow temp=70.0 vpk=0.7; 2 values from 0 to 0<br>ask10_rail, met on the schematic: 0.970031 V (at least 0.9) at slow temp=70.0 vpk=0.7; 2 values from 0.97003 to 1.711 |
-| slow_hot | ss, 1.0 V, 70 C, res and cap high | comparator | cmp_offset | pass | slow temp=70.0: offset_mv=-0.008, hyst_mv=21.344 | cmp_hyst, met on the schematic: 21.344 mV (at least 18, at most 26) at slow temp=70.0 |
-| slow_hot | ss, 1.0 V, 70 C, res and cap high | envelope | demod_mm | printed, no row judged | slow temp=70.0 vpk=0.7: missed=0, extra=0, lag_us=0.85598 |  |
-| slow_hot | ss, 1.0 V, 70 C, res and cap high | envelope | ask10 | pass | slow temp=70.0 vpk=0.7: missed=0, extra=0, lag_us=0.69417, vdd_min=0.97003, duty_min_pct=43.942, duty_max_pct=47.908, clk_missing=0, env_step_mv=47.591<br>slow temp=70.0 vpk=3.0: missed=0, extra=0, lag_us=0.54973, vdd_min=1.711, duty_min_pct=45.874, duty_max_pct=50.38, clk_missing=0, env_step_mv=56.19 | ask10_missed, met on the schematic: 0 (at most 0) at slow temp=70.0 vpk=0.7; 2 values from 0 to 0<br>ask10_extra, met on the schematic: 0 (at most 0) at slow temp=70.0 vpk=0.7; 2 values from 0 to 0<br>ask10_lag, met on the schematic: 0.694173 us (at most 1) at slow temp=70.0 vpk=0.7; 2 values from 0.54973 to 0.69417<br>clk_duty_min, met on the schematic: 43.942 % (at least 40) at slow temp=70.0 vpk=0.7; 2 values from 43.942 to 45.874<br>clk_duty_max, met on the schematic: 50.3802 % (at most 60) at slow temp=70.0 vpk=3.0; 2 values from 47.908 to 50.38<br>clk_missing, met on the schematic: 0 (at most 0) at slow temp=70.0 vpk=0.7; 2 values from 0 to 0<br>ask10_rail, met on the schematic: 0.970031 V (at least 0.9) at slow temp=70.0 vpk=0.7; 2 values from 0.97003 to 1.711 |
-| fast_cold | ff, 1.95 V, 0 C, res and cap low | reference | refstart | pass | fast temp=0.0: settle_us=0 | ref_start, met on the schematic: 0 us (at most 50) at fast temp=0.0 |
-| fast_cold | ff, 1.95 V, 0 C, res and cap low | reference | refrestart | pass | fast temp=0.0: ibefore=1.3884e-07, settle_us=2.9 | ref_restart, met on the schematic: 2.9 us (at most 50) at fast temp=0.0 |
-| fast_cold | ff, 1.95 V, 0 C, res and cap low | reference | refstart_10ms | pass | fast temp=0.0 tramp=10m: settle_us=0 | ref_start, met on the schematic: 0 us (at most 50) at fast temp=0.0 tramp=10m |
-| fast_cold | ff, 1.95 V, 0 C, res and cap low | clamp | clamp_loop | pass | fast temp=0.0: unity=61633..5.896e+06, phase_unity=-125.61..-78.827, pm_deg=54.389..101.17 | clamp_pm, met on the schematic: 54.3892 deg (at least 45) at fast temp=0.0; 2 values from 54.389 to 101.17 |
-| fast_cold | ff, 1.95 V, 0 C, res and cap low | clamp | overdrive_3v0 | pass | fast temp=0.0 vpk=3.0: vdd_max=1.8833 | rail_max, met on the schematic: 1.88325 V (at most 1.95) at fast temp=0.0 vpk=3.0 |
-| fast_cold | ff, 1.95 V, 0 C, res and cap low | pump | rectify_0v7 | pass | fast temp=0.0 vpk=0.7: vout=1.2652, pce_pct=30.488, vin_peak=0.66743 | vout_tt, met on the schematic: 1.26518 V (at least 1) at fast temp=0.0 vpk=0.7<br>vout, met on the schematic: 1.26518 V (at least 1) at fast temp=0.0 vpk=0.7<br>pce, met on the schematic: 30.488 % (at least 25) at fast temp=0.0 vpk=0.7<br>pce_slow, met on the schematic: 30.488 % (at least 30) at fast temp=0.0 vpk=0.7<br>vout_0p5, met on the schematic: 1.26518 V (at least 1) at fast temp=0.0 vpk=0.7 |
-| fast_cold | ff, 1.95 V, 0 C, res and cap low | loadmod | backscatter_0v7 | pass | fast temp=0.0 vpk=0.7: vdd_min=1.0146, depth_pct=0.0095655 | backscatter_rail, met on the schematic: 1.01462 V (at least 0.9) at fast temp=0.0 vpk=0.7 |
-| fast_cold | ff, 1.95 V, 0 C, res and cap low | clock | ask10 | pass | fast temp=0.0 vpk=0.7: missed=0, extra=0, lag_us=0.40539, vdd_min=1, duty_min_pct=43.716, duty_max_pct=47.842, clk_missing=0, env_step_mv=47.735<br>fast temp=0.0 vpk=3.0: missed=0, extra=0, lag_us=0.33755, vdd_min=1.8208, duty_min_pct=45.138, duty_max_pct=49.972, clk_missing=0, env_step_mv=50.915 | ask10_missed, met on the schematic: 0 (at most 0) at fast temp=0.0 vpk=0.7; 2 values from 0 to 0<br>ask10_extra, met on the schematic: 0 (at most 0) at fast temp=0.0 vpk=0.7; 2 values from 0 to 0<br>ask10_lag, met on the schematic: 0.40539 us (at most 1) at fast temp=0.0 vpk=0.7; 2 values from 0.33755 to 0.40539<br>clk_duty_min, met on the schematic: 43.7163 % (at least 40) at fast temp=0.0 vpk=0.7; 2 values from 43.716 to 45.138<br>clk_duty_max, met on the schematic: 49.9723 % (at most 60) at fast temp=0.0 vpk=3.0; 2 values from 47.842 to 49.972<br>clk_missing, met on the schematic: 0 (at most 0) at fast temp=0.0 vpk=0.7; 2 values from 0 to 0<br>ask10_rail, met on the schematic: 1.00001 V (at least 0.9) at fast temp=0.0 vpk=0.7; 2 values from 1 to 1.8208 |
-| fast_cold | ff, 1.95 V, 0 C, res and cap low | comparator | cmp_offset | pass | fast temp=0.0: offset_mv=-0.008, hyst_mv=20.288 | cmp_hyst, met on the schematic: 20.288 mV (at least 18, at most 26) at fast temp=0.0 |
-| fast_cold | ff, 1.95 V, 0 C, res and cap low | envelope | demod_mm | printed, no row judged | fast temp=0.0 vpk=0.7: missed=0, extra=0, lag_us=0.42296 |  |
-| fast_cold | ff, 1.95 V, 0 C, res and cap low | envelope | ask10 | pass | fast temp=0.0 vpk=0.7: missed=0, extra=0, lag_us=0.40539, vdd_min=1, duty_min_pct=43.716, duty_max_pct=47.842, clk_missing=0, env_step_mv=47.735<br>fast temp=0.0 vpk=3.0: missed=0, extra=0, lag_us=0.33755, vdd_min=1.8208, duty_min_pct=45.138, duty_max_pct=49.972, clk_missing=0, env_step_mv=50.915 | ask10_missed, met on the schematic: 0 (at most 0) at fast temp=0.0 vpk=0.7; 2 values from 0 to 0<br>ask10_extra, met on the schematic: 0 (at most 0) at fast temp=0.0 vpk=0.7; 2 values from 0 to 0<br>ask10_lag, met on the schematic: 0.40539 us (at most 1) at fast temp=0.0 vpk=0.7; 2 values from 0.33755 to 0.40539<br>clk_duty_min, met on the schematic: 43.7163 % (at least 40) at fast temp=0.0 vpk=0.7; 2 values from 43.716 to 45.138<br>clk_duty_max, met on the schematic: 49.9723 % (at most 60) at fast temp=0.0 vpk=3.0; 2 values from 47.842 to 49.972<br>clk_missing, met on the schematic: 0 (at most 0) at fast temp=0.0 vpk=0.7; 2 values from 0 to 0<br>ask10_rail, met on the schematic: 1.00001 V (at least 0.9) at fast temp=0.0 vpk=0.7; 2 values from 1 to 1.8208 |
-| fast_hot_1v0 | ff, 1.0 V, 70 C, res and cap low | reference | refstart | pass | fast vdd=1.0: settle_us=0 | ref_start, met on the schematic: 0 us (at most 50) at fast vdd=1.0 |
-| fast_hot_1v0 | ff, 1.0 V, 70 C, res and cap low | reference | refrestart | pass | fast vdd=1.0: ibefore=1.3463e-07, settle_us=2.9 | ref_restart, met on the schematic: 2.9 us (at most 50) at fast vdd=1.0 |
-| fast_hot_1v0 | ff, 1.0 V, 70 C, res and cap low | reference | refstart_10ms | pass | fast tramp=10m vdd=1.0: settle_us=0 | ref_start, met on the schematic: 0 us (at most 50) at fast tramp=10m vdd=1.0 |
+| slow_hot | ss, 1.0 V, 70 C, res and cap high | clamp | clamp_loop | pass | slow temp=70.0: unity=4.2745e+05..4.6248e+06, phase_unity=-122.06..-91.255, pm_deg=57.939..88.745 | clamp_pm, met on the schematic: 57.9393 deg (at least 45) at slow temp=70.0; 2 values from 57.939 to 88.745 |
+| slow_hot | ss, 1.0 V, 70 C, res and cap high | clamp | overdrive_3v0 | pass | slow temp=70.0 vpk=3.0: vdd_max=1.6759 | rail_max, met on the schematic: 1.67592 V (at most 1.95) at slow temp=70.0 vpk=3.0<br>rail_knee, met on the schematic: 1.67592 V (at most 1.91) at slow temp=70.0 vpk=3.0 |
+| slow_hot | ss, 1.0 V, 70 C, res and cap high | pump | rectify_0v7 | not run |  |  |
+| slow_hot | ss, 1.0 V, 70 C, res and cap high | loadmod | backscatter_0v7 | not run |  |  |
+| slow_hot | ss, 1.0 V, 70 C, res and cap high | clock | ask10 | not run |  |  |
+| slow_hot | ss, 1.0 V, 70 C, res and cap high | comparator | cmp_offset | not run |  |  |
+| slow_hot | ss, 1.0 V, 70 C, res and cap high | envelope | demod_mm | not run |  |  |
+| slow_hot | ss, 1.0 V, 70 C, res and cap high | envelope | ask10 | not run |  |  |
+| fast_cold | ff, 1.95 V, 0 C, res and cap low | reference | refstart | not run |  |  |
+| fast_cold | ff, 1.95 V, 0 C, res and cap low | reference | refrestart | not run |  |  |
+| fast_cold | ff, 1.95 V, 0 C, res and cap low | reference | refstart_10ms | not run |  |  |
+| fast_cold | ff, 1.95 V, 0 C, res and cap low | clamp | clamp_loop | not run |  |  |
+| fast_cold | ff, 1.95 V, 0 C, res and cap low | clamp | overdrive_3v0 | not run |  |  |
+| fast_cold | ff, 1.95 V, 0 C, res and cap low | pump | rectify_0v7 | not run |  |  |
+| fast_cold | ff, 1.95 V, 0 C, res and cap low | loadmod | backscatter_0v7 | not run |  |  |
+| fast_cold | ff, 1.95 V, 0 C, res and cap low | clock | ask10 | not run |  |  |
+| fast_cold | ff, 1.95 V, 0 C, res and cap low | comparator | cmp_offset | not run |  |  |
+| fast_cold | ff, 1.95 V, 0 C, res and cap low | envelope | demod_mm | not run |  |  |
+| fast_cold | ff, 1.95 V, 0 C, res and cap low | envelope | ask10 | not run |  |  |
+| fast_hot_1v0 | ff, 1.0 V, 70 C, res and cap low | reference | refstart | not run |  |  |
+| fast_hot_1v0 | ff, 1.0 V, 70 C, res and cap low | reference | refrestart | not run |  |  |
+| fast_hot_1v0 | ff, 1.0 V, 70 C, res and cap low | reference | refstart_10ms | not run |  |  |
 | fast_hot_1v0 | ff, 1.0 V, 70 C, res and cap low | clamp | clamp_loop | not run: the pump makes this bench's rail, so vdd does not apply |  |  |
 | fast_hot_1v0 | ff, 1.0 V, 70 C, res and cap low | clamp | overdrive_3v0 | not run: the pump makes this bench's rail, so vdd does not apply |  |  |
 | fast_hot_1v0 | ff, 1.0 V, 70 C, res and cap low | pump | rectify_0v7 | not run: the pump makes this bench's rail, so vdd does not apply |  |  |
 | fast_hot_1v0 | ff, 1.0 V, 70 C, res and cap low | loadmod | backscatter_0v7 | not run: the pump makes this bench's rail, so vdd does not apply |  |  |
 | fast_hot_1v0 | ff, 1.0 V, 70 C, res and cap low | clock | ask10 | not run: the pump makes this bench's rail, so vdd does not apply |  |  |
-| fast_hot_1v0 | ff, 1.0 V, 70 C, res and cap low | comparator | cmp_offset | pass | fast vdd=1.0: offset_mv=0.016, hyst_mv=21.04 | cmp_hyst, met on the schematic: 21.04 mV (at least 18, at most 26) at fast vdd=1.0 |
+| fast_hot_1v0 | ff, 1.0 V, 70 C, res and cap low | comparator | cmp_offset | not run |  |  |
 | fast_hot_1v0 | ff, 1.0 V, 70 C, res and cap low | envelope | demod_mm | not run: the pump makes this bench's rail, so vdd does not apply |  |  |
 | fast_hot_1v0 | ff, 1.0 V, 70 C, res and cap low | envelope | ask10 | not run: the pump makes this bench's rail, so vdd does not apply |  |  |
-| ss_rclow | ss, 1.0 V, 0 C, res and cap low | reference | refstart | pass | ss_rclow: settle_us=0 | ref_start, met on the schematic: 0 us (at most 50) at ss_rclow |
-| ss_rclow | ss, 1.0 V, 0 C, res and cap low | reference | refrestart | pass | ss_rclow: ibefore=1.1591e-07, settle_us=9.3 | ref_restart, met on the schematic: 9.3 us (at most 50) at ss_rclow |
-| ss_rclow | ss, 1.0 V, 0 C, res and cap low | reference | refstart_10ms | pass | ss_rclow tramp=10m: settle_us=0 | ref_start, met on the schematic: 0 us (at most 50) at ss_rclow tramp=10m |
-| ss_rclow | ss, 1.0 V, 0 C, res and cap low | clamp | clamp_loop | error (exit 1, no figure printed) |  |  |
-| ss_rclow | ss, 1.0 V, 0 C, res and cap low | clamp | overdrive_3v0 | FAIL | ss_rclow vpk=3.0: vdd_max=1.9837 | rail_max, missed on the schematic: 1.98373 V (at most 1.95) at ss_rclow vpk=3.0 |
-| ss_rclow | ss, 1.0 V, 0 C, res and cap low | pump | rectify_0v7 | pass | ss_rclow vpk=0.7: vout=1.2819, pce_pct=30.914, vin_peak=0.6671 | vout, met on the schematic: 1.28194 V (at least 1) at ss_rclow vpk=0.7 |
-| ss_rclow | ss, 1.0 V, 0 C, res and cap low | loadmod | backscatter_0v7 | pass | ss_rclow vpk=0.7: vdd_min=1.0055, depth_pct=0.0031902 | backscatter_rail, met on the schematic: 1.00547 V (at least 0.9) at ss_rclow vpk=0.7 |
-| ss_rclow | ss, 1.0 V, 0 C, res and cap low | clock | ask10 | pass | ss_rclow vpk=0.7: missed=0, extra=0, lag_us=0.39516, vdd_min=0.99706, duty_min_pct=44.992, duty_max_pct=50.095, clk_missing=0, env_step_mv=47.447<br>ss_rclow vpk=3.0: missed=0, extra=0, lag_us=0.29254, vdd_min=1.9144, duty_min_pct=45.836, duty_max_pct=50.733, clk_missing=0, env_step_mv=55.843 | ask10_missed, met on the schematic: 0 (at most 0) at ss_rclow vpk=0.7; 2 values from 0 to 0<br>ask10_extra, met on the schematic: 0 (at most 0) at ss_rclow vpk=0.7; 2 values from 0 to 0<br>ask10_lag, met on the schematic: 0.395159 us (at most 1) at ss_rclow vpk=0.7; 2 values from 0.29254 to 0.39516<br>ask10_rail, met on the schematic: 0.997061 V (at least 0.9) at ss_rclow vpk=0.7; 2 values from 0.99706 to 1.9144<br>clk_duty_min, met on the schematic: 44.9915 % (at least 40) at ss_rclow vpk=0.7; 2 values from 44.992 to 45.836<br>clk_duty_max, met on the schematic: 50.7328 % (at most 60) at ss_rclow vpk=3.0; 2 values from 50.095 to 50.733<br>clk_missing, met on the schematic: 0 (at most 0) at ss_rclow vpk=0.7; 2 values from 0 to 0 |
-| ss_rclow | ss, 1.0 V, 0 C, res and cap low | comparator | cmp_offset | printed, no row judged | ss_rclow: offset_mv=1.5654e-11, hyst_mv=20.048 |  |
-| ss_rclow | ss, 1.0 V, 0 C, res and cap low | envelope | demod_mm | printed, no row judged | ss_rclow vpk=0.7: missed=0, extra=0, lag_us=0.41442 |  |
-| ss_rclow | ss, 1.0 V, 0 C, res and cap low | envelope | ask10 | pass | ss_rclow vpk=0.7: missed=0, extra=0, lag_us=0.39516, vdd_min=0.99706, duty_min_pct=44.992, duty_max_pct=50.095, clk_missing=0, env_step_mv=47.447<br>ss_rclow vpk=3.0: missed=0, extra=0, lag_us=0.29254, vdd_min=1.9144, duty_min_pct=45.836, duty_max_pct=50.733, clk_missing=0, env_step_mv=55.843 | ask10_missed, met on the schematic: 0 (at most 0) at ss_rclow vpk=0.7; 2 values from 0 to 0<br>ask10_extra, met on the schematic: 0 (at most 0) at ss_rclow vpk=0.7; 2 values from 0 to 0<br>ask10_lag, met on the schematic: 0.395159 us (at most 1) at ss_rclow vpk=0.7; 2 values from 0.29254 to 0.39516<br>ask10_rail, met on the schematic: 0.997061 V (at least 0.9) at ss_rclow vpk=0.7; 2 values from 0.99706 to 1.9144<br>clk_duty_min, met on the schematic: 44.9915 % (at least 40) at ss_rclow vpk=0.7; 2 values from 44.992 to 45.836<br>clk_duty_max, met on the schematic: 50.7328 % (at most 60) at ss_rclow vpk=3.0; 2 values from 50.095 to 50.733<br>clk_missing, met on the schematic: 0 (at most 0) at ss_rclow vpk=0.7; 2 values from 0 to 0 |
-| ff_rchigh | ff, 1.95 V, 70 C, res and cap high | reference | refstart | pass | ff_rchigh: settle_us=0 | ref_start, met on the schematic: 0 us (at most 50) at ff_rchigh |
-| ff_rchigh | ff, 1.95 V, 70 C, res and cap high | reference | refrestart | pass | ff_rchigh: ibefore=1.2098e-07, settle_us=4.1 | ref_restart, met on the schematic: 4.1 us (at most 50) at ff_rchigh |
-| ff_rchigh | ff, 1.95 V, 70 C, res and cap high | reference | refstart_10ms | pass | ff_rchigh tramp=10m: settle_us=0 | ref_start, met on the schematic: 0 us (at most 50) at ff_rchigh tramp=10m |
-| ff_rchigh | ff, 1.95 V, 70 C, res and cap high | clamp | clamp_loop | pass | ff_rchigh: unity=3.6462e+05..5.0014e+06, phase_unity=-109.9..-88.977, pm_deg=70.1..91.023 | clamp_pm, met on the schematic: 70.0998 deg (at least 45) at ff_rchigh; 2 values from 70.1 to 91.023 |
-| ff_rchigh | ff, 1.95 V, 70 C, res and cap high | clamp | overdrive_3v0 | pass | ff_rchigh vpk=3.0: vdd_max=1.705 | rail_max, met on the schematic: 1.70504 V (at most 1.95) at ff_rchigh vpk=3.0 |
-| ff_rchigh | ff, 1.95 V, 70 C, res and cap high | pump | rectify_0v7 | pass | ff_rchigh vpk=0.7: vout=1.4444, pce_pct=33.648, vin_peak=0.66128 | vout, met on the schematic: 1.44435 V (at least 1) at ff_rchigh vpk=0.7 |
-| ff_rchigh | ff, 1.95 V, 70 C, res and cap high | loadmod | backscatter_0v7 | pass | ff_rchigh vpk=0.7: vdd_min=1.2221, depth_pct=0.0061126 | backscatter_rail, met on the schematic: 1.22207 V (at least 0.9) at ff_rchigh vpk=0.7 |
-| ff_rchigh | ff, 1.95 V, 70 C, res and cap high | clock | ask10 | pass | ff_rchigh vpk=0.7: missed=0, extra=0, lag_us=0.7444, vdd_min=1.1726, duty_min_pct=42.233, duty_max_pct=46.263, clk_missing=0, env_step_mv=45.11<br>ff_rchigh vpk=3.0: missed=0, extra=0, lag_us=0.60555, vdd_min=1.6306, duty_min_pct=44.898, duty_max_pct=49.648, clk_missing=0, env_step_mv=52.997 | ask10_missed, met on the schematic: 0 (at most 0) at ff_rchigh vpk=0.7; 2 values from 0 to 0<br>ask10_extra, met on the schematic: 0 (at most 0) at ff_rchigh vpk=0.7; 2 values from 0 to 0<br>ask10_lag, met on the schematic: 0.744396 us (at most 1) at ff_rchigh vpk=0.7; 2 values from 0.60555 to 0.7444<br>ask10_rail, met on the schematic: 1.17257 V (at least 0.9) at ff_rchigh vpk=0.7; 2 values from 1.1726 to 1.6306<br>clk_duty_min, met on the schematic: 42.2326 % (at least 40) at ff_rchigh vpk=0.7; 2 values from 42.233 to 44.898<br>clk_duty_max, met on the schematic: 49.6485 % (at most 60) at ff_rchigh vpk=3.0; 2 values from 46.263 to 49.648<br>clk_missing, met on the schematic: 0 (at most 0) at ff_rchigh vpk=0.7; 2 values from 0 to 0 |
-| ff_rchigh | ff, 1.95 V, 70 C, res and cap high | comparator | cmp_offset | printed, no row judged | ff_rchigh: offset_mv=0.016, hyst_mv=20.784 |  |
-| ff_rchigh | ff, 1.95 V, 70 C, res and cap high | envelope | demod_mm | printed, no row judged | ff_rchigh vpk=0.7: missed=0, extra=0, lag_us=0.82737 |  |
-| ff_rchigh | ff, 1.95 V, 70 C, res and cap high | envelope | ask10 | pass | ff_rchigh vpk=0.7: missed=0, extra=0, lag_us=0.7444, vdd_min=1.1726, duty_min_pct=42.233, duty_max_pct=46.263, clk_missing=0, env_step_mv=45.11<br>ff_rchigh vpk=3.0: missed=0, extra=0, lag_us=0.60555, vdd_min=1.6306, duty_min_pct=44.898, duty_max_pct=49.648, clk_missing=0, env_step_mv=52.997 | ask10_missed, met on the schematic: 0 (at most 0) at ff_rchigh vpk=0.7; 2 values from 0 to 0<br>ask10_extra, met on the schematic: 0 (at most 0) at ff_rchigh vpk=0.7; 2 values from 0 to 0<br>ask10_lag, met on the schematic: 0.744396 us (at most 1) at ff_rchigh vpk=0.7; 2 values from 0.60555 to 0.7444<br>ask10_rail, met on the schematic: 1.17257 V (at least 0.9) at ff_rchigh vpk=0.7; 2 values from 1.1726 to 1.6306<br>clk_duty_min, met on the schematic: 42.2326 % (at least 40) at ff_rchigh vpk=0.7; 2 values from 42.233 to 44.898<br>clk_duty_max, met on the schematic: 49.6485 % (at most 60) at ff_rchigh vpk=3.0; 2 values from 46.263 to 49.648<br>clk_missing, met on the schematic: 0 (at most 0) at ff_rchigh vpk=0.7; 2 values from 0 to 0 |
+| ss_rclow | ss, 1.0 V, 0 C, res and cap low | reference | refstart | not run |  |  |
+| ss_rclow | ss, 1.0 V, 0 C, res and cap low | reference | refrestart | not run |  |  |
+| ss_rclow | ss, 1.0 V, 0 C, res and cap low | reference | refstart_10ms | not run |  |  |
+| ss_rclow | ss, 1.0 V, 0 C, res and cap low | clamp | clamp_loop | not run |  |  |
+| ss_rclow | ss, 1.0 V, 0 C, res and cap low | clamp | overdrive_3v0 | not run |  |  |
+| ss_rclow | ss, 1.0 V, 0 C, res and cap low | pump | rectify_0v7 | not run |  |  |
+| ss_rclow | ss, 1.0 V, 0 C, res and cap low | loadmod | backscatter_0v7 | not run |  |  |
+| ss_rclow | ss, 1.0 V, 0 C, res and cap low | clock | ask10 | not run |  |  |
+| ss_rclow | ss, 1.0 V, 0 C, res and cap low | comparator | cmp_offset | not run |  |  |
+| ss_rclow | ss, 1.0 V, 0 C, res and cap low | envelope | demod_mm | not run |  |  |
+| ss_rclow | ss, 1.0 V, 0 C, res and cap low | envelope | ask10 | not run |  |  |
+| ff_rchigh | ff, 1.95 V, 70 C, res and cap high | reference | refstart | not run |  |  |
+| ff_rchigh | ff, 1.95 V, 70 C, res and cap high | reference | refrestart | not run |  |  |
+| ff_rchigh | ff, 1.95 V, 70 C, res and cap high | reference | refstart_10ms | not run |  |  |
+| ff_rchigh | ff, 1.95 V, 70 C, res and cap high | clamp | clamp_loop | not run |  |  |
+| ff_rchigh | ff, 1.95 V, 70 C, res and cap high | clamp | overdrive_3v0 | not run |  |  |
+| ff_rchigh | ff, 1.95 V, 70 C, res and cap high | pump | rectify_0v7 | not run |  |  |
+| ff_rchigh | ff, 1.95 V, 70 C, res and cap high | loadmod | backscatter_0v7 | not run |  |  |
+| ff_rchigh | ff, 1.95 V, 70 C, res and cap high | clock | ask10 | not run |  |  |
+| ff_rchigh | ff, 1.95 V, 70 C, res and cap high | comparator | cmp_offset | not run |  |  |
+| ff_rchigh | ff, 1.95 V, 70 C, res and cap high | envelope | demod_mm | not run |  |  |
+| ff_rchigh | ff, 1.95 V, 70 C, res and cap high | envelope | ask10 | not run |  |  |
