@@ -1,6 +1,5 @@
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -8,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from circlet import benches  # noqa: E402
+from circlet import benches, spice  # noqa: E402
 
 DECK = ROOT / "benches" / "backscatter.spice"
 INCLUDED = [ROOT / "circuits" / "frontend.spice", ROOT / "benches" / "field.spice", ROOT / "benches" / "reader.spice",
@@ -28,8 +27,6 @@ PRESET = re.compile(r"^\.ic v\(VDD\)=\S+$", re.MULTILINE)
 
 # Four codes run at once; DEPTH_TRIM_JOBS lowers that where cores are shared.
 JOBS = int(os.environ.get("DEPTH_TRIM_JOBS", "4"))
-FAILED = re.compile(r"^\s*(error|fatal)|aborted|no such vector|simulation interrupted|timestep too small",
-                    re.IGNORECASE | re.MULTILINE)
 
 
 def environment():
@@ -65,12 +62,10 @@ def deck(env, code):
 
 def simulate(path):
     """Run one deck; its waveform if ngspice ran cleanly, else None."""
-    log = path.with_suffix(".log")
-    with log.open("w") as output:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=output, stderr=subprocess.STDOUT)
-    text = log.read_text()
-    if result.returncode != 0 or FAILED.search(text):
-        sys.stderr.write(f"depth_trim: ngspice failed on {path}\n" + "".join(text.splitlines(keepends=True)[-20:]))
+    try:
+        spice.run(path)
+    except spice.SpiceError as error:
+        sys.stderr.write(f"depth_trim: ngspice failed on {error.deck}\n{error.tail}")
         return None
     return path.with_suffix(".dat")
 

@@ -1,6 +1,5 @@
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -9,7 +8,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from circlet import model  # noqa: E402
+from circlet import model, spice  # noqa: E402
 from circlet.cycles import MeasurementError  # noqa: E402
 from circlet.waveform import WaveformError, read  # noqa: E402
 
@@ -55,15 +54,11 @@ def ngspice(folder, name, lines):
     """Write and run one deck; any ngspice error ends the bench."""
     deck = folder / f"{name}.spice"
     deck.write_text("\n".join(lines) + "\n")
-    log = folder / f"{name}.log"
-    with log.open("w") as output:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
-    text = log.read_text()
-    if result.returncode != 0 or re.search(r"^\s*(error|fatal)|aborted|no such vector|simulation interrupted", text,
-                                           re.IGNORECASE | re.MULTILINE):
-        sys.stderr.write("".join(text.splitlines(keepends=True)[-20:]))
-        sys.exit(f"model: ngspice failed on {deck}")
-    return text
+    try:
+        return spice.run(deck)
+    except spice.SpiceError as error:
+        sys.stderr.write(error.tail)
+        sys.exit(f"model: ngspice failed on {error.deck}")
 
 
 def inverter_netlist(folder):

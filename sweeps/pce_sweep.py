@@ -1,7 +1,6 @@
 import argparse
 import csv
 import math
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -11,6 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from circlet import spice  # noqa: E402
 from circlet.model import FIT_AMPLITUDES  # noqa: E402
 from circlet.waveform import WaveformError, read  # noqa: E402
 
@@ -43,9 +43,7 @@ def sweep(cards):
             f"rload out 0 {LOAD:g}", f"rblocks out 0 {BLOCKS:g}",
             ".control", f"pre_osdi {OSDI}", "set wr_singlescale", "set wr_vecnames",
             f"dc vamp {FITTED[0]} {FITTED[1]} 0.002", "wrdata pce.dat v(out) i(vamp)", ".endc", ".end", ""]))
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=scratch, capture_output=True, text=True)
-        if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower():
-            raise RuntimeError(f"ngspice failed on the sweep deck: {(result.stdout + result.stderr)[-400:]}")
+        spice.run(deck)
         wave = read(scratch / "pce.dat", ["v(out)", "i(vamp)"], scale="v-sweep")
     amplitude, rail = wave["v-sweep"], wave["v(out)"]
     power = -wave["i(vamp)"] * amplitude
