@@ -1,5 +1,4 @@
 import csv
-import math
 from pathlib import Path
 
 import matplotlib
@@ -7,9 +6,11 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from circlet.values import ValuesError, read_values  # noqa: E402
+from circlet.values import parse_where as parse_run  # noqa: E402
+
 WIDTH, HEIGHT, DPI = 8.0, 5.0, 100
 COLOURS = {"tt": "tab:blue", "slow": "tab:orange", "fast": "tab:green"}
-VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 NETLIST = "extracted rectifier core, other blocks schematic"
 
 
@@ -23,33 +24,12 @@ class Values:
     def __init__(self, folder):
         self.folder = Path(folder)
         self.path = self.folder / "spec" / "values.csv"
-        self.entries = {}
+        if not self.path.exists():
+            raise PlotError(f"{self.path}: no such file; run make plot-runs first")
         try:
-            text = self.path.read_text()
-        except FileNotFoundError:
-            raise PlotError(f"{self.path}: no such file; run make plot-runs first") from None
-        except (OSError, UnicodeDecodeError) as error:
-            raise PlotError(f"{self.path}: cannot read ({error})") from None
-        lines = list(csv.reader(text.splitlines()))
-        if not lines or lines[0] != VALUES_HEADER:
-            raise PlotError(f"{self.path}: header is not {','.join(VALUES_HEADER)}")
-        for number, cells in enumerate(lines[1:], 2):
-            if len(cells) != len(VALUES_HEADER):
-                raise PlotError(f"{self.path}: line {number} has {len(cells)} fields, not {len(VALUES_HEADER)}")
-            row, where, text_value = cells[:3]
-            try:
-                value = float(text_value)
-            except ValueError:
-                raise PlotError(f"{self.path}: line {number}: '{text_value}' is not a number") from None
-            if not math.isfinite(value):
-                raise PlotError(f"{self.path}: line {number}: value is NaN or infinite")
-            try:
-                parse_where(where)
-            except PlotError as error:
-                raise PlotError(f"{self.path}: line {number}: {error}") from None
-            self.entries[row, where] = value
-        if not self.entries:
-            raise PlotError(f"{self.path}: no rows")
+            self.entries = {(entry.row, entry.where): entry.value for entry in read_values(self.path)}
+        except ValuesError as error:
+            raise PlotError(str(error)) from None
 
     def runs(self, row):
         """Where-texts of the runs that gave row, such as 'tt vpk=0.7'."""
@@ -83,17 +63,11 @@ class Values:
 
 def parse_where(where):
     """Corner and parameters of a where-text, such as ('tt', {'vpk': 0.7})."""
-    if not where.split():
-        raise PlotError("empty run name")
-    corner, *settings = where.split()
-    parameters = {}
-    for setting in settings:
-        name, _, text = setting.partition("=")
-        try:
-            parameters[name] = float(text)
-        except ValueError:
-            raise PlotError(f"run '{where}': '{setting}' is not NAME=NUMBER") from None
-    return corner, parameters
+    try:
+        run = parse_run(where)
+    except ValuesError as error:
+        raise PlotError(str(error)) from None
+    return run.corner, run.parameters
 
 
 def figure(rows=1, columns=1, **options):

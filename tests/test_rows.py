@@ -39,3 +39,15 @@ def test_wrong_header_fails(tmp_path):
     path.write_text("name,value\nvout,1.2\n")
     with pytest.raises(ValueError, match="not a signoff values.csv"):
         rows.values_of(path)
+
+
+def test_sigma_of_samples_is_a_typical_figure(tmp_path):
+    found = values(tmp_path, 'cmp_offset,"tt, sigma of 30 samples",2.103613138238501,mV,schematic\n'
+                             "cmp_hyst,tt,20.608,mV,schematic\n")
+    assert found["cmp_offset"] == [("tt", "tt, sigma of 30 samples", 2.103613138238501)]
+    assert found["cmp_hyst"] == [("tt", "tt", 20.608)]
+
+
+def test_garbled_line_fails(tmp_path):
+    with pytest.raises(ValueError, match="line 3 has 3 fields"):
+        values(tmp_path, "vout,tt vpk=0.7,1.26,V,configured\nvout,tt vpk=0.7,1.26\n")
