@@ -18,7 +18,9 @@ vinp inpr 0 pwl(0 0.36 20u 0.36 120u 0.44 220u 0.36)
 rinp inpr inp 10k
 
 * DUT AND LOAD
-xdut inp inn out vdd 0 pb nb comparator
+* comparator fed through its own zero-volt source for its current
+vcmp vdd vddc 0
+xdut inp inn out vddc 0 pb nb comparator
 xload out 0 0 vdd vdd y sky130_fd_sc_hd__inv_1
 cload y 0 20f
 
@@ -36,6 +38,17 @@ if (t_r < 1) and (t_f < 1)
   let hyst_mv = 1000*(v_r - v_f)
   echo "offset_mv = $&offset_mv"
   echo "hyst_mv = $&hyst_mv"
+  let hold_mv = hyst_mv/2 - abs(offset_mv)
+  let reach_mv = hyst_mv/2 + abs(offset_mv)
+  echo "hold_mv = $&hold_mv"
+  echo "reach_mv = $&reach_mv"
+end
+
+* comparator current with OUT settled low, before the ramp
+meas tran icmp avg i(vcmp) from=15u to=20u
+if icmp > 0
+  let icmp_ua = icmp*1e6
+  echo "icmp_ua = $&icmp_ua"
 end
 .endc
 .end
