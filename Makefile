@@ -1,7 +1,7 @@
 CONFIG := signoff/circlet.toml
 CORNER ?= tt
 
-.PHONY: rectify test pytest signoff tables frames bench crossings fieldon-mm clean layout layout-png model pce-sweep plot-runs plots
+.PHONY: rectify test pytest signoff tables frames bench crossings fieldon-mm ask10-mm clean layout layout-png model pce-sweep plot-runs plots
 
 # Main job: the rail and PCE at 0.7 V drive, typical corner
 rectify:
@@ -28,6 +28,10 @@ crossings:
 # DEMOD's field-on state over 10 mismatch samples at tt, outside CI (about 4 min a sample)
 fieldon-mm: layout
 	signoff sim sweeps/fieldon_mm.toml fieldon --corner tt --samples 10 -j 8 --out build/sweeps/fieldon_mm
+
+# Type B frame over 10 mismatch samples at tt, 0.7 V drive, outside CI (about 5 min a sample)
+ask10-mm: layout
+	signoff sim sweeps/ask10_mm.toml ask10 --corner tt --samples 10 -j 2 --out build/sweeps/ask10_mm
 
 # The Verilog-A model, compiled by OpenVAF for ngspice
 model: build/models/circlet.osdi

@@ -210,6 +210,32 @@ Hysteresis spread under mismatch (open)
   at full gain. On the present envelope all 30 demod_mm samples pass, but the margin is not
   designed in; larger load units slow the comparator that ask100 at slow already needs at full
   speed. Listed in signoff/pending.
+  A comparator with the hysteresis from a ratio of matched currents was tried in four steps and
+  then taken back (commits 2152bdf and 15e17ea keep it). The cross-coupled load went, the first
+  stage had nfet_01v8 diode loads, and the output steered one tail unit into the B diode (DEMOD
+  high) or the A diode, so each trip sits where the pair's currents differ by one unit in ten.
+  Copies of A and B met at O2 through a pfet_01v8_lvt mirror. Runs are schematic, with the
+  extracted rectifier core in the whole-chip benches.
+  1. nfet steering switches: no gate drive from A and B at 0.47 V, 16.3 mV of hysteresis at
+     tt. Fix: pfet switches in an n-well on the unit's drain.
+  2. half copies and a plain inverter on O2: the copies' drains stood 0.26 V apart at the trip,
+     so the offset moved with the rail (-2.3, -0.9 and 3.3 mV at slow, tt and fast) and fast
+     reach_mv reached 20.6 mV. A pfet against one NB unit in place of the inverter brought the
+     offset to within 0.5 mV at every corner. With one unit in ten: hysteresis 21.6, 22.0 and
+     23.8 mV at slow, tt and fast, sample sigma 0.7 mV or less, offset sigma 1.8 to 2.0 mV,
+     hold_mv at least 7.2 mV, reach_mv at most 16.4 mV, 1.18 uA at tt.
+  3. the same cell on the whole chip: ask100 lag 1.339 us at slow, 0.7 V, then 1.217 us with
+     A's copy through the pfet mirror (A carries the tail through a pause), 1.011 us with a
+     w=1, l=8 mirror. ask10 lag 1.132 us at fast, 0.7 V. The slow node is O2, which the held
+     state drives to a rail and half copies of under 0.2 uA must pull back.
+  4. full copies (one diode and one copy unit a side) and w=2, l=10 tail units, 1.27 uA at tt:
+     ask100 lag 0.994 us at slow, 0.7 V, but ask10 at fast, 0.7 V missed 2 edges with a lag of
+     1.027 us. With one w=8, l=4 diode a side, A and B sit higher than with the lvt loads, and
+     ENV is lowest (about 0.26 V) at fast, 0.7 V drive, which was not checked before the
+     whole-chip run. cmp_offset gave hold_mv at least 4.0, 3.4 and 4.8 mV at tt, slow and fast
+     and hysteresis 20.5 to 25.2 mV over samples (21.2, 21.6 and 24.0 mV without mismatch).
+  The next step is lvt diode loads for headroom at a low common mode, sized for the offset, and
+  a cmp_offset run at 0.26 V common mode at fast before any whole-chip bench.
 
 Clamp loop margin lost on the drawn core
   clamp_pm on the extracted core was 29.5, 32.1 and 36.3 deg at slow, tt and fast (schematic
