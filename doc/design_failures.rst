@@ -210,8 +210,8 @@ Hysteresis spread under mismatch (open)
   at full gain. On the present envelope all 30 demod_mm samples pass, but the margin is not
   designed in; larger load units slow the comparator that ask100 at slow already needs at full
   speed. Listed in signoff/pending.
-  A comparator with the hysteresis from a ratio of matched currents was tried in four steps and
-  then taken back (commits 2152bdf and 15e17ea keep it). The cross-coupled load went, the first
+  A comparator with the hysteresis from a ratio of matched currents was tried in the steps below
+  and then taken back (commits 2152bdf and 15e17ea keep it). The cross-coupled load went, the first
   stage had nfet_01v8 diode loads, and the output steered one tail unit into the B diode (DEMOD
   high) or the A diode, so each trip sits where the pair's currents differ by one unit in ten.
   Copies of A and B met at O2 through a pfet_01v8_lvt mirror. Runs are schematic, with the
@@ -234,8 +234,35 @@ Hysteresis spread under mismatch (open)
      ENV is lowest (about 0.26 V) at fast, 0.7 V drive, which was not checked before the
      whole-chip run. cmp_offset gave hold_mv at least 4.0, 3.4 and 4.8 mV at tt, slow and fast
      and hysteresis 20.5 to 25.2 mV over samples (21.2, 21.6 and 24.0 mV without mismatch).
-  The next step is lvt diode loads for headroom at a low common mode, sized for the offset, and
-  a cmp_offset run at 0.26 V common mode at fast before any whole-chip bench.
+  5. the cause, checked with the cmp_offset deck moved to a 0.26 V common mode at fast and a
+     1.0 V rail: A and B sat at 0.49 V with TAIL at 0.50 V, so the pair had about 12 mV across
+     it, the hysteresis rose to 31.2 mV and the offset moved to -7.5 mV (23.8 and -1.6 mV at
+     0.4 V, where the pair still had only 80 mV).
+  6. nfet_01v8_lvt loads and copies, w=16, l=5: A at 0.35 V and TAIL at 0.43 V at the same
+     point, and the hysteresis 23.9 mV at 0.26 V and 24.6 mV at 0.22 V (23.6 mV at 0.4 V).
+     The offset sigma rose to 3.0 to 3.4 mV, so sample 23 gave hold_mv 0.38 mV at slow and
+     reach_mv 23.0 mV at fast.
+  7. offset sensitivity of that cell at tt, from 10 mV in series with one gate: 1.0 for the
+     pair, 1.3 for the loads and for the copies, 0.33 for the pfet mirror and under 0.02 for
+     the third stage.
+     With the kit's matching constants the pair (w=70, l=1.4) and the mirror (w=1, l=8) carry
+     most of the offset.
+  8. w=16, l=10 loads and copies and a w=2, l=8 mirror: offset sigma 2.5 to 2.9 mV, hysteresis
+     22.3 to 23.9 mV without mismatch, hold_mv at least 3.08 mV, but reach_mv 20.49 mV at fast
+     (sample 23), 1.28 uA at tt. ask10 at fast, 0.7 V had no missed or extra edge, but a lag of
+     1.281 us.
+  9. the same with a w=70, l=2 pair and a w=2, l=16 mirror (cmp_offset at slow and fast only):
+     offset sigma 2.1 to 2.3 mV, hold_mv at least 4.2 mV, reach_mv 20.66 mV at fast (sample 23).
+     With the l=2 pair and the w=1, l=8 mirror: reach_mv 21.37 mV at slow and an ask10 lag of
+     1.468 us at fast, 0.7 V.
+  nfet_01v8 loads of w=32, l=1 (the area of w=8, l=4) left A at 0.40 V against TAIL at 0.44 V
+  at 0.26 V, with 25.1 mV of hysteresis, and were not taken further.
+  The late edges in both ask10 runs are DEMOD's falls (1.0 to 1.5 us, against 0.5 to 0.6 us
+  for the rises). ENV stood 17 to 22 mV under AVG at each fall and 0.3 us before it, past the
+  static trip of about 14 mV at that common mode (step 6 cell at 0.26 V), so these cells are
+  too slow at a few mV of overdrive. Runs are schematic, with the extracted rectifier core in
+  ask10. The cross-coupled cell stays in place. The steered-unit cell still needs A and B low
+  at 0.26 V without the slower response, and less offset from the pair and the mirror.
 
 Clamp loop margin lost on the drawn core
   clamp_pm on the extracted core was 29.5, 32.1 and 36.3 deg at slow, tt and fast (schematic
