@@ -11,8 +11,8 @@ Each block's shortest benches, run once outside CI at the crossings of the corne
 | slow_hot | ss, 1.0 V, 70 C, res and cap high | reference | refstart_10ms | pass | slow temp=70.0 tramp=10m: settle_us=0 | ref_start, met on the schematic: 0 us (at most 50) at slow temp=70.0 tramp=10m |
 | slow_hot | ss, 1.0 V, 70 C, res and cap high | clamp | clamp_loop | pass | slow temp=70.0: unity=4.2745e+05..4.6248e+06, phase_unity=-122.06..-91.255, pm_deg=57.939..88.745 | clamp_pm, met on the schematic: 57.9393 deg (at least 45) at slow temp=70.0; 2 values from 57.939 to 88.745 |
 | slow_hot | ss, 1.0 V, 70 C, res and cap high | clamp | overdrive_3v0 | pass | slow temp=70.0 vpk=3.0: vdd_max=1.6759 | rail_max, met on the schematic: 1.67592 V (at most 1.95) at slow temp=70.0 vpk=3.0<br>rail_knee, met on the schematic: 1.67592 V (at most 1.91) at slow temp=70.0 vpk=3.0 |
-| slow_hot | ss, 1.0 V, 70 C, res and cap high | pump | rectify_0v7 | not run |  |  |
-| slow_hot | ss, 1.0 V, 70 C, res and cap high | loadmod | backscatter_0v7 | not run |  |  |
+| slow_hot | ss, 1.0 V, 70 C, res and cap high | pump | rectify_0v7 | pass | slow temp=70.0 vpk=0.7: vout=1.2479, pce_pct=31.683, vin_peak=0.66967 | vout_tt, met on the schematic: 1.2479 V (at least 1) at slow temp=70.0 vpk=0.7<br>vout, met on the schematic: 1.2479 V (at least 1) at slow temp=70.0 vpk=0.7<br>pce, met on the schematic: 31.6828 % (at least 25) at slow temp=70.0 vpk=0.7<br>pce_slow, met on the schematic: 31.6828 % (at least 30) at slow temp=70.0 vpk=0.7<br>vout_0p5, met on the schematic: 1.2479 V (at least 1) at slow temp=70.0 vpk=0.7 |
+| slow_hot | ss, 1.0 V, 70 C, res and cap high | loadmod | backscatter_0v7 | printed, no row judged | slow temp=70.0 vpk=0.7: vdd_min=1.0001, depth_pct=3.2135, sideband_dbc=-76.413, upper_dbc=-76.413, lower_dbc=-77.011 |  |
 | slow_hot | ss, 1.0 V, 70 C, res and cap high | clock | ask10 | not run |  |  |
 | slow_hot | ss, 1.0 V, 70 C, res and cap high | comparator | cmp_offset | not run |  |  |
 | slow_hot | ss, 1.0 V, 70 C, res and cap high | envelope | demod_mm | not run |  |  |
