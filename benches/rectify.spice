@@ -19,7 +19,8 @@ ac lin 1 13.56meg 13.56meg
 let scale = 1 / mag(v(lafree))
 alterparam gain = $&scale
 reset
-tran 1n 150u 0 1n
+* A 2 ns step reads the rail 12 mV and PCE 0.25 point lower than 1 ns at tt, in 60% of the time.
+tran 2n 150u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata rectify.dat v(la) i(vla) v(vdd)
