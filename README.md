@@ -187,7 +187,25 @@ The tag loop is slow compared with the subcarrier, so the LA peak rises through 
 state and falls through every LM-on state without settling. This is why depth_pct reads each
 state at its end.
 
-DEPTH_TABLE_PLACEHOLDER
+The depth of each code from `make depth-trim` (doc/figures/depth_trim.csv, with each code's
+rail and sideband), whole chip on the extracted core:
+
+| Corner | Drive | Code 0 | Code 1 | Code 2 | Code 3 | Smallest step | Lowest rail |
+|---|---|---|---|---|---|---|---|
+| tt | 0.7 V | 3.31% | 3.91% | 4.48% | 4.99% | 0.51 | 0.949 V |
+| tt | 1.4 V | 1.95% | 2.18% | 2.32% | 2.37% | 0.05 | 1.722 V |
+| slow | 0.7 V | 3.30% | 3.95% | 4.59% | 5.22% | 0.63 | 0.977 V |
+| slow | 1.4 V | 2.03% | 2.32% | 2.54% | 2.69% | 0.15 | 1.809 V |
+| fast | 0.7 V | 3.20% | 3.69% | 4.10% | 4.41% | 0.31 | 0.934 V |
+| fast | 1.4 V | 1.88% | 2.04% | 2.11% | 2.07% | -0.03 | 1.599 V |
+
+Each code step adds 0.31 to 0.65 point at 0.7 V drive (the least at fast), under the 1 point that the row
+depth_step asks at slow (listed in `signoff/pending`). The legs sit behind C1, so the conductance
+that any leg adds at LA is bounded by C1's reactance, and single-leg runs put the largest equal
+step from code 0 near 0.85 point at slow (doc/design_failures.rst). At 1.4 V drive the clamp
+holds the rail and the depth changes little with the code; at fast, code 3 is no deeper than
+code 2 there. Every code keeps the rail at 0.93 V or more at 0.7 V drive, so the deepest code
+that holds 0.9 V is 3 at every corner.
 
 ### Crossings
 
