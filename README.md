@@ -107,11 +107,16 @@ These are read off the waveforms, not judged by signoff:
 - The ENV ripple and the AVG time constant are not measured by committed code, so no figure is
   given for them here.
 - The comparator's hysteresis spreads from 12.4 to 30.6 mV over the 30 mismatch samples of
-  cmp_offset (listed in `signoff/pending`). demod_mm prints its lag beside the judged counts:
-  0.60 to 1.20 us over the 30 samples (`signoff sim` of demod_mm at tt, extracted core). The
-  1.20 us is sample 15's rise after the 10% dip, where AVG has caught up with the dipped ENV
-  and the sample's offset takes most of the half hysteresis; no row bounds demod_mm's lag, but
-  ask10_lag's 1 us would not hold for that sample.
+  cmp_offset, and its hold margin (cmp_offset.hold_mv, half the hysteresis less the magnitude
+  of the offset) falls to -0.31 mV in the worst sample at slow. The rows cmp_hold, cmp_hyst,
+  cmp_hyst_sigma, cmp_current and iq_budget are listed in `signoff/pending`. Cells whose
+  hysteresis comes from one steered tail unit held every comparator row alone (hysteresis sigma
+  0.7 mV, hold 3.1 mV or more, 1.28 uA), but lagged 1.28 us on the whole chip in ask10 at fast,
+  0.7 V drive, where ENV minus AVG passes the trip point by only a few millivolts
+  (doc/design_failures.rst, 'Hysteresis spread under mismatch'). demod_mm prints its lag beside
+  the judged counts; no row bounds it, but ask10_lag's 1 us would not hold for a sample whose
+  offset takes most of its half hysteresis. `make ask10-mm` runs the Type B frame over 10
+  mismatch samples at tt and records each sample in doc/figures/ask10_mm.csv.
 - Field-on over mismatch: `make fieldon-mm` (fieldon at tt over 10 mismatch samples, outside
   CI, 2026-12-23) gave demod_ready = 1 in all 10, with DEMOD first high 32.8 to 33.8 us after
   field-on. demod_ready judges DEMOD only once the rail has reached 0.9 V, where the blocks are
