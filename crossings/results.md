@@ -13,51 +13,51 @@ Each block's shortest benches, run once outside CI at the crossings of the corne
 | slow_hot | ss, 1.0 V, 70 C, res and cap high | clamp | overdrive_3v0 | pass | slow temp=70.0 vpk=3.0: vdd_max=1.6759 | rail_max, met on the schematic: 1.67592 V (at most 1.95) at slow temp=70.0 vpk=3.0<br>rail_knee, met on the schematic: 1.67592 V (at most 1.91) at slow temp=70.0 vpk=3.0 |
 | slow_hot | ss, 1.0 V, 70 C, res and cap high | pump | rectify_0v7 | pass | slow temp=70.0 vpk=0.7: vout=1.2479, pce_pct=31.683, vin_peak=0.66967 | vout_tt, met on the schematic: 1.2479 V (at least 1) at slow temp=70.0 vpk=0.7<br>vout, met on the schematic: 1.2479 V (at least 1) at slow temp=70.0 vpk=0.7<br>pce, met on the schematic: 31.6828 % (at least 25) at slow temp=70.0 vpk=0.7<br>pce_slow, met on the schematic: 31.6828 % (at least 30) at slow temp=70.0 vpk=0.7<br>vout_0p5, met on the schematic: 1.2479 V (at least 1) at slow temp=70.0 vpk=0.7 |
 | slow_hot | ss, 1.0 V, 70 C, res and cap high | loadmod | backscatter_0v7 | printed, no row judged | slow temp=70.0 vpk=0.7: vdd_min=1.0001, depth_pct=3.2135, sideband_dbc=-76.413, upper_dbc=-76.413, lower_dbc=-77.011 |  |
-| slow_hot | ss, 1.0 V, 70 C, res and cap high | clock | ask10 | not run |  |  |
-| slow_hot | ss, 1.0 V, 70 C, res and cap high | comparator | cmp_offset | not run |  |  |
-| slow_hot | ss, 1.0 V, 70 C, res and cap high | envelope | demod_mm | not run |  |  |
-| slow_hot | ss, 1.0 V, 70 C, res and cap high | envelope | ask10 | not run |  |  |
-| fast_cold | ff, 1.95 V, 0 C, res and cap low | reference | refstart | not run |  |  |
-| fast_cold | ff, 1.95 V, 0 C, res and cap low | reference | refrestart | not run |  |  |
-| fast_cold | ff, 1.95 V, 0 C, res and cap low | reference | refstart_10ms | not run |  |  |
-| fast_cold | ff, 1.95 V, 0 C, res and cap low | clamp | clamp_loop | not run |  |  |
-| fast_cold | ff, 1.95 V, 0 C, res and cap low | clamp | overdrive_3v0 | not run |  |  |
-| fast_cold | ff, 1.95 V, 0 C, res and cap low | pump | rectify_0v7 | not run |  |  |
-| fast_cold | ff, 1.95 V, 0 C, res and cap low | loadmod | backscatter_0v7 | not run |  |  |
-| fast_cold | ff, 1.95 V, 0 C, res and cap low | clock | ask10 | not run |  |  |
-| fast_cold | ff, 1.95 V, 0 C, res and cap low | comparator | cmp_offset | not run |  |  |
-| fast_cold | ff, 1.95 V, 0 C, res and cap low | envelope | demod_mm | not run |  |  |
-| fast_cold | ff, 1.95 V, 0 C, res and cap low | envelope | ask10 | not run |  |  |
-| fast_hot_1v0 | ff, 1.0 V, 70 C, res and cap low | reference | refstart | not run |  |  |
-| fast_hot_1v0 | ff, 1.0 V, 70 C, res and cap low | reference | refrestart | not run |  |  |
-| fast_hot_1v0 | ff, 1.0 V, 70 C, res and cap low | reference | refstart_10ms | not run |  |  |
+| slow_hot | ss, 1.0 V, 70 C, res and cap high | clock | ask10 | pass | slow temp=70.0 vpk=0.7: missed=0, extra=0, lag_us=0.67857, vdd_min=0.96683, duty_min_pct=46.465, duty_max_pct=49.764, clk_missing=0, env_step_mv=47.874<br>slow temp=70.0 vpk=3.0: missed=0, extra=0, lag_us=0.56451, vdd_min=1.6472, duty_min_pct=53.985, duty_max_pct=57.754, clk_missing=0, env_step_mv=56.456 | ask10_missed, met on the schematic: 0 (at most 0) at slow temp=70.0 vpk=0.7; 2 values from 0 to 0<br>ask10_extra, met on the schematic: 0 (at most 0) at slow temp=70.0 vpk=0.7; 2 values from 0 to 0<br>ask10_lag, met on the schematic: 0.678574 us (at most 1) at slow temp=70.0 vpk=0.7; 2 values from 0.56451 to 0.67857<br>clk_duty_min, met on the schematic: 46.465 % (at least 40) at slow temp=70.0 vpk=0.7; 2 values from 46.465 to 53.985<br>clk_duty_max, met on the schematic: 57.7536 % (at most 60) at slow temp=70.0 vpk=3.0; 2 values from 49.764 to 57.754<br>clk_missing, met on the schematic: 0 (at most 0) at slow temp=70.0 vpk=0.7; 2 values from 0 to 0<br>ask10_rail, met on the schematic: 0.966829 V (at least 0.9) at slow temp=70.0 vpk=0.7; 2 values from 0.96683 to 1.6472 |
+| slow_hot | ss, 1.0 V, 70 C, res and cap high | comparator | cmp_offset | FAIL | slow temp=70.0: offset_mv=-0.008, hyst_mv=21.344, hold_mv=10.664, reach_mv=10.68, icmp=2.073e-06, icmp_ua=2.073 | cmp_hyst, met on the schematic: 21.344 mV (at least 21, at most 25) at slow temp=70.0<br>cmp_current, missed on the schematic: 2.07301 uA (at most 1.4) at slow temp=70.0 |
+| slow_hot | ss, 1.0 V, 70 C, res and cap high | envelope | demod_mm | printed, no row judged | slow temp=70.0 vpk=0.7: missed=0, extra=0, lag_us=0.85863 |  |
+| slow_hot | ss, 1.0 V, 70 C, res and cap high | envelope | ask10 | pass | slow temp=70.0 vpk=0.7: missed=0, extra=0, lag_us=0.67857, vdd_min=0.96683, duty_min_pct=46.465, duty_max_pct=49.764, clk_missing=0, env_step_mv=47.874<br>slow temp=70.0 vpk=3.0: missed=0, extra=0, lag_us=0.56451, vdd_min=1.6472, duty_min_pct=53.985, duty_max_pct=57.754, clk_missing=0, env_step_mv=56.456 | ask10_missed, met on the schematic: 0 (at most 0) at slow temp=70.0 vpk=0.7; 2 values from 0 to 0<br>ask10_extra, met on the schematic: 0 (at most 0) at slow temp=70.0 vpk=0.7; 2 values from 0 to 0<br>ask10_lag, met on the schematic: 0.678574 us (at most 1) at slow temp=70.0 vpk=0.7; 2 values from 0.56451 to 0.67857<br>clk_duty_min, met on the schematic: 46.465 % (at least 40) at slow temp=70.0 vpk=0.7; 2 values from 46.465 to 53.985<br>clk_duty_max, met on the schematic: 57.7536 % (at most 60) at slow temp=70.0 vpk=3.0; 2 values from 49.764 to 57.754<br>clk_missing, met on the schematic: 0 (at most 0) at slow temp=70.0 vpk=0.7; 2 values from 0 to 0<br>ask10_rail, met on the schematic: 0.966829 V (at least 0.9) at slow temp=70.0 vpk=0.7; 2 values from 0.96683 to 1.6472 |
+| fast_cold | ff, 1.95 V, 0 C, res and cap low | reference | refstart | pass | fast temp=0.0: settle_us=0 | ref_start, met on the schematic: 0 us (at most 50) at fast temp=0.0 |
+| fast_cold | ff, 1.95 V, 0 C, res and cap low | reference | refrestart | pass | fast temp=0.0: ibefore=1.3884e-07, settle_us=2.9 | ref_restart, met on the schematic: 2.9 us (at most 50) at fast temp=0.0 |
+| fast_cold | ff, 1.95 V, 0 C, res and cap low | reference | refstart_10ms | pass | fast temp=0.0 tramp=10m: settle_us=0 | ref_start, met on the schematic: 0 us (at most 50) at fast temp=0.0 tramp=10m |
+| fast_cold | ff, 1.95 V, 0 C, res and cap low | clamp | clamp_loop | pass | fast temp=0.0: unity=2.4927e+05..6.2599e+06, phase_unity=-122.5..-88.166, pm_deg=57.502..91.834 | clamp_pm, met on the schematic: 57.5023 deg (at least 45) at fast temp=0.0; 2 values from 57.502 to 91.834 |
+| fast_cold | ff, 1.95 V, 0 C, res and cap low | clamp | overdrive_3v0 | pass | fast temp=0.0 vpk=3.0: vdd_max=1.8007 | rail_max, met on the schematic: 1.80068 V (at most 1.95) at fast temp=0.0 vpk=3.0<br>rail_knee, met on the schematic: 1.80068 V (at most 1.91) at fast temp=0.0 vpk=3.0 |
+| fast_cold | ff, 1.95 V, 0 C, res and cap low | pump | rectify_0v7 | pass | fast temp=0.0 vpk=0.7: vout=1.2755, pce_pct=32.14, vin_peak=0.66873 | vout_tt, met on the schematic: 1.27555 V (at least 1) at fast temp=0.0 vpk=0.7<br>vout, met on the schematic: 1.27555 V (at least 1) at fast temp=0.0 vpk=0.7<br>pce, met on the schematic: 32.1404 % (at least 25) at fast temp=0.0 vpk=0.7<br>pce_slow, met on the schematic: 32.1404 % (at least 30) at fast temp=0.0 vpk=0.7<br>vout_0p5, met on the schematic: 1.27555 V (at least 1) at fast temp=0.0 vpk=0.7 |
+| fast_cold | ff, 1.95 V, 0 C, res and cap low | loadmod | backscatter_0v7 | printed, no row judged | fast temp=0.0 vpk=0.7: vdd_min=1.0044, depth_pct=3.2904, sideband_dbc=-74.625, upper_dbc=-74.625, lower_dbc=-75.708 |  |
+| fast_cold | ff, 1.95 V, 0 C, res and cap low | clock | ask10 | pass | fast temp=0.0 vpk=0.7: missed=0, extra=0, lag_us=0.43204, vdd_min=1.0019, duty_min_pct=45.087, duty_max_pct=49.12, clk_missing=0, env_step_mv=47.957<br>fast temp=0.0 vpk=3.0: missed=0, extra=0, lag_us=0.34531, vdd_min=1.7714, duty_min_pct=52.837, duty_max_pct=57.134, clk_missing=0, env_step_mv=50.807 | ask10_missed, met on the schematic: 0 (at most 0) at fast temp=0.0 vpk=0.7; 2 values from 0 to 0<br>ask10_extra, met on the schematic: 0 (at most 0) at fast temp=0.0 vpk=0.7; 2 values from 0 to 0<br>ask10_lag, met on the schematic: 0.432037 us (at most 1) at fast temp=0.0 vpk=0.7; 2 values from 0.34531 to 0.43204<br>clk_duty_min, met on the schematic: 45.0869 % (at least 40) at fast temp=0.0 vpk=0.7; 2 values from 45.087 to 52.837<br>clk_duty_max, met on the schematic: 57.1343 % (at most 60) at fast temp=0.0 vpk=3.0; 2 values from 49.12 to 57.134<br>clk_missing, met on the schematic: 0 (at most 0) at fast temp=0.0 vpk=0.7; 2 values from 0 to 0<br>ask10_rail, met on the schematic: 1.00192 V (at least 0.9) at fast temp=0.0 vpk=0.7; 2 values from 1.0019 to 1.7714 |
+| fast_cold | ff, 1.95 V, 0 C, res and cap low | comparator | cmp_offset | FAIL | fast temp=0.0: offset_mv=-0.008, hyst_mv=20.288, hold_mv=10.136, reach_mv=10.152, icmp=2.4726e-06, icmp_ua=2.4726 | cmp_hyst, missed on the schematic: 20.288 mV (at least 21, at most 25) at fast temp=0.0<br>cmp_current, missed on the schematic: 2.47257 uA (at most 1.4) at fast temp=0.0 |
+| fast_cold | ff, 1.95 V, 0 C, res and cap low | envelope | demod_mm | printed, no row judged | fast temp=0.0 vpk=0.7: missed=0, extra=0, lag_us=0.42523 |  |
+| fast_cold | ff, 1.95 V, 0 C, res and cap low | envelope | ask10 | pass | fast temp=0.0 vpk=0.7: missed=0, extra=0, lag_us=0.43204, vdd_min=1.0019, duty_min_pct=45.087, duty_max_pct=49.12, clk_missing=0, env_step_mv=47.957<br>fast temp=0.0 vpk=3.0: missed=0, extra=0, lag_us=0.34531, vdd_min=1.7714, duty_min_pct=52.837, duty_max_pct=57.134, clk_missing=0, env_step_mv=50.807 | ask10_missed, met on the schematic: 0 (at most 0) at fast temp=0.0 vpk=0.7; 2 values from 0 to 0<br>ask10_extra, met on the schematic: 0 (at most 0) at fast temp=0.0 vpk=0.7; 2 values from 0 to 0<br>ask10_lag, met on the schematic: 0.432037 us (at most 1) at fast temp=0.0 vpk=0.7; 2 values from 0.34531 to 0.43204<br>clk_duty_min, met on the schematic: 45.0869 % (at least 40) at fast temp=0.0 vpk=0.7; 2 values from 45.087 to 52.837<br>clk_duty_max, met on the schematic: 57.1343 % (at most 60) at fast temp=0.0 vpk=3.0; 2 values from 49.12 to 57.134<br>clk_missing, met on the schematic: 0 (at most 0) at fast temp=0.0 vpk=0.7; 2 values from 0 to 0<br>ask10_rail, met on the schematic: 1.00192 V (at least 0.9) at fast temp=0.0 vpk=0.7; 2 values from 1.0019 to 1.7714 |
+| fast_hot_1v0 | ff, 1.0 V, 70 C, res and cap low | reference | refstart | pass | fast vdd=1.0: settle_us=0 | ref_start, met on the schematic: 0 us (at most 50) at fast vdd=1.0 |
+| fast_hot_1v0 | ff, 1.0 V, 70 C, res and cap low | reference | refrestart | pass | fast vdd=1.0: ibefore=1.3463e-07, settle_us=2.9 | ref_restart, met on the schematic: 2.9 us (at most 50) at fast vdd=1.0 |
+| fast_hot_1v0 | ff, 1.0 V, 70 C, res and cap low | reference | refstart_10ms | pass | fast tramp=10m vdd=1.0: settle_us=0 | ref_start, met on the schematic: 0 us (at most 50) at fast tramp=10m vdd=1.0 |
 | fast_hot_1v0 | ff, 1.0 V, 70 C, res and cap low | clamp | clamp_loop | not run: the pump makes this bench's rail, so vdd does not apply |  |  |
 | fast_hot_1v0 | ff, 1.0 V, 70 C, res and cap low | clamp | overdrive_3v0 | not run: the pump makes this bench's rail, so vdd does not apply |  |  |
 | fast_hot_1v0 | ff, 1.0 V, 70 C, res and cap low | pump | rectify_0v7 | not run: the pump makes this bench's rail, so vdd does not apply |  |  |
 | fast_hot_1v0 | ff, 1.0 V, 70 C, res and cap low | loadmod | backscatter_0v7 | not run: the pump makes this bench's rail, so vdd does not apply |  |  |
 | fast_hot_1v0 | ff, 1.0 V, 70 C, res and cap low | clock | ask10 | not run: the pump makes this bench's rail, so vdd does not apply |  |  |
-| fast_hot_1v0 | ff, 1.0 V, 70 C, res and cap low | comparator | cmp_offset | not run |  |  |
+| fast_hot_1v0 | ff, 1.0 V, 70 C, res and cap low | comparator | cmp_offset | FAIL | fast vdd=1.0: offset_mv=0.016, hyst_mv=21.04, hold_mv=10.504, reach_mv=10.536, icmp=2.7823e-06, icmp_ua=2.7823 | cmp_hyst, met on the schematic: 21.04 mV (at least 21, at most 25) at fast vdd=1.0<br>cmp_current, missed on the schematic: 2.78232 uA (at most 1.4) at fast vdd=1.0 |
 | fast_hot_1v0 | ff, 1.0 V, 70 C, res and cap low | envelope | demod_mm | not run: the pump makes this bench's rail, so vdd does not apply |  |  |
 | fast_hot_1v0 | ff, 1.0 V, 70 C, res and cap low | envelope | ask10 | not run: the pump makes this bench's rail, so vdd does not apply |  |  |
-| ss_rclow | ss, 1.0 V, 0 C, res and cap low | reference | refstart | not run |  |  |
-| ss_rclow | ss, 1.0 V, 0 C, res and cap low | reference | refrestart | not run |  |  |
-| ss_rclow | ss, 1.0 V, 0 C, res and cap low | reference | refstart_10ms | not run |  |  |
-| ss_rclow | ss, 1.0 V, 0 C, res and cap low | clamp | clamp_loop | not run |  |  |
-| ss_rclow | ss, 1.0 V, 0 C, res and cap low | clamp | overdrive_3v0 | not run |  |  |
-| ss_rclow | ss, 1.0 V, 0 C, res and cap low | pump | rectify_0v7 | not run |  |  |
-| ss_rclow | ss, 1.0 V, 0 C, res and cap low | loadmod | backscatter_0v7 | not run |  |  |
-| ss_rclow | ss, 1.0 V, 0 C, res and cap low | clock | ask10 | not run |  |  |
-| ss_rclow | ss, 1.0 V, 0 C, res and cap low | comparator | cmp_offset | not run |  |  |
-| ss_rclow | ss, 1.0 V, 0 C, res and cap low | envelope | demod_mm | not run |  |  |
-| ss_rclow | ss, 1.0 V, 0 C, res and cap low | envelope | ask10 | not run |  |  |
-| ff_rchigh | ff, 1.95 V, 70 C, res and cap high | reference | refstart | not run |  |  |
-| ff_rchigh | ff, 1.95 V, 70 C, res and cap high | reference | refrestart | not run |  |  |
-| ff_rchigh | ff, 1.95 V, 70 C, res and cap high | reference | refstart_10ms | not run |  |  |
-| ff_rchigh | ff, 1.95 V, 70 C, res and cap high | clamp | clamp_loop | not run |  |  |
-| ff_rchigh | ff, 1.95 V, 70 C, res and cap high | clamp | overdrive_3v0 | not run |  |  |
-| ff_rchigh | ff, 1.95 V, 70 C, res and cap high | pump | rectify_0v7 | not run |  |  |
-| ff_rchigh | ff, 1.95 V, 70 C, res and cap high | loadmod | backscatter_0v7 | not run |  |  |
-| ff_rchigh | ff, 1.95 V, 70 C, res and cap high | clock | ask10 | not run |  |  |
-| ff_rchigh | ff, 1.95 V, 70 C, res and cap high | comparator | cmp_offset | not run |  |  |
-| ff_rchigh | ff, 1.95 V, 70 C, res and cap high | envelope | demod_mm | not run |  |  |
-| ff_rchigh | ff, 1.95 V, 70 C, res and cap high | envelope | ask10 | not run |  |  |
+| ss_rclow | ss, 1.0 V, 0 C, res and cap low | reference | refstart | pass | ss_rclow: settle_us=0 | ref_start, met on the schematic: 0 us (at most 50) at ss_rclow |
+| ss_rclow | ss, 1.0 V, 0 C, res and cap low | reference | refrestart | pass | ss_rclow: ibefore=1.1591e-07, settle_us=9.3 | ref_restart, met on the schematic: 9.3 us (at most 50) at ss_rclow |
+| ss_rclow | ss, 1.0 V, 0 C, res and cap low | reference | refstart_10ms | pass | ss_rclow tramp=10m: settle_us=0 | ref_start, met on the schematic: 0 us (at most 50) at ss_rclow tramp=10m |
+| ss_rclow | ss, 1.0 V, 0 C, res and cap low | clamp | clamp_loop | pass | ss_rclow: unity=47358..6.9411e+06, phase_unity=-106.26..-75.804, pm_deg=73.741..104.2 | clamp_pm, met on the schematic: 73.7408 deg (at least 45) at ss_rclow; 2 values from 73.741 to 104.2 |
+| ss_rclow | ss, 1.0 V, 0 C, res and cap low | clamp | overdrive_3v0 | pass | ss_rclow vpk=3.0: vdd_max=1.8966 | rail_max, met on the schematic: 1.89662 V (at most 1.95) at ss_rclow vpk=3.0 |
+| ss_rclow | ss, 1.0 V, 0 C, res and cap low | pump | rectify_0v7 | pass | ss_rclow vpk=0.7: vout=1.28, pce_pct=32.092, vin_peak=0.6656 | vout, met on the schematic: 1.27998 V (at least 1) at ss_rclow vpk=0.7 |
+| ss_rclow | ss, 1.0 V, 0 C, res and cap low | loadmod | backscatter_0v7 | pass | ss_rclow vpk=0.7: vdd_min=1.0115, depth_pct=3.1226, sideband_dbc=-74.387, upper_dbc=-74.387, lower_dbc=-76.449 | backscatter_rail, met on the schematic: 1.01154 V (at least 0.9) at ss_rclow vpk=0.7 |
+| ss_rclow | ss, 1.0 V, 0 C, res and cap low | clock | ask10 | pass | ss_rclow vpk=0.7: missed=0, extra=0, lag_us=0.36377, vdd_min=1.003, duty_min_pct=46.34, duty_max_pct=50.044, clk_missing=0, env_step_mv=47.607<br>ss_rclow vpk=3.0: missed=0, extra=0, lag_us=0.2978, vdd_min=1.8605, duty_min_pct=53.754, duty_max_pct=58.137, clk_missing=0, env_step_mv=55.873 | ask10_missed, met on the schematic: 0 (at most 0) at ss_rclow vpk=0.7; 2 values from 0 to 0<br>ask10_extra, met on the schematic: 0 (at most 0) at ss_rclow vpk=0.7; 2 values from 0 to 0<br>ask10_lag, met on the schematic: 0.363769 us (at most 1) at ss_rclow vpk=0.7; 2 values from 0.2978 to 0.36377<br>ask10_rail, met on the schematic: 1.00303 V (at least 0.9) at ss_rclow vpk=0.7; 2 values from 1.003 to 1.8605<br>clk_duty_min, met on the schematic: 46.3398 % (at least 40) at ss_rclow vpk=0.7; 2 values from 46.34 to 53.754<br>clk_duty_max, met on the schematic: 58.1374 % (at most 60) at ss_rclow vpk=3.0; 2 values from 50.044 to 58.137<br>clk_missing, met on the schematic: 0 (at most 0) at ss_rclow vpk=0.7; 2 values from 0 to 0 |
+| ss_rclow | ss, 1.0 V, 0 C, res and cap low | comparator | cmp_offset | printed, no row judged | ss_rclow: offset_mv=1.5654e-11, hyst_mv=20.048, hold_mv=10.024, reach_mv=10.024, icmp=1.9473e-06, icmp_ua=1.9473 |  |
+| ss_rclow | ss, 1.0 V, 0 C, res and cap low | envelope | demod_mm | printed, no row judged | ss_rclow vpk=0.7: missed=0, extra=0, lag_us=0.41533 |  |
+| ss_rclow | ss, 1.0 V, 0 C, res and cap low | envelope | ask10 | pass | ss_rclow vpk=0.7: missed=0, extra=0, lag_us=0.36377, vdd_min=1.003, duty_min_pct=46.34, duty_max_pct=50.044, clk_missing=0, env_step_mv=47.607<br>ss_rclow vpk=3.0: missed=0, extra=0, lag_us=0.2978, vdd_min=1.8605, duty_min_pct=53.754, duty_max_pct=58.137, clk_missing=0, env_step_mv=55.873 | ask10_missed, met on the schematic: 0 (at most 0) at ss_rclow vpk=0.7; 2 values from 0 to 0<br>ask10_extra, met on the schematic: 0 (at most 0) at ss_rclow vpk=0.7; 2 values from 0 to 0<br>ask10_lag, met on the schematic: 0.363769 us (at most 1) at ss_rclow vpk=0.7; 2 values from 0.2978 to 0.36377<br>ask10_rail, met on the schematic: 1.00303 V (at least 0.9) at ss_rclow vpk=0.7; 2 values from 1.003 to 1.8605<br>clk_duty_min, met on the schematic: 46.3398 % (at least 40) at ss_rclow vpk=0.7; 2 values from 46.34 to 53.754<br>clk_duty_max, met on the schematic: 58.1374 % (at most 60) at ss_rclow vpk=3.0; 2 values from 50.044 to 58.137<br>clk_missing, met on the schematic: 0 (at most 0) at ss_rclow vpk=0.7; 2 values from 0 to 0 |
+| ff_rchigh | ff, 1.95 V, 70 C, res and cap high | reference | refstart | pass | ff_rchigh: settle_us=0 | ref_start, met on the schematic: 0 us (at most 50) at ff_rchigh |
+| ff_rchigh | ff, 1.95 V, 70 C, res and cap high | reference | refrestart | pass | ff_rchigh: ibefore=1.2098e-07, settle_us=4.1 | ref_restart, met on the schematic: 4.1 us (at most 50) at ff_rchigh |
+| ff_rchigh | ff, 1.95 V, 70 C, res and cap high | reference | refstart_10ms | pass | ff_rchigh tramp=10m: settle_us=0 | ref_start, met on the schematic: 0 us (at most 50) at ff_rchigh tramp=10m |
+| ff_rchigh | ff, 1.95 V, 70 C, res and cap high | clamp | clamp_loop | pass | ff_rchigh: unity=4.9631e+05..5.1919e+06, phase_unity=-107.91..-89.746, pm_deg=72.088..90.254 | clamp_pm, met on the schematic: 72.0881 deg (at least 45) at ff_rchigh; 2 values from 72.088 to 90.254 |
+| ff_rchigh | ff, 1.95 V, 70 C, res and cap high | clamp | overdrive_3v0 | pass | ff_rchigh vpk=3.0: vdd_max=1.6267 | rail_max, met on the schematic: 1.6267 V (at most 1.95) at ff_rchigh vpk=3.0 |
+| ff_rchigh | ff, 1.95 V, 70 C, res and cap high | pump | rectify_0v7 | pass | ff_rchigh vpk=0.7: vout=1.4351, pce_pct=34.008, vin_peak=0.65944 | vout, met on the schematic: 1.43513 V (at least 1) at ff_rchigh vpk=0.7 |
+| ff_rchigh | ff, 1.95 V, 70 C, res and cap high | loadmod | backscatter_0v7 | pass | ff_rchigh vpk=0.7: vdd_min=1.0959, depth_pct=3.0149, sideband_dbc=-76.566, upper_dbc=-76.566, lower_dbc=-77.254 | backscatter_rail, met on the schematic: 1.09595 V (at least 0.9) at ff_rchigh vpk=0.7 |
+| ff_rchigh | ff, 1.95 V, 70 C, res and cap high | clock | ask10 | pass | ff_rchigh vpk=0.7: missed=0, extra=0, lag_us=0.71568, vdd_min=1.1835, duty_min_pct=45.342, duty_max_pct=49.412, clk_missing=0, env_step_mv=45.437<br>ff_rchigh vpk=3.0: missed=0, extra=0, lag_us=0.60676, vdd_min=1.5849, duty_min_pct=52.695, duty_max_pct=56.717, clk_missing=0, env_step_mv=51.913 | ask10_missed, met on the schematic: 0 (at most 0) at ff_rchigh vpk=0.7; 2 values from 0 to 0<br>ask10_extra, met on the schematic: 0 (at most 0) at ff_rchigh vpk=0.7; 2 values from 0 to 0<br>ask10_lag, met on the schematic: 0.715682 us (at most 1) at ff_rchigh vpk=0.7; 2 values from 0.60676 to 0.71568<br>ask10_rail, met on the schematic: 1.18353 V (at least 0.9) at ff_rchigh vpk=0.7; 2 values from 1.1835 to 1.5849<br>clk_duty_min, met on the schematic: 45.3416 % (at least 40) at ff_rchigh vpk=0.7; 2 values from 45.342 to 52.695<br>clk_duty_max, met on the schematic: 56.7171 % (at most 60) at ff_rchigh vpk=3.0; 2 values from 49.412 to 56.717<br>clk_missing, met on the schematic: 0 (at most 0) at ff_rchigh vpk=0.7; 2 values from 0 to 0 |
+| ff_rchigh | ff, 1.95 V, 70 C, res and cap high | comparator | cmp_offset | printed, no row judged | ff_rchigh: offset_mv=0.016, hyst_mv=20.784, hold_mv=10.376, reach_mv=10.408, icmp=2.4541e-06, icmp_ua=2.4541 |  |
+| ff_rchigh | ff, 1.95 V, 70 C, res and cap high | envelope | demod_mm | printed, no row judged | ff_rchigh vpk=0.7: missed=0, extra=0, lag_us=0.82817 |  |
+| ff_rchigh | ff, 1.95 V, 70 C, res and cap high | envelope | ask10 | pass | ff_rchigh vpk=0.7: missed=0, extra=0, lag_us=0.71568, vdd_min=1.1835, duty_min_pct=45.342, duty_max_pct=49.412, clk_missing=0, env_step_mv=45.437<br>ff_rchigh vpk=3.0: missed=0, extra=0, lag_us=0.60676, vdd_min=1.5849, duty_min_pct=52.695, duty_max_pct=56.717, clk_missing=0, env_step_mv=51.913 | ask10_missed, met on the schematic: 0 (at most 0) at ff_rchigh vpk=0.7; 2 values from 0 to 0<br>ask10_extra, met on the schematic: 0 (at most 0) at ff_rchigh vpk=0.7; 2 values from 0 to 0<br>ask10_lag, met on the schematic: 0.715682 us (at most 1) at ff_rchigh vpk=0.7; 2 values from 0.60676 to 0.71568<br>ask10_rail, met on the schematic: 1.18353 V (at least 0.9) at ff_rchigh vpk=0.7; 2 values from 1.1835 to 1.5849<br>clk_duty_min, met on the schematic: 45.3416 % (at least 40) at ff_rchigh vpk=0.7; 2 values from 45.342 to 52.695<br>clk_duty_max, met on the schematic: 56.7171 % (at most 60) at ff_rchigh vpk=3.0; 2 values from 49.412 to 56.717<br>clk_missing, met on the schematic: 0 (at most 0) at ff_rchigh vpk=0.7; 2 values from 0 to 0 |
