@@ -23,6 +23,8 @@ NETLISTS = {
     "depth_trim": "extracted core",
     "quiescent": "extracted core",
     "clamp_loop": "extracted core",
+    "clamp_leak": "extracted core alone",
+    "duty": "schematic clock alone",
     "pump": "extracted core alone",
     "cmp_offset": "schematic",
     "refstart": "schematic",
