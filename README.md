@@ -34,6 +34,18 @@ The datasheet, with the table of every row and the main curves, is
 
 ## Results
 
+The table below is that of the last full sign-off, on commit fe7ab83, before the clamp, clock
+and loadmod were reworked and the comparator, clock, clamp and trim rows were added; the
+sections that follow give the figures of the reworked blocks with the runs that made them. A
+clean-clone `bash .ci/run` of commit 760302e (2026-12-23) passed pytest (232 tests) and ran the
+whole of signoff/circlet.toml in 1498 s with pytest, with the spec check at 1120 s and the two
+faults at 337 s, both caught. It ended in SIGNOFF FAIL on one unlisted miss, demod_mm sample 20
+(one missed edge), which now stands in `signoff/pending` with the other open rows (cmp_hold,
+clamp_leak and the rest). That run stopped there, so the rectifier and crossings configurations
+were not run in it, and no per-bench run times were read from it. A second clean-clone run of the
+commit after it, with that row listed, was started and had not finished when this README was
+written.
+
 Figures come from the `signoff run signoff/circlet.toml` of `bash .ci/run` on a clean clone of
 commit fe7ab83 (2026-12-23, 28 min wall, about 175 core-minutes on 8 cores). Every whole-chip
 bench (rectify, overdrive, ask10, ask100, demod_mm, fieldon, backscatter, quiescent, clamp_loop)
