@@ -199,9 +199,7 @@ def depth_trim(paths, start=20e-6):
         except WaveformError as error:
             figures.failures.append(f"{names}: {error}")
             continue
-        measured = load_modulation(wave, start)
-        found.update(measured)
-        found.failures += measured.failures
+        found.merge(load_modulation(wave, start))
         with found.measuring("vdd_drift_mv"):
             found["vdd_drift_mv"] = trim.drift(wave["time"], wave["v(vdd)"]) * 1e3
             if abs(found["vdd_drift_mv"]) > trim.SETTLED_MV:
