@@ -46,8 +46,8 @@ def parser():
     bench(benches.overdrive, "vdd_max from time v(vdd)")
 
     for run, about in [
-        (benches.ask10, "missed, extra, lag_us, vdd_min, duty_min_pct, duty_max_pct, clk_missing, env_step_mv "
-         "from time v(la) v(vdd) v(demod) v(clk) v(xdut.env)"),
+        (benches.ask10, "missed, extra, lag_us, vdd_min, duty_min_pct, duty_max_pct, clk_missing, env_step_mv, swing_mv "
+         "from time v(la) v(vdd) v(demod) v(clk) v(xdut.env) v(xdut.avg)"),
         (benches.ask100, "missed, extra, lag_us, vdd_min from time v(la) v(vdd) v(demod)"),
         (benches.demod_mm, "missed, extra, lag_us from time v(la) v(vdd) v(demod)"),
     ]:

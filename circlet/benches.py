@@ -8,6 +8,7 @@ from circlet.waveform import WaveformError, read
 
 ASK = ["v(la)", "v(vdd)", "v(demod)"]
 ENV = "v(xdut.env)"
+AVG = "v(xdut.avg)"
 STAGES = ["i1", "i2", "i3", "i4"]
 
 
@@ -95,8 +96,9 @@ def ask100(path, start=5e-6, match=4e-6):
 
 
 def ask10(path, start=5e-6, match=4e-6):
-    """Envelope edges against DEMOD edges, the lowest rail, the clock's duty and missing cycles, and the ENV step of a dip."""
-    wave = read(path, ASK + ["v(clk)", ENV])
+    """Envelope edges against DEMOD edges, the lowest rail, the clock's duty and missing cycles, the ENV step of a
+    dip and the smallest swing of ENV from AVG after an edge."""
+    wave = read(path, ASK + ["v(clk)", ENV, AVG])
     time = wave["time"]
     figures, envelope = demodulation(wave, start, match)
     with figures.measuring("vdd_min"):
@@ -106,6 +108,10 @@ def ask10(path, start=5e-6, match=4e-6):
         if envelope is None:
             raise MeasurementError("no envelope edges")
         figures["env_step_mv"] = float(edges.dip_steps(time, wave[ENV], envelope).min() * 1e3)
+    with figures.measuring("swing_mv"):
+        if envelope is None:
+            raise MeasurementError("no envelope edges")
+        figures["swing_mv"] = float(edges.swings(time, wave[ENV], wave[AVG], envelope).min() * 1e3)
     return figures
 
 

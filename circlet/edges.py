@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from circlet.cycles import PERIOD, MeasurementError, centres, crossings, extremes, mean, windows
+from circlet.cycles import PERIOD, MeasurementError, centres, clip, crossings, extremes, mean, windows
 
 FLAT = 0.04
 
@@ -104,6 +104,25 @@ def dip_steps(time, values, envelope, span=2e-6, guard=0.2e-6):
     if not steps:
         raise MeasurementError("no dip of the envelope")
     return np.array(steps)
+
+
+def swings(time, fast, slow, envelope, window=3e-6):
+    """Peak of fast minus slow within window after each envelope edge, signed with the edge.
+
+    envelope is (times, rising flags) of the carrier envelope's edges. After a
+    rising edge the peak of fast minus slow is taken, after a falling one the
+    peak of slow minus fast, so a swing in the wrong direction is negative.
+    """
+    times, rising = envelope
+    if not times.size:
+        raise MeasurementError("no envelope edge")
+    found = []
+    for edge, up in zip(times, rising):
+        if edge + window > time[-1]:
+            raise MeasurementError(f"the run ends less than {window:.3g} s after the edge at {edge:.4g} s")
+        _, difference = clip(time, fast - slow, edge, edge + window)
+        found.append(float((difference if up else -difference).max()))
+    return np.array(found)
 
 
 def ready(time, values, rail, edge, floor=0.9):

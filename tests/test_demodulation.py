@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from circlet import benches, edges
+from circlet.cycles import MeasurementError
 from waves import OMEGA, PERIOD, figures, grid, run, square, write
 
 START = 5e-6
@@ -26,7 +27,8 @@ def clock_edges(duty, skip=()):
 def ask(path, demod, low=0.0, demod_initial=1.0, rail=None, clock=None, env_gain=0.5):
     """Antenna stepping FALL and RISE with 0.5 us ramps, peaks centred in windows from START.
 
-    With a clock the file is an ask10 one and also holds ENV, env_gain times the envelope.
+    With a clock the file is an ask10 one and also holds ENV, env_gain times the envelope, and AVG
+    midway between ENV's two levels.
     """
     time = grid(STOP)
     envelope = low + (1 - low) * square(time, [FALL, RISE], 1.0, ramp=0.5e-6)
@@ -38,6 +40,7 @@ def ask(path, demod, low=0.0, demod_initial=1.0, rail=None, clock=None, env_gain
     if clock is not None:
         columns["v(clk)"] = RAIL * square(time, clock)
         columns["v(xdut.env)"] = 0.4 + env_gain * envelope
+        columns["v(xdut.avg)"] = np.full(time.size, 0.4 + env_gain * (1 + low) / 2)
     return write(path, time, columns)
 
 
@@ -128,7 +131,8 @@ def test_45_percent_clock(tmp_path):
     result = run("ask10", ask(tmp_path / "ask10.dat", rail_edges_after(0.3e-6), low=0.9, clock=clock_edges(0.45)))
     assert result.returncode == 0, result.stderr
     printed = figures(result.stdout)
-    assert list(printed) == ["missed", "extra", "lag_us", "vdd_min", "duty_min_pct", "duty_max_pct", "clk_missing", "env_step_mv"]
+    assert list(printed) == ["missed", "extra", "lag_us", "vdd_min", "duty_min_pct", "duty_max_pct", "clk_missing", "env_step_mv",
+                             "swing_mv"]
     assert printed["duty_min_pct"] == pytest.approx(45, abs=0.1)
     assert printed["duty_max_pct"] == pytest.approx(45, abs=0.1)
     assert printed["clk_missing"] == 0
@@ -206,6 +210,77 @@ def test_ask10_without_env_fails(tmp_path):
     result = run("ask10", path)
     assert result.returncode == 2
     assert "missing column 'v(xdut.env)'" in result.stderr
+
+
+def test_ask10_without_avg_fails(tmp_path):
+    path = ask(tmp_path / "ask10.dat", rail_edges_after(0.3e-6), low=0.9, clock=clock_edges(0.5))
+    wave = np.loadtxt(path, skiprows=1)
+    write(path, wave[:, 0], {name: wave[:, column] for column, name in enumerate(
+        ["v(la)", "v(vdd)", "v(demod)", "v(clk)", "v(xdut.env)"], 1)})
+    result = run("ask10", path)
+    assert result.returncode == 2
+    assert "missing column 'v(xdut.avg)'" in result.stderr
+    assert result.stdout == ""
+
+
+def test_swing_of_a_10_percent_dip_against_a_midway_average(tmp_path):
+    found = benches.ask10(ask(tmp_path / "ask10.dat", rail_edges_after(0.3e-6), low=0.9, clock=clock_edges(0.5)))
+    assert found["swing_mv"] == pytest.approx(25, abs=0.5)
+
+
+# ENV settles with the tank's time constant and AVG is its RC average, so after each edge the
+# signed ENV minus AVG is step * AVERAGE / (AVERAGE - TANK) * (exp(-t / AVERAGE) - exp(-t / TANK)).
+AVERAGE, TANK = 3e-6, 0.5e-6
+LONG_FALL, LONG_RISE, LONG_STOP = 10e-6, 40e-6, 50e-6
+
+
+def lagged(time, steps, offset):
+    """ENV stepping down by steps[0] at LONG_FALL and up by steps[1] at LONG_RISE, and AVG offset above its RC average."""
+    env = np.full(time.size, 0.6)
+    avg = np.full(time.size, 0.6 + offset)
+    for edge, step in zip([LONG_FALL, LONG_RISE], [-steps[0], steps[1]]):
+        after = np.clip(time - edge, 0, None)
+        env += step * (1 - np.exp(-after / TANK))
+        avg += step * (1 - (AVERAGE * np.exp(-after / AVERAGE) - TANK * np.exp(-after / TANK)) / (AVERAGE - TANK))
+    return env, avg
+
+
+def long_dip(time):
+    envelope = 1 - 0.1 * square(time, [LONG_FALL, LONG_RISE], 0.0, ramp=0.3e-6)
+    antenna = envelope * np.cos(OMEGA * (time - START - PERIOD / 2))
+    return edges.envelope_edges(time, antenna, START)
+
+
+def test_swings_of_an_rc_average():
+    time = grid(LONG_STOP)
+    env, avg = lagged(time, (0.05, 0.04), 0.005)
+    ratio = TANK / AVERAGE
+    peak = ratio ** (ratio / (1 - ratio))
+    found = edges.swings(time, env, avg, long_dip(time))
+    np.testing.assert_allclose(found, [0.05 * peak + 0.005, 0.04 * peak - 0.005], atol=2e-4)
+    assert found.min() == pytest.approx(0.02295, abs=2e-4)
+
+
+def test_swings_with_env_and_avg_swapped_are_negative():
+    time = grid(LONG_STOP)
+    env, avg = lagged(time, (0.05, 0.04), 0.005)
+    found = edges.swings(time, avg, env, long_dip(time))
+    assert found.min() == pytest.approx(-0.005, abs=2e-4)
+
+
+def test_swing_peak_after_the_window_is_not_seen():
+    time = grid(LONG_STOP)
+    env, avg = lagged(time, (0.05, 0.04), 0.005)
+    late = 0.1 * np.exp(-(((time - LONG_FALL - 4e-6) / 0.2e-6) ** 2))
+    found = edges.swings(time, env - late, avg, long_dip(time))
+    assert found[0] == pytest.approx(0.05 * (1 / 6) ** 0.2 + 0.005, abs=2e-4)
+
+
+def test_swing_window_past_the_run_fails():
+    time = grid(LONG_STOP)
+    env, avg = lagged(time, (0.05, 0.04), 0.005)
+    with pytest.raises(MeasurementError, match="run ends"):
+        edges.swings(time, env, avg, long_dip(time), window=12e-6)
 
 
 def fieldon(path, demod, demod_initial=0.0, rail_up=2e-6):
