@@ -249,3 +249,70 @@ whole-chip Type B start of frame over 30 mismatch samples and the revised plan:
      - medium
      - Quiescent budget 3.2 uA, comparator 1.4 uA or less, and a clock with one mirror branch.
      - quiescent.iq_ua at tt (row iq_budget), cmp_offset.icmp_ua at tt (row cmp_current)
+
+Fourth round, after the margin work, reviewed against the waveforms of a clean-clone sign-off
+(demod_mm sample 20, the nine ask10 runs, the 30 cmp_offset samples at each corner), a block run
+of the envelope with an ideal 10% step and an open-loop comparator with ideal hysteresis
+currents. Cases 28 and 29 come from those runs, 30 to 34 from hand calculation with the kit's
+matching constants and the gm/ID tables.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - ENV minus AVG peaks at 0.44 of the ENV step at fast, 0.7 V (21 mV) and climbs at about
+       25 mV/us, because AVG's resistor loads ENV behind the ripple filter; demod_mm sample 20
+       saw a 20.3 mV peak and missed the edge.
+     - high
+     - AVG's resistor fed from the follower's output, AVG's time constant kept at 3 to 5 us.
+     - ask10.swing_mv at every corner and drive (row ask10_swing, 25 mV or more); demod_mm over
+       30 samples (rows demod_mm_missed and demod_mm_extra)
+   * - 29
+     - Hysteresis made inside the first stage moves with the pair's operating point at 0.26 V
+       of common mode and resolves a few millivolts slowly.
+     - high
+     - An open-loop comparator with its hysteresis from one current through a series resistor
+       at one input.
+     - cmp_offset over 30 samples at tt, slow and fast (rows cmp_hold, cmp_reach,
+       cmp_hyst_sigma); cmp_step at both ends of the range (row cmp_step)
+   * - 30
+     - A source and sink from separate bias lines differ by about 9%, and their difference on
+       AVG's resistor can hold AVG off ENV by more than half the hysteresis; the toggle's
+       charge kicks the node outside the resistor.
+     - high
+     - One current through a local mirror; each input driven through its chip network in the
+       offset bench.
+     - cmp_offset with ENV's filter and AVG's RC as sources; demod_mm over 30 samples
+   * - 31
+     - The reference's unit current spreads with a sample sigma of 14.6% at tt, so a
+       hysteresis made from it would spread by about 3.4 mV.
+     - high
+     - Larger beta-multiplier units, with the unit current recentred.
+     - cmp_offset.icmp_ua sigma over mean at tt (row bias_spread, 6% or less); refstart and
+       refrestart at every corner
+   * - 32
+     - At slow, 3 V drive ENV leaves the pair and its tail 0.50 V; at fast, 0.7 V ENV is at
+       0.26 V.
+     - high
+     - The comparator's range budgeted at both measured ends.
+     - cmp_step at 0.26 V on a 1.0 V rail and at 1.31 V on a 1.81 V rail, every corner;
+       ask10 at 3 V drive
+   * - 33
+     - A pair of w=20 l=5 with w=4 l=4 mirror units has an offset sigma of about 3.2 mV, so
+       about 1% of samples fail hold or reach.
+     - medium
+     - Offset sigma 2.2 mV or less by design, the mirror's share counted.
+     - cmp_offset.offset_mv sigma (row cmp_offset); rows cmp_hold and cmp_reach
+   * - 34
+     - The other blocks draw 1.89 uA of 3.99 uA, so a 1.4 uA comparator breaks the 3.2 uA
+       budget before its hysteresis branch.
+     - medium
+     - The comparator's budget is 1.3 uA at 1.0 V, tt, its hysteresis current and bias
+       included.
+     - cmp_offset.icmp_ua at tt (row cmp_current); quiescent.iq_ua at tt (row iq_budget)
