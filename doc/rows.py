@@ -26,6 +26,8 @@ NETLISTS = {
     "clamp_leak": "extracted core alone",
     "duty": "schematic clock alone",
     "pump": "extracted core alone",
+    "rout": "extracted core alone",
+    "cmp_step": "schematic",
     "cmp_offset": "schematic",
     "refstart": "schematic",
     "refrestart": "schematic",
