@@ -8,7 +8,8 @@ duty: clock extractor alone on the antenna, through 10% dips
 
 * RAIL
 * The rail that the drive gives the chip: its floor through a pause at 0.7 V drive, the
-* clamped rail at 3 V drive.
+* clamped rail at 3 V drive. A row's at may set vrail itself (1.25 V, the rail at 0.7 V
+* drive and tt).
 .param vrail = {vpk < 1 ? 0.9 : 1.9}
 vsupply supply 0 pwl(0 0 1u {vrail})
 rsupply supply VDD 10
