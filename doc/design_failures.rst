@@ -380,3 +380,30 @@ CLK overshoot above the rail
   and with Gear integration alike, so most of it is the step size. The 14 mV left is the output
   stage's gate-drain charge, kicked onto CLK by the fast edge of ob. It is an ordinary property
   of a CMOS output, so the circuit was left as it is.
+
+Bias spread over mismatch
+  The comparator's current (cmp_offset.icmp_ua), made from PB units, spread with a sample sigma
+  of 14.9% of its mean over 30 samples at tt (1.34 to 2.81 uA). Each of the beta multiplier's
+  seven core devices was a single 4 um2 unit, and the mirror's mismatch sits against a drop of
+  about 50 mV. The unit loads of refstart carried 108.8 nA (NB copy, drain at the rail) and
+  101.5 nA (PB copy, drain 0.3 V under the rail) at tt. Attempts, each a schematic run:
+
+  1. Each core device as a 3 x 3 array of units (three strings of three in series), resistor
+     unchanged: the NB copy rose to 116.3 nA at tt (93.1 against 84.7 nA at slow, 165.6
+     against 161.3 nA at fast).
+  2. The same with the ten segments at l=53 in place of l=50: the NB copy back at 108.7 nA and
+     a spread of 4.4% over 30 samples at tt, but the PB copy at 107.9 nA and the comparator at
+     2.28 uA against 2.11 uA (cmp_offset, tt). A PB diode made of strings sets a gate voltage
+     at which a single unit sources about 6% more than the NB diode's single-unit sink, at
+     every corner (5.5 to 7.5%).
+
+  Fix: a trim string of 16 units in series beside the NB feed, so the NB branch carries 1/16
+  more than the PB branch and the two copies move together, and the segments at l=58.5. The
+  copies carry 108.9 nA (NB) and 101.7 nA (PB) at tt, 3.2% and 2.2% above the former core at
+  slow and 4.1% and 2.8% below it at fast. bias_spread is 4.4% over 30 samples at tt. The
+  arrays put 45 unit gates on NB and 34 on PB in place of 5 and 2, so the core settles more
+  slowly: refrestart 19.3 us at slow (9.9 us before), and in cmp_offset, whose supply ramps in
+  5 us, a PB copy is still 2.2% above its final current at 15 us at tt (3.7% at slow), when the
+  comparator's current is read, which is part of the rise of icmp_ua from 2.11 to 2.17 uA at tt.
+  quiescent gives 4.04 uA at tt, 1.0 V against 3.99 uA, and the core itself 0.198 uA.
+

@@ -150,13 +150,15 @@ at 0.7 V drive, so they are sized for a few millivolts (pair w=4 l=1, mirror w=2
 The duty bench (benches/duty.spice) runs the clock alone on the antenna model, with the
 reference's schematic for NB and the rest of the chip as its nominal 3 pF. It is supplied at
 the rail that the drive gives the chip, 0.9 V at 0.7 V drive and 1.9 V above 1 V of drive, and
-sends two 10% dips from 15 us. duty_min_pct, duty_max_pct and clk_missing are measured from
+sends two 10% dips from 15 us. A row may set the rail itself (vrail), and the mismatch rows run at 0.9 V and at 1.25 V, the rail that 0.7 V drive gives the chip at tt. duty_min_pct, duty_max_pct and clk_missing are measured from
 12 us, once the reference has settled from the supply ramp.
 
 | Run | duty_min_pct | duty_max_pct |
 |---|---|---|
 | before the rework, 30 samples at tt, 0.7 V | 36.3 | 61.4 |
-| now, 30 samples at tt, 0.7 V (rows clk_duty_mm_min, clk_duty_mm_max) | 41.6 | 55.5 |
+| after the rework, 30 samples at tt, 0.7 V on a 0.9 V rail | 41.6 | 55.5 |
+| arrayed reference, 30 samples at tt, 0.7 V on a 0.9 V rail (rows clk_duty_mm_min, clk_duty_mm_max) | 40.7 | 53.4 |
+| arrayed reference, 30 samples at tt, 0.7 V on a 1.25 V rail (same rows) | 40.8 | 53.5 |
 
 Both are `signoff sim signoff/circlet.toml duty --corner tt` on the schematic. The ask10 rows
 judge the clock inside the whole chip at every corner and drive, where the pump loads LA to
@@ -165,6 +167,31 @@ about 2.3 V at 3 V drive.
 CLK overshoots the rail briefly after each edge in the ask10 runs. Runs of the duty deck with a
 tenth of the time step show most of it to be the 2 ns step of the whole-chip benches, and the rest
 the output stage's gate-drain charge (doc/design_failures.rst).
+
+### Reference
+
+The beta multiplier's seven core devices are 3 x 3 arrays of the bias unit, three strings of
+three w=1 l=4 devices in series. An array keeps the unit's W/L and threshold, so the single
+units that copy NB and PB in the other blocks carry the core's current, and it has nine units
+of area, which brings the mirror's mismatch against the ln 4 drop to a third. Single w=3 l=12
+devices have the same W/L, but their copies carried about 40% more. A string of 16 units beside
+the NB feed evens out the NB and PB copies, and the ten res_high_po segments are l=58.5 (about
+590 kOhm). The core draws 0.198 uA at a 1.0 V rail, tt.
+
+| Figure (schematic) | Single-unit core | Arrays |
+|---|---|---|
+| NB unit at the rail (refstart's load), tt, slow, fast | 108.8, 84.7, 161.3 nA | 108.9, 87.4, 154.7 nA |
+| PB unit with its drain 0.3 V under the rail, tt, slow, fast | 101.5, 81.3, 139.6 nA | 101.7, 83.1, 135.6 nA |
+| cmp_offset.icmp_ua, sigma over mean of 30 samples at tt (row bias_spread) | 14.9% | 4.4% |
+| cmp_offset.icmp_ua without mismatch, tt, slow, fast | 2.11, 1.50, 3.26 uA | 2.17, 1.58, 3.21 uA |
+| refstart.settle_us, every corner | 0 us | 0 us |
+| refrestart.settle_us, tt, slow, fast | 3.9, 9.9, 2.9 us | 8.3, 19.3, 7.3 us |
+| quiescent.iq_ua, tt, 1.0 V | 3.99 uA | 4.04 uA |
+
+The runs are `signoff sim` runs of refstart, refrestart, cmp_offset and quiescent, and the PB
+figure comes from a deck that loads both cores with single units. The arrays put 45 unit gates
+on NB and 34 on PB, so the core settles more slowly after a supply ramp. refstart also settles
+within 12 us at ramps of 1 us, 10 us and 1 ms at every corner, and at 10 ms at slow.
 
 ### Load modulation
 
@@ -375,7 +402,9 @@ We size these from the tables and the budgets:
   0.1 um gives W 70 and L 1.4. The load ratio k = 4/3 is the one ratio whose 2 n UT ln k lies
   inside 18 to 26 mV at every corner.
 - Reference. The PB unit is a pfet_01v8_lvt, since a pfet_01v8 unit needs more than the 0.9 V
-  rail for 100 nA. The degeneration is ten res_high_po segments, from n UT ln 4 at 100 nA.
+  rail for 100 nA. The core devices are 3 x 3 arrays of units, and the degeneration is ten
+  res_high_po segments, counted from n UT ln 4.25 at 100 nA and lengthened to l=58.5 by
+  simulation so that the unit copies carry what they did with single-unit core devices.
 - Pump capacitors. An output resistance of 15 kOhm would need 10.8 units a capacitor, but the
   drawn array holds ten, which gives 16.2 kOhm by 4 / (f C). The rail rows hold with them.
 
@@ -387,7 +416,7 @@ corner and netlist.
 | clamp | shunt W 28 L 0.25, gain stage W 6 L 0.5, sense diode W 8 L 2 | clamp_loop and overdrive at slow and at ss, 0 C with low passives, extracted core (design failure 'Clamp knee over 1.91 V at ss, 0 C with low poly') |
 | comparator | tail of 12 sources W 2 L 4 (2.4 uA), load units W 4 L 0.6 | ask10 at slow and fast, 0.7 V, whole chip (the note names no netlist), and cmp_offset at fast, 70 C on a 1.0 V rail, schematic (design failure 'Comparator too slow at 1.2 uA') |
 | envelope | follower W 4 L 1, six sinks, hold and ripple filter capacitors | ask100 at slow, 0.7 V, extracted core (design failure 'DEMOD late after a short 100% pause'), and for the capacitor on ENV a block run on the schematic (design failure 'Carrier ripple on ENV at slow, 3 V drive') |
-| reference | start-up release W 0.42 L 8 | refrestart at slow, schematic |
+| reference | core arrays, trim string of 16 units, segments L 58.5, start-up release W 0.42 L 8 | refstart, cmp_offset over 30 samples and a deck of unit copies at tt, refrestart at slow, schematic (design failure 'Bias spread over mismatch') |
 
 Note the gaps:
 
