@@ -1,7 +1,7 @@
 CONFIG := signoff/circlet.toml
 CORNER ?= tt
 
-.PHONY: rectify test pytest signoff tables frames bench crossings fieldon-mm ask10-mm clean layout layout-png model pce-sweep plot-runs plots depth-trim
+.PHONY: rectify test pytest signoff tables frames bench crossings fieldon-mm ask10-mm envelope-block clean layout layout-png model pce-sweep plot-runs plots depth-trim
 
 # Main job: the rail and PCE at 0.7 V drive, typical corner
 rectify:
@@ -34,6 +34,13 @@ fieldon-mm: layout
 ask10-mm: layout
 	signoff sim sweeps/ask10_mm.toml ask10 --corner tt --samples 10 -j 2 --out build/sweeps/ask10_mm || [ $$? -eq 1 ]
 	python3 sweeps/ask10_mm.py build/sweeps/ask10_mm doc/figures/ask10_mm.csv
+
+# The envelope, comparator and reference alone on the antenna at every corner and drive, outside
+# CI: the Type B frame and the REQA (18 runs, about 3 min each on one core). signoff sim exits 1
+# when a run misses a row; the record keeps it.
+envelope-block:
+	signoff sim sweeps/envelope_block.toml envelope_block --corner tt,slow,fast --at vpk=0.7,1.4,3.0 -j 3 --out build/sweeps/envelope_block || [ $$? -eq 1 ]
+	signoff sim sweeps/envelope_block.toml envelope_pause --corner tt,slow,fast --at vpk=0.7,1.4,3.0 -j 3 --out build/sweeps/envelope_pause || [ $$? -eq 1 ]
 
 # The Verilog-A model, compiled by OpenVAF for ngspice
 model: build/models/circlet.osdi

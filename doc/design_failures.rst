@@ -201,6 +201,40 @@ DEMOD late after a short 100% pause
   into the comparator's first-stage nodes (none), a w=6 follower (0.07 us, with more ripple and
   a smaller ENV step at fast).
 
+Average moved to the follower's output (open)
+  With AVG's 1.6 MOhm on ENV behind the 0.47 MOhm ripple filter, ENV took only about 0.76 of
+  the follower's step at once, and in earlier whole-chip runs ENV minus AVG peaked at 20 to 21
+  mV after a 10% edge at fast and slow, 0.7 V drive. Moving the resistor to the follower's
+  output (envr) unloads ENV, but the average then no longer has the filter in series and its
+  time constant falls. Runs are
+  whole chip on the extracted core unless a block run is named (benches/envelope_block.spice
+  and envelope_pause.spice, schematic). Attempts:
+  1. xra on envr at l=2100: block runs give AVG's time constant as 2.55, 3.16 and 3.93 us at
+     fast, tt and slow, so fast leaves the 3 to 5 us band.
+  2. l=2550 with the low knee behind 110 um of poly (in place of 45 um) and w=8 high-knee
+     diodes: 3.06 us at fast (block run, fast, 1.4 V), swing_mv 26.7 and env_step_mv 50.6 at
+     fast, 0.7 V, but ask100 lagged 1.088 us at slow, 0.7 V. In the waveform the late edge is
+     DEMOD's rise after the first 2.06 us pause, which follows a long idle. AVG falls only 0.14 V
+     in the pause at slow, and ENV comes back to within 10 mV of it when the tank has reached 85
+     to 89% of its amplitude, 0.8 us after the envelope's edge, with 0.25 us of comparator delay
+     after that.
+  3. The clamp's replica as a plain nfet_01v8, which lifts vc by 85 mV, so ENV leaves its pause
+     floor at a smaller amplitude: 1.010 us, and 0.972 us with eight sinks. ENV then sits 85 mV
+     higher at every drive, and ask10 at slow, 3.0 V missed 10 edges with 3 extra ones on the
+     comparator's top. A replica of W/L 1 (about half the lift) with eight sinks gave 0.997 us,
+     and ask10 at slow, 3.0 V still missed 4 edges with 49 extra ones. Eight sinks draw 0.2 uA
+     more and left the ripple at fast, 3.0 V at 2.86 mV.
+  4. 0.08 pF on ENV in place of 0.13 pF at l=2550: 1.036 us; 0.20 pF gave 1.062 us with the
+     W/L 1 replica and eight sinks, against 0.997 us with 0.13 pF. At l=2200 with 0.13 pF:
+     1.005 us.
+  Block runs at slow, 0.7 V that moved the pause lag too little: a 0.29 pF hold (0.03 us), eight
+  sinks (0.03 us), and a 0.39 pF first filter capacitor with a 0.14 MOhm second resistor (0.06 us
+  later).
+  Fix, for now: l=2200 and 0.08 pF on ENV, with six sinks and the replica as before: ask100 at
+  slow, 0.7 V lags 0.952 us (build/sim/final_ask100), and swing_mv is 26.8 mV or more at every
+  corner and drive (build/sim/final_ask10). AVG's time constant is 2.64, 3.24 and 3.95 us at
+  fast, tt and slow (1.4 V drive), so fast stays under 3 us. Listed in signoff/pending.
+
 Hysteresis spread under mismatch (open)
   demod_mm at tt over 30 samples, on the envelope with three sinks, gave one sample (15) with 2
   missed and 2 extra edges: DEMOD fell by itself in idle, with ENV within 1 mV of AVG. The

@@ -11,7 +11,7 @@ FOLLOWER_SIZE = (4.0, 1.0)
 SINKS = 6
 SINK_UNIT = (1.0, 4.0)
 HOLD = (17.0, 17.0)
-FILTER = {"xcm": ("filter section 1", 10.0, 10.0), "xcenv": ("filter on ENV", 8.0, 8.0)}
+FILTER = {"xcm": ("filter section 1", 10.0, 10.0), "xcenv": ("filter on ENV", 6.0, 6.0)}
 
 # RUNS
 SIGNOFF = "clean-clone sign-off run"
@@ -23,9 +23,13 @@ WIDER_FOLLOWER = Run("ask100", "lag_us 0.966 us with a w=4 follower, a 23 um ser
 RIPPLE_BLOCK = Run("envelope block run", "ENV ripple 1.8 mV peak to peak against 4.5 mV without the capacitor, "
                    "12 mV of carrier ripple on a 1.873 V rail", "corner not named in the note", "schematic",
                    "failure note 'Carrier ripple on ENV at slow, 3 V drive'")
-LAG = Run("ask100", "lag_us 0.967 us", "slow, 0.7 V", "extracted core", SIGNOFF)
-STEP = Run("ask10", "env_step_mv 46.3 mV", "fast, 0.7 V", "extracted core", SIGNOFF)
-RIPPLE = Run("ask10", "ENV ripple at most 2.3 mV peak, read by a script outside the project", "fast, 3.0 V", "extracted core", SIGNOFF)
+AVERAGE_NOTE = "failure note 'Average moved to the follower's output'"
+SMALLER_ENV_CAP = Run("ask100", "lag_us 1.036 us with 0.08 pF on ENV against 1.088 us with 0.13 pF, the average at "
+                      "l=2550", "slow, 0.7 V", "extracted core", AVERAGE_NOTE)
+FINAL = "signoff sim runs in build/sim/final_ask10 and build/sim/final_ask100"
+LAG = Run("ask100", "lag_us 0.952 us", "slow, 0.7 V", "extracted core", FINAL)
+STEP = Run("ask10", "env_step_mv 48.1 mV", "fast, 1.4 V", "extracted core", FINAL)
+RIPPLE = Run("ask10", "ENV ripple 2.95 mV peak, read with sweeps/envelope_block.py", "fast, 3.0 V", "extracted core", FINAL)
 QUIESCENT = Run("quiescent", "iq_ua 4.41 uA", "tt, 1.0 V", "extracted core", SIGNOFF)
 
 
@@ -61,7 +65,7 @@ def size(folder=lookup.FOLDER):
                     runs=(SIX_SINKS,)))
     report.add(Size("envelope", "hold", "xce", 1, "cap_mim_m3_1", *HOLD, set_by="simulation", runs=(SIX_SINKS,)))
     for name, (role, w, l) in FILTER.items():
-        runs = (RIPPLE_BLOCK,) if name == "xcenv" else (SIX_SINKS,)
+        runs = (RIPPLE_BLOCK, SMALLER_ENV_CAP) if name == "xcenv" else (SIX_SINKS,)
         report.add(Size("envelope", role, name, 1, "cap_mim_m3_1", w, l, set_by="simulation", runs=runs))
     for run in (LAG, STEP, RIPPLE, QUIESCENT):
         report.check(run)

@@ -113,11 +113,12 @@ These are read off the waveforms, not judged by signoff:
 
 - ENV step of a 10% dip (ask10.env_step_mv, printed beside the ask10 figures of the same
   run): 46.3 mV at fast, 0.7 V, the smallest, to 66.9 mV at slow, 1.4 V; 48.8 and 48.9 mV at tt
-  and slow, 0.7 V.
+  and slow, 0.7 V. These come from the sign-off run above, before the envelope's rework that
+  the next section describes.
 - DEMOD first high after field-on (fieldon.ready_us, same run): 30.6, 33.3 and 38.1 us at
   fast, tt and slow, before the first data edge at 80 us.
-- The ENV ripple and the AVG time constant are not measured by committed code, so no figure is
-  given for them here.
+- The ENV ripple and the AVG time constant are measured by sweeps/envelope_block.py; the
+  figures are in the next section.
 - The comparator's hysteresis spreads from 12.4 to 30.6 mV over the 30 mismatch samples of
   cmp_offset, and its hold margin (cmp_offset.hold_mv, half the hysteresis less the magnitude
   of the offset) falls to -0.31 mV in the worst sample at slow. The rows cmp_hold, cmp_hyst,
@@ -137,6 +138,66 @@ These are read off the waveforms, not judged by signoff:
   toggles twice between 0.77 and 0.81 V; logic that reads DEMOD must hold it in reset until the
   rail is up (fieldon runs of the CI-equivalent `signoff sim` at each corner and of `make
   fieldon-mm`, extracted core, read by their half-rail crossings).
+
+### Envelope
+
+AVG's resistor takes the follower's output (envr), so ENV carries only its ripple filter and
+the comparator's gate, and follows the follower. The parts that the comparator's benches copy
+are these:
+
+| Part | Instance | Size |
+|---|---|---|
+| average resistor, from envr | xra | res_high_po w 0.35, l 2200 (about 2.0 MOhm) |
+| average capacitor | xca | MIM 25 x 25 (1.27 pF) |
+| filter, first section | xrr, xcm | res_high_po l 200 (0.19 MOhm), MIM 10 x 10 (0.21 pF) |
+| filter, second section | xrr2, xcenv | res_high_po l 300 (0.28 MOhm), MIM 6 x 6 (0.08 pF), beside the comparator's gate |
+| hold on envr | xce | MIM 17 x 17 (0.59 pF) |
+| low-knee resistor | xrs1 | res_high_po l 110 |
+| high-knee diodes | xdp2, xdp3, xdn2, xdn3 | nfet_01v8_lvt w 8, l 0.15 |
+
+The figures below come from `signoff sim` runs of ask10 and ask100 at every corner and drive
+on the whole chip, with the extracted rectifier core and the schematics of the other blocks
+(build/sim/final_ask10 and build/sim/final_ask100). The ripple (half the peak-to-peak of ENV
+less its trend, over settled stretches before each edge) and AVG's time constant (fitted to its
+decay 3 to 8 us after the frame's last falling edge) were read from the same ask10 waveforms
+with the functions of sweeps/envelope_block.py.
+
+| Corner | Drive | swing_mv | env_step_mv | ripple (mV) | AVG time constant (us) | ask10 lag (us) | ask100 lag (us) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.7 V | 27.9 | 54.6 | 1.14 | not fitted | 0.398 | 0.791 |
+| tt | 1.4 V | 37.5 | 62.8 | 1.39 | 3.24 | 0.345 | 0.550 |
+| tt | 3.0 V | 30.3 | 50.5 | 1.68 | 3.23 | 0.390 | 0.388 |
+| slow | 0.7 V | 27.5 | 54.7 | 0.64 | not fitted | 0.492 | 0.952 |
+| slow | 1.4 V | 46.4 | 76.8 | 0.93 | 3.95 | 0.349 | 0.786 |
+| slow | 3.0 V | 31.8 | 52.5 | 2.86 | 3.98 | 0.519 | 0.627 |
+| fast | 0.7 V | 26.8 | 50.6 | 2.14 | not fitted | 0.292 | 0.598 |
+| fast | 1.4 V | 28.5 | 48.1 | 2.54 | 2.64 | 0.328 | 0.374 |
+| fast | 3.0 V | 28.8 | 48.8 | 2.95 | 2.74 | 0.338 | 0.194 |
+
+Every ask10 and ask100 run is free of missed and extra edges, ask10_swing holds with 26.8 mV at
+fast, 0.7 V, and ask100's worst lag is 0.952 us at slow, 0.7 V, after the first pause of the
+REQA, which follows a long idle. The rails (ask10 0.952 V, ask100 1.086 V at their lowest) and the
+clock rows hold in the same runs. fieldon gives demod_ready = 1 at every corner, with DEMOD first
+high at 30.7, 33.7 and 38.7 us at fast, tt and slow (build/sim/final_fieldon), and quiescent
+4.04 uA at tt, 1.0 V, since the sinks are unchanged. demod_mm was not run. Note the gaps:
+
+- AVG's time constant is 2.64 us at fast, under the plan's 3 to 5 us (`signoff/pending`,
+  envelope_average_budget). A longer average gives fast more swing, but ask100 at slow then
+  passes 1 us (doc/design_failures.rst, 'Average moved to the follower's output').
+- At 0.7 V drive the rail still falls through the frame and ENV with it, so no time constant is
+  fitted there.
+- The ripple at fast, 3.0 V is 2.95 mV, just under the 3 mV budget.
+- ENV's top at slow, 3.0 V is 1.303 V on a 1.81 V rail, at the comparator's top.
+
+`make envelope-block` runs the envelope, comparator and reference alone on the antenna model at
+every corner and drive, outside CI, with rows on the swing, step, ripple, time constant and
+pause lag in sweeps/envelope_block.toml. The block decks supply the rail that the drive gives the
+chip, and LA is not loaded by the pump, so at 3 V drive it peaks near 3 V where the chip's LA
+reaches about 2.3 V. ENV there reads about 0.15 V higher than on the chip, and in a block run at
+slow, 3 V (with xra at l=2100) the comparator missed all 10 edges that the chip holds. Its run
+at 1.4 V drive and every corner (build/sweeps/final_block_14) has ENV's half-way point within
+0.06 us of the follower's (follow_us) and time constants of 2.66, 3.27 and 3.96 us at fast, tt and
+slow, so block_tau misses at fast.
 
 ### Clock
 
@@ -415,7 +476,7 @@ corner and netlist.
 |---|---|---|
 | clamp | shunt W 28 L 0.25, gain stage W 6 L 0.5, sense diode W 8 L 2 | clamp_loop and overdrive at slow and at ss, 0 C with low passives, extracted core (design failure 'Clamp knee over 1.91 V at ss, 0 C with low poly') |
 | comparator | tail of 12 sources W 2 L 4 (2.4 uA), load units W 4 L 0.6 | ask10 at slow and fast, 0.7 V, whole chip (the note names no netlist), and cmp_offset at fast, 70 C on a 1.0 V rail, schematic (design failure 'Comparator too slow at 1.2 uA') |
-| envelope | follower W 4 L 1, six sinks, hold and ripple filter capacitors | ask100 at slow, 0.7 V, extracted core (design failure 'DEMOD late after a short 100% pause'), and for the capacitor on ENV a block run on the schematic (design failure 'Carrier ripple on ENV at slow, 3 V drive') |
+| envelope | follower W 4 L 1, six sinks, hold and ripple filter capacitors | ask100 at slow, 0.7 V, extracted core (design failures 'DEMOD late after a short 100% pause' and, for the 0.08 pF on ENV, 'Average moved to the follower's output'), and for the first capacitor on ENV a block run on the schematic (design failure 'Carrier ripple on ENV at slow, 3 V drive') |
 | reference | core arrays, trim string of 16 units, segments L 58.5, start-up release W 0.42 L 8 | refstart, cmp_offset over 30 samples and a deck of unit copies at tt, refrestart at slow, schematic (design failure 'Bias spread over mismatch') |
 
 Note the gaps:
@@ -482,6 +543,6 @@ PCE record, `make crossings` and `make fieldon-mm`.
 | signoff/ | sign-off configuration, the locked limits and the list of open items |
 | layout/ | the gdstk script of the rectifier core and the script of its picture |
 | crossings/ | crossing runs outside CI (`make crossings`) and their generated results |
-| sweeps/ | the field-on mismatch sweep (`make fieldon-mm`) and the PCE record (`make pce-sweep`), outside CI |
+| sweeps/ | the field-on mismatch sweep (`make fieldon-mm`), the envelope block runs (`make envelope-block`) and the PCE record (`make pce-sweep`), outside CI |
 | plots/ | scripts of the datasheet plots (`make plots`) and their tests in tests/test_plots.py |
 | doc/ | datasheet and the generator of its table (rows.py), design review table, design failure notes, the layout picture and the datasheet plots (figures/) |
