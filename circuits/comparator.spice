@@ -1,75 +1,129 @@
 .subckt comparator INP INN OUT VDD VSS PB NB
 * NB is not used by this PMOS-input cell and stays for the shared bias port.
-* Every load is one unit nfet_01v8_lvt w=4 l=0.6 (one model bin), so the cross-to-diode
-* ratio k = 4/3 holds at every corner.
 
-* TAIL 24 X IU
-* 2.4 uA, because the latched side starts near VSS and must slew about 0.4 V to flip
-xt1 TAIL PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* HYSTERESIS RESISTORS
+* I_h passes through R_s one way or the other, so the trip points sit at INN plus or minus
+* I_h R_s. R_s is on ENV's side, because what the source and sink do not share then lands on
+* the follower's network (about 0.5 MOhm) and not on AVG's 2.2 MOhm and 1.25 pF.
+* The replica R_h carries I_h the other way into H, so that INP takes no current from the
+* steering, and H moves opposite to G on each toggle. Its capacitor returns to INP the charge
+* that G's step draws (about 2 fC with the clamps on A), which alone kicked ENV by 5.6 mV.
+xrs1 INP rs1 VSS sky130_fd_pr__res_high_po w=0.35 l=92 $ 4 equal segments, about 0.34 MOhm: 11.5 mV at an I_h of about 34 nA
+xrs2 rs1 rs2 VSS sky130_fd_pr__res_high_po w=0.35 l=92
+xrs3 rs2 rs3 VSS sky130_fd_pr__res_high_po w=0.35 l=92
+xrs4 rs3 G VSS sky130_fd_pr__res_high_po w=0.35 l=92
+xrh1 INP rh1 VSS sky130_fd_pr__res_high_po w=0.35 l=92 $ as R_s
+xrh2 rh1 rh2 VSS sky130_fd_pr__res_high_po w=0.35 l=92
+xrh3 rh2 rh3 VSS sky130_fd_pr__res_high_po w=0.35 l=92
+xrh4 rh3 H VSS sky130_fd_pr__res_high_po w=0.35 l=92
+xch H VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 0.1 pF, as much as G takes on a toggle (w=8 kicked ENV by 1.25 mV at the falling trip)
+
+* INPUT PAIR
+* Body on TAIL, so that neither input has the pair's gate capacitance to the rail and its carrier
+* ripple. With the body on VDD the kick on AVG fell from 1.1 to 0.1 mV at tt, but the ripple
+* through that capacitance was not run, so the body stays on TAIL.
+xm1 A G TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=48 l=1.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 72 um2: 1.8 mV pair sigma, and less gate load on ENV than 102 um2; W/L 32 for the 0.5 V at slow, 3 V drive
+xm2 B INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=48 l=1.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ as xm1
+
+* MIRROR LOAD
+* The diode sits on INN's side, so the swing of A couples into ENV, which the follower restores,
+* and not into AVG.
+xm3 B B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=6 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 60 um2: 1.0 mV at the input; W/L 1.7 holds B near 0.4 V for the pair at 0.26 V
+xm4 A B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=6 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xm3
+
+* TAIL
+xt1 TAIL PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 double units, 0.8 uA: what the 1.3 uA line leaves after the bias
 xt2 TAIL PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xt3 TAIL PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xt4 TAIL PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt5 TAIL PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt6 TAIL PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt7 TAIL PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt8 TAIL PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt9 TAIL PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt10 TAIL PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt11 TAIL PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt12 TAIL PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* INPUT PAIR
-* 98 um2 a side: sigma dVth 1.1 mV each, pair 1.55 mV
-* W/L = 50, weak inversion at 1.2 uA a side: hysteresis about 2 n UT ln k
-* W = 70 rather than 100: drain junction on A and B about 30 fF, not 45 fF
-* body to TAIL for headroom
-xm1 A INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=70 l=1.4 ad=20.3 as=20.3 pd=140.58 ps=140.58
-xm2 B INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=70 l=1.4 ad=20.3 as=20.3 pd=140.58 ps=140.58
-
-* LOAD DIODES
-* 3 units, 7.2 um2: load mismatch about 1.2 mV at the input
-* W/L 6.7 keeps A and B low enough for the pair to saturate at 0.26 V CM, fast 70 C
-xm3a A A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm4a B B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm3b A A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm4b B B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm3c A A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm4c B B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* HYSTERESIS CROSS PAIR
-* 4 units against 3: k = 4/3, about 22 mV total at every corner
-xm6a A B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm7a B A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm6b A B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm7b B A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm6c A B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm7c B A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm6d A B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm7d B A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* CLAMPS
+* In the held state A sat at 0.97 V (low state, ENV at 1.31 V) or 0.06 V (high state), and a
+* 5 mV step then spent about 0.5 us slewing it back to xm5's threshold. xca holds A within a
+* threshold of O2 while O2 is low. In the high state xcf holds A near D less a threshold
+* (about 0.25 V). Both are off near the trip, so the trip points do not move.
+xca A A O2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcs Y OB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fed from the rail (56 nA in the high state), because fed from TAIL it took tail current on the rising toggle and kicked ENV by 1.5 mV
+xcf Y D A VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * SECOND STAGE
-* 2 units: copies 2/3 of the B diode
-xm5a O2 B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm5b O2 B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* balances gate load on A
-xm5da VSS A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm5db VSS A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 4 X IU: trips at 600 nA in the B diode, a quarter of tail,
-* below the 0.43 of tail that B carries at the falling trip
-xp1 O2 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp2 O2 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm5 O2 A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ W/L 3 against the mirror's 1.7: offset under 0.25 mV at every corner; short, to keep A light
+xp1 O2 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 units, 0.2 uA, flows only with OUT low
+xp2 O2 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* OUTPUT INVERTER
-* lvt pull-up for 0.9 V
-xo1 OUT O2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xo2 OUT O2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* OUTPUT INVERTERS
+* Two, so that OUT and OB both switch sharply and steer I_h at the same instant.
+xo1 OB O2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt pull-up for 0.9 V
+xo2 OB O2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xo3 OUT OB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt pull-up for 0.9 V
+xo4 OUT OB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* WIRE LOAD
-* estimated wire load
-cw1 A VSS 2f
-* estimated wire load
-cw2 B VSS 2f
-* estimated wire load
-cw3 TAIL VSS 3f
-* estimated wire load
-cw4 O2 VSS 2f
+* VGS OVER R
+* The loop holds S at the VGS of xva, so R_v carries a current that falls with temperature and
+* threshold. Mixed with a small PTAT share it holds the hysteresis at 22.1 to 22.7 mV over tt,
+* slow and fast, where the reference's PTAT unit alone rises 25% from 0 to 70 C. R_s and R_v are both
+* res_high_po, so their ratio cancels the poly's spread.
+xvb D PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half unit, about 50 nA into xva
+xva D S VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt so that D stays below the rail at slow, 1.0 V
+xvf P D S VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ follower into R_v
+xvc P P VDD VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=12 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ W/L 2.5 leaves xvf about 0.09 V at slow, 1.0 V; 360 um2 for its copy
+xvk D VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, dominant pole of the loop
+xrv1 S rv1 VSS sky130_fd_pr__res_high_po w=0.35 l=520 $ 8 segments, about 3.8 MOhm: about 84 nA at tt
+xrv2 rv1 rv2 VSS sky130_fd_pr__res_high_po w=0.35 l=520
+xrv3 rv2 rv3 VSS sky130_fd_pr__res_high_po w=0.35 l=520
+xrv4 rv3 rv4 VSS sky130_fd_pr__res_high_po w=0.35 l=520
+xrv5 rv4 rv5 VSS sky130_fd_pr__res_high_po w=0.35 l=520
+xrv6 rv5 rv6 VSS sky130_fd_pr__res_high_po w=0.35 l=520
+xrv7 rv6 rv7 VSS sky130_fd_pr__res_high_po w=0.35 l=520
+xrv8 rv7 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=520
+
+* MIXED CURRENT
+* I_h is summed once into the N diode, and both the sink and, through the Q diode, the source
+* copy that one current, so they differ only by the mismatch of large units.
+xhc N P VDD VDD sky130_fd_pr__pfet_01v8_lvt w=9.5 l=12 ad=2.755 as=2.755 pd=19.58 ps=19.58 $ 0.32 of the VGS/R current, about 27 nA; ratio set for a flat hysteresis over the corners
+xhpa N PB hp_1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.45 l=20 ad=0.1305 as=0.1305 pd=1.48 ps=1.48 $ PTAT share, about 5 nA; trims the slope over the corners
+xhpb hp_1 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.45 l=20 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+xhna N N hn_1 VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ I_h diode; 80 um2 stacks keep the sigma of source less sink near 0.6 nA
+xhnb hn_1 N VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhqa Q N hq_1 VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy into the Q diode
+xhqb hq_1 N VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhda Q Q hd_1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ source diode; l=40 leaves Q near 0.25 V at slow, 1.0 V
+xhdb hd_1 Q VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* START-UP
+* The N and Q gates (about 2 and 1.3 pF) charge from the mixed current alone in some 40 us, and
+* with the sink running before the source the sink pulled ENV down and DEMOD fell after field-on.
+* K stays low until the source diode conducts, and xkj charges N meanwhile.
+xqs K Q VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ senses the source diode, about 70 nA once it runs
+xks K NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter unit, under xqs's current
+xkja N K kj_1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ injector; a stack of two, because a w=1 l=2 one leaked enough at fast to add 2 mV of hysteresis
+xkjb kj_1 K VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* SOURCE AND SINK
+xsrca XP Q src_1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xhda
+xsrcb src_1 Q VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsnka XN N snk_1 VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xhna
+xsnkb snk_1 N VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* STEERING
+* OUT high: the source feeds G and the sink drains H, so G sits I_h R_s above INP.
+* A pfet switch whose gate is at VSS still passes I_h at ENV = 0.26 V, because XP rises until it
+* conducts, like a cascode.
+* Minimum switches, because OB's swing couples into G through the switches on G against the
+* toggle. With w=1 l=0.5 switches OB's first 0.2 V pulled G down by up to 5 mV, and 3 of 30
+* samples chattered on the slow ramp.
+xsg G OB XP VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsh H OUT XP VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkg G OB XN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt for 0.5 V of gate drive at ENV = 1.31 V
+xkh H OUT XN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ESTIMATED WIRE LOADS
+cw1 A VSS 3f
+cw2 B VSS 3f
+cw3 TAIL VSS 4f
+cw4 G VSS 3f
+cw5 O2 VSS 2f
+cw6 XP VSS 1f
+cw7 XN VSS 1f
+cw8 H VSS 3f
 .ends comparator

@@ -201,7 +201,7 @@ DEMOD late after a short 100% pause
   into the comparator's first-stage nodes (none), a w=6 follower (0.07 us, with more ripple and
   a smaller ENV step at fast).
 
-Hysteresis spread under mismatch (open)
+Hysteresis spread under mismatch (closed by the open-loop comparator)
   demod_mm at tt over 30 samples, on the envelope with three sinks, gave one sample (15) with 2
   missed and 2 extra edges: DEMOD fell by itself in idle, with ENV within 1 mV of AVG. The
   cmp_offset run over 30 samples shows why: the hysteresis spreads from 12.4 to 30.6 mV (sigma
@@ -263,6 +263,9 @@ Hysteresis spread under mismatch (open)
   too slow at a few mV of overdrive. Runs are schematic, with the extracted rectifier core in
   ask10. The cross-coupled cell stays in place. The steered-unit cell still needs A and B low
   at 0.26 V without the slower response, and less offset from the pair and the mirror.
+  The open-loop comparator, with its hysteresis from I_h through R_s, replaced both cells. Its
+  hold margin is 7.2 mV or more over 30 samples at tt, slow and fast, with a hysteresis sigma of
+  0.5 to 0.6 mV (README, 'Comparator').
 
 Clamp loop margin lost on the drawn core
   clamp_pm on the extracted core was 29.5, 32.1 and 36.3 deg at slow, tt and fast (schematic
@@ -407,3 +410,66 @@ Bias spread over mismatch
   comparator's current is read, which is part of the rise of icmp_ua from 2.11 to 2.17 uA at tt.
   quiescent gives 4.04 uA at tt, 1.0 V against 3.99 uA, and the core itself 0.198 uA.
 
+
+Open-loop comparator chattered on the slow ramp
+  The first open-loop cell (hysteresis from I_h through R_s, steering switches w=1 l=0.5)
+  toggled 4 to 6 times at the rising trip in 3 of 30 cmp_offset samples at tt (samples 2, 5
+  and 11), so hold, reach and hysteresis were not measured there. The waveform of sample 2 shows
+  O2 hovering near the output inverter's threshold for about 0.3 us. OB's first 0.2 V fall
+  pulled G down by up to 5 mV through the channel and overlap charge of xkg and xsg, which
+  opposes the toggle, and the pair and second stage closed a loop around it that oscillated at
+  about 10 MHz until the steering took over. Fix: minimum steering switches (pfet w=0.42 l=0.35,
+  nfet w=0.42 l=0.15). Every sample at tt, slow and fast then toggles exactly twice
+  (cmp_offset, signoff sim at each corner, schematic).
+
+Toggle kick on ENV
+  On each toggle G moves by the whole hysteresis, and that charge came from INP through R_s.
+  With the minimum switches the kick on ENV's copy was 5.6 mV at tt and still 3.4 mV 0.2 us
+  later (cmp_offset nominal run, schematic), against the plan's 1 mV. The integral of R_s's
+  current over the toggle gives 3.6 to 4.0 fC for G's 20.8 mV step, or about 0.18 pF at G,
+  part of it the Miller charge of A's swing. Attempts, on the tt nominal run:
+
+  1. A replica R_h from INP to H, carrying I_h the other way, with a dummy pfet like xm1 on H
+     (source, drain and body on TAIL): 2.0 mV with the sign reversed. TAIL rises about 8 mV on
+     the toggle and pushes charge into both gates.
+  2. The same replica with a MIM capacitor on H in place of the dummy: w=6, 7, 7.5, 8, 10 and 12
+     kicked ENV by 1.5, 0.74, 0.55, 0.85, 2.0 and 3.1 mV at the rising trip, and the falling trip
+     by 2.2, 1.8, 1.5 and 1.2 mV for w=6 to 8.
+  3. With the clamps on A (see 'Comparator step delay (open)'), which shrink the Miller charge,
+     and the high-state clamp fed from TAIL: w=6, 7 and 8 gave 2.1, 1.5 and 0.9 mV at the
+     rising trip and 0.6, 0.5 and 1.3 mV at the falling trip. That clamp takes tail current as
+     A falls after the rising toggle, and TAIL's move kicks both gates.
+
+  Fix: the replica with a w=7 MIM capacitor, and the high-state clamp fed from the rail (56 nA
+  in the high state). At tt the kick on ENV's copy is then 0.46 mV at the rising trip and
+  0.39 mV at the falling trip. The kick on AVG's copy, which comes from TAIL through xm2's gate,
+  is 0.80 and 1.11 mV.
+
+Comparator step delay (open)
+  cmp_step asks for OUT within 0.3 us of a step at INP's source to 5 mV past the far trip point,
+  through ENV's network, at 0.26 V on a 1.0 V rail and 1.31 V on a 1.81 V rail. The unloaded copy
+  of ENV alone reaches the trip point 0.14 to 0.25 us after the step (fast to slow). Attempts:
+
+  1. The open-loop cell with the replica and no clamps: 0.87 and 1.05 us at tt, 1.03 and
+     1.45 us at slow, 0.55 and 0.87 us at fast, at the two ends (signoff sim at each corner). In the
+     rising step at tt, 1.31 V, A stood at 0.97 V in the held state, G crossed INN 0.45 us after
+     the step, and A then took 0.55 us to fall to xm5's threshold at 4 mV of overdrive.
+  2. A 1 MOhm res_high_po from A to B, with xm5 at W/L 0.83 for a trip at A = B (tt only): the
+     gain to A fell to a few, and xm5's w=1 threshold does not track the w=10 mirror, so the
+     rising trip moved to 1.7 mV above INN and the falling trip to 29.5 mV below. Taken back.
+  3. Back-to-back minimum lvt diodes between A and B: 0.87 and 1.01 us at tt. Each diode conducts
+     only about a threshold from B.
+  4. A diode from A to O2 (xca): the rising delay at tt, 1.31 V fell from 1.05 to 0.69 us, and
+     the falls stayed at 0.89 and 0.93 us, since A then starts at 0.06 V.
+  5. With a follower from D into A as well (xcf, switched on in the high state): 0.69 and
+     0.67 us at tt, 0.87 and 0.95 us at slow, 0.53 and 0.53 us at fast with the follower fed
+     from the rail (0.71 and 0.69 us at tt fed from TAIL). Kept.
+
+  In the tt waveforms of attempt 5 the unloaded ENV crosses the trip point at 0.20 us, the loaded
+  ENV 0.14 to 0.20 us later, and G crosses INN 0.02 to 0.06 us after that. The rest, about
+  0.27 us, is the pair and the second stage at a few mV of overdrive. The loaded ENV is late
+  because the comparator hangs about 0.2 pF on ENV's last node (0.10 pF at G by the charge
+  that R_s carries on a toggle, and the replica's capacitor through R_h) against the 0.13 pF
+  of xcenv. Meeting 0.3 us needs that
+  load counted in ENV's filter and a faster first stage at the same current. Listed in
+  signoff/pending.

@@ -40,8 +40,8 @@ sections that follow give the figures of the reworked blocks with the runs that 
 clean-clone `bash .ci/run` of commit 760302e (2026-12-23) passed pytest (232 tests) and ran the
 whole of signoff/circlet.toml in 1498 s with pytest, with the spec check at 1120 s and the two
 faults at 337 s, both caught. It ended in SIGNOFF FAIL on one unlisted miss, demod_mm sample 20
-(one missed edge), which now stands in `signoff/pending` with the other open rows (cmp_hold,
-clamp_leak and the rest). That run stopped there, so the rectifier and crossings configurations
+(one missed edge), which stood in `signoff/pending` until the open-loop comparator (section
+'Comparator'). That run stopped there, so the rectifier and crossings configurations
 were not run in it, and no per-bench run times were read from it. A second clean-clone run of the
 commit after it, with that row listed, was started and had not finished when this README was
 written.
@@ -118,17 +118,9 @@ These are read off the waveforms, not judged by signoff:
   fast, tt and slow, before the first data edge at 80 us.
 - The ENV ripple and the AVG time constant are not measured by committed code, so no figure is
   given for them here.
-- The comparator's hysteresis spreads from 12.4 to 30.6 mV over the 30 mismatch samples of
-  cmp_offset, and its hold margin (cmp_offset.hold_mv, half the hysteresis less the magnitude
-  of the offset) falls to -0.31 mV in the worst sample at slow. The rows cmp_hold, cmp_hyst,
-  cmp_hyst_sigma, cmp_current and iq_budget are listed in `signoff/pending`. Cells whose
-  hysteresis comes from one steered tail unit held every comparator row alone (hysteresis sigma
-  0.7 mV, hold 3.1 mV or more, 1.28 uA), but lagged 1.28 us on the whole chip in ask10 at fast,
-  0.7 V drive, where ENV minus AVG passes the trip point by only a few millivolts
-  (doc/design_failures.rst, 'Hysteresis spread under mismatch'). demod_mm prints its lag beside
-  the judged counts; no row bounds it, but ask10_lag's 1 us would not hold for a sample whose
-  offset takes most of its half hysteresis. `make ask10-mm` runs the Type B frame over 10
-  mismatch samples at tt and records each sample in doc/figures/ask10_mm.csv.
+- The comparator's own figures are in the next section. `make ask10-mm` runs the Type B frame
+  over 10 mismatch samples at tt and records each sample in doc/figures/ask10_mm.csv; it was
+  not rerun with the open-loop comparator.
 - Field-on over mismatch: `make fieldon-mm` (fieldon at tt over 10 mismatch samples, outside
   CI, 2026-12-23) gave demod_ready = 1 in all 10, with DEMOD first high 32.8 to 33.8 us after
   field-on. demod_ready judges DEMOD only once the rail has reached 0.9 V, where the blocks are
@@ -137,6 +129,59 @@ These are read off the waveforms, not judged by signoff:
   toggles twice between 0.77 and 0.81 V; logic that reads DEMOD must hold it in reset until the
   rail is up (fieldon runs of the CI-equivalent `signoff sim` at each corner and of `make
   fieldon-mm`, extracted core, read by their half-rail crossings).
+
+### Comparator
+
+The comparator is open loop. A pfet_01v8_lvt pair (w=48 l=1.5, body on its tail, 0.8 uA) drives
+an lvt mirror (w=10 l=6), a common-source second stage and two inverters, which give OUT and its
+complement OB. The hysteresis is applied at the input: one current I_h of about 34 nA passes
+through R_s (four res_high_po segments, about 0.34 MOhm) between INP and the pair's gate G, one
+way or the other as OUT steers it, so the trip points sit at INN plus or minus I_h R_s.
+
+- I_h is a VGS-over-R current (R_v, 3.8 MOhm of the same poly as R_s, so the poly's spread
+  cancels) mixed with a small PTAT share, which keeps the hysteresis flat over the corners. The
+  source and the sink copy one diode current through large units, so they differ only by their
+  mismatch.
+- A replica R_h carries I_h the other way into H, which holds a 0.1 pF MIM capacitor. INP then
+  takes no steering current, and the charge that G's step draws on a toggle comes back from H.
+  Without it the toggle kicked ENV by 5.6 mV.
+- The steering switches are minimum devices, because OB's swing couples into G through them
+  against the toggle, which made 3 of 30 samples chatter with w=1 l=0.5 switches.
+- Two clamps keep A near the second stage's threshold in either held state (xca in the low
+  state, xcf in the high state), which took about 0.3 us off the step delay at tt.
+
+Figures below are `signoff sim signoff/circlet.toml BENCH --corner C -j 3` runs on the schematic
+(cmp_offset over 30 samples and without mismatch, cmp_step at both ends of its input range).
+The kicks and shifts are read on cmp_offset's unloaded copies of ENV's and AVG's networks, the
+nominal run first and the worst of 30 samples in parentheses.
+
+| Figure | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| cmp_hyst (hyst_mv without mismatch) | 22.12 mV | 22.72 mV | 22.38 mV | 21 to 25 mV |
+| cmp_hold (hold_mv, worst of 30) | 7.22 mV | 7.45 mV | 7.41 mV | at least 3 mV |
+| cmp_reach (reach_mv, worst of 30) | 15.44 mV | 15.88 mV | 15.52 mV | at most 20.4 mV |
+| cmp_hyst_sigma | 0.58 mV | 0.64 mV | 0.52 mV | at most 1.5 mV |
+| cmp_offset (offset sigma) | 1.93 mV | 1.98 mV | 1.86 mV | at most 4 mV |
+| cmp_current (icmp_ua, OUT low) | 1.16 uA | 0.93 uA | 1.81 uA | at most 1.4 uA at tt |
+| bias_spread | 4.1% | 4.4% | 3.8% | at most 6% at tt |
+| ENV kick, rising trip | 0.46 (0.63) mV | 0.51 (1.03) mV | 1.66 (1.86) mV | plan: under 1 mV |
+| ENV kick, falling trip | 0.39 (0.57) mV | 0.49 (0.97) mV | 0.37 (0.96) mV | plan: under 1 mV |
+| AVG kick, rising trip | 0.80 (0.86) mV | 0.61 (0.67) mV | 1.02 (1.04) mV | plan: under 1 mV |
+| AVG kick, falling trip | 1.11 (1.17) mV | 0.88 (0.95) mV | 1.21 (1.32) mV | plan: under 1 mV |
+| ENV shift (env_shift_mv) | 0.09 (1.04) mV | -0.17 (-0.95) mV | 0.65 (1.49) mV | plan: under 1 mV |
+| cmp_step, ENV at 0.26 V on 1.0 V | 0.69 us | 0.87 us | 0.53 us | at most 0.3 us |
+| cmp_step, ENV at 1.31 V on 1.81 V | 0.67 us | 0.95 us | 0.53 us | at most 0.3 us |
+
+The kick at fast, rising trip, is a spike of under 0.2 us (0.09 mV is left 0.2 us after the
+trip). cmp_step misses. The unloaded ENV alone takes 0.14 to 0.25 us to reach the trip point,
+the comparator's load on ENV's last node delays it by another 0.14 to 0.20 us at tt, and the pair
+needs about 0.27 us at a few mV of overdrive (doc/design_failures.rst, 'Comparator step delay
+(open)'). quiescent gives 2.66 uA at tt, 1.0 V (extracted core, other blocks schematic), against
+the 3.2 uA budget. On the whole chip with this cell (extracted core), ask10 has no missed or
+extra edge and lags 0.369 us at fast, 0.7 V and 0.668 us at slow, 3.0 V, and demod_mm over 30
+samples at tt, 0.7 V has no missed or extra edge, with lags of 0.76 to 0.85 us. The benches still feed
+AVG from the follower's output through l=2100 and 1.25 pF, as the envelope is to be changed;
+the whole-chip runs use the envelope as it stands.
 
 ### Clock
 
@@ -397,10 +442,10 @@ We size these from the tables and the budgets:
   down to four 15 um fingers, because the reverse charge bounds it from above. The drive is a
   chosen value between the bias plus the forward drop (0.475 V at tt) and that sum plus the
   largest forward body bias that the slope factor allows.
-- Comparator input pair. The pfet_01v8_lvt Pelgrom coefficient and the 2 mV offset target, less
-  the load diodes' part, ask for about 96 um2 a side. W/L 50 is a choice, and L rounded up to
-  0.1 um gives W 70 and L 1.4. The load ratio k = 4/3 is the one ratio whose 2 n UT ln k lies
-  inside 18 to 26 mV at every corner.
+- Comparator input pair. The lvt mirror's 60 um2 a side puts 1.0 mV at the input by the
+  kit's matching constants, which leaves 1.96 mV of the 2.2 mV offset target to the pair, or
+  62 um2 a side. The pair has 72 um2 (w=48 l=1.5, 2.07 mV with the mirror), W/L 32 for its
+  source-gate voltage at slow. R_s sets I_h from the middle of the hysteresis band.
 - Reference. The PB unit is a pfet_01v8_lvt, since a pfet_01v8 unit needs more than the 0.9 V
   rail for 100 nA. The core devices are 3 x 3 arrays of units, and the degeneration is ten
   res_high_po segments, counted from n UT ln 4.25 at 100 nA and lengthened to l=58.5 by
@@ -414,20 +459,20 @@ corner and netlist.
 | Block | Sizes | Runs that set them |
 |---|---|---|
 | clamp | shunt W 28 L 0.25, gain stage W 6 L 0.5, sense diode W 8 L 2 | clamp_loop and overdrive at slow and at ss, 0 C with low passives, extracted core (design failure 'Clamp knee over 1.91 V at ss, 0 C with low poly') |
-| comparator | tail of 12 sources W 2 L 4 (2.4 uA), load units W 4 L 0.6 | ask10 at slow and fast, 0.7 V, whole chip (the note names no netlist), and cmp_offset at fast, 70 C on a 1.0 V rail, schematic (design failure 'Comparator too slow at 1.2 uA') |
+| comparator | tail of 4 double units (0.8 uA), R_s and R_h of 4 segments L 92, replica capacitor W 7 L 7, minimum steering switches, clamps on A | cmp_offset over 30 samples at tt, slow and fast and cmp_step at both ends, schematic (design failures 'Open-loop comparator chattered on the slow ramp', 'Toggle kick on ENV' and 'Comparator step delay (open)') |
 | envelope | follower W 4 L 1, six sinks, hold and ripple filter capacitors | ask100 at slow, 0.7 V, extracted core (design failure 'DEMOD late after a short 100% pause'), and for the capacitor on ENV a block run on the schematic (design failure 'Carrier ripple on ENV at slow, 3 V drive') |
 | reference | core arrays, trim string of 16 units, segments L 58.5, start-up release W 0.42 L 8 | refstart, cmp_offset over 30 samples and a deck of unit copies at tt, refrestart at slow, schematic (design failure 'Bias spread over mismatch') |
 
 Note the gaps:
 
-- The comparator's offset estimate counts only the load diodes and comes to 1.98 mV, under the
-  2 mV design target, while the cmp_offset row is above it and within the specification's limit.
+- The comparator's offset estimate (pair and mirror) is 2.07 mV, and the 30-sample runs give
+  1.86 to 1.98 mV.
 - The pump capacitors are over the 15 kOhm budget by the formula above.
 - The envelope's sinks draw 0.6 uA against the envelope's 0.3 uA line in the quiescent budget.
   The iq row holds.
 - No script covers the gate-bias ladders and capacitors, the clamp's resistors, the comparator's
-  second stage and inverter, the envelope's attenuator, clamp and average, or the clock and
-  loadmod blocks.
+  second stage, inverters, I_h branch, steering and clamps, the envelope's attenuator, clamp
+  and average, or the clock and loadmod blocks.
 
 ## Plots
 
