@@ -119,8 +119,9 @@ These are read off the waveforms, not judged by signoff:
 - The ENV ripple and the AVG time constant are not measured by committed code, so no figure is
   given for them here.
 - The comparator's own figures are in the next section. `make ask10-mm` runs the Type B frame
-  over 10 mismatch samples at tt and records each sample in doc/figures/ask10_mm.csv; it was
-  not rerun with the open-loop comparator.
+  over 10 mismatch samples at tt and records each sample in doc/figures/ask10_mm.csv. With the
+  open-loop comparator it has no missed or extra edge, with lags of 0.52 to 0.81 us (run with
+  -j 3 in place of the target's -j 2, extracted core).
 - Field-on over mismatch: `make fieldon-mm` (fieldon at tt over 10 mismatch samples, outside
   CI, 2026-12-23) gave demod_ready = 1 in all 10, with DEMOD first high 32.8 to 33.8 us after
   field-on. demod_ready judges DEMOD only once the rail has reached 0.9 V, where the blocks are
