@@ -29,10 +29,12 @@ crossings:
 fieldon-mm: layout
 	signoff sim sweeps/fieldon_mm.toml fieldon --corner tt --samples 10 -j 8 --out build/sweeps/fieldon_mm
 
-# Type B frame over 10 mismatch samples at tt, 0.7 V drive, outside CI (about 5 min a sample)
+# Type B frame over 10 mismatch samples at tt, 0.7 V drive, outside CI (about 5 min a sample,
+# MM_JOBS at a time)
+MM_JOBS ?= 2
 # signoff sim exits 1 when a sample misses a row; the record keeps it.
 ask10-mm: layout
-	signoff sim sweeps/ask10_mm.toml ask10 --corner tt --samples 10 -j 2 --out build/sweeps/ask10_mm || [ $$? -eq 1 ]
+	signoff sim sweeps/ask10_mm.toml ask10 --corner tt --samples 10 -j $(MM_JOBS) --out build/sweeps/ask10_mm || [ $$? -eq 1 ]
 	python3 sweeps/ask10_mm.py build/sweeps/ask10_mm doc/figures/ask10_mm.csv
 
 # The envelope, comparator and reference alone on the antenna at every corner and drive, outside
