@@ -2,28 +2,28 @@
 * NB is not used by this PMOS-input cell and stays for the shared bias port.
 
 * HYSTERESIS RESISTORS
-* I_h passes through R_s one way or the other, so the trip points sit at INN plus or minus
-* I_h R_s. R_s is on ENV's side, because what the source and sink do not share then lands on
-* the follower's network (about 0.5 MOhm) and not on AVG's 2.2 MOhm and 1.25 pF.
-* The replica R_h carries I_h the other way into H, so that INP takes no current from the
-* steering, and H moves opposite to G on each toggle. Its capacitor returns to INP the charge
-* that G's step draws (about 2 fC with the clamps on A), which alone kicked ENV by 5.6 mV.
-xrs1 INP rs1 VSS sky130_fd_pr__res_high_po w=0.35 l=92 $ 4 equal segments, about 0.34 MOhm: 11.5 mV at an I_h of about 34 nA
+* I_h passes through R_s one way or the other, so the pair compares INP with INN plus or minus
+* I_h R_s. R_s is on AVG's side, because on ENV's side its delay with the pair's gate made DEMOD
+* 0.16 us later after a 100% pause at slow (ask100 at 0.7 V), and AVG moves slowly.
+* The replica R_h carries I_h the other way into H, so that INN takes only what the source and
+* sink do not share, and H moves opposite to G on each toggle. Its capacitor returns to INN the
+* charge that G's step draws (about 2 fC with the clamps on A).
+xrs1 INN rs1 VSS sky130_fd_pr__res_high_po w=0.35 l=92 $ 4 equal segments, about 0.34 MOhm: 11.5 mV at an I_h of about 34 nA
 xrs2 rs1 rs2 VSS sky130_fd_pr__res_high_po w=0.35 l=92
 xrs3 rs2 rs3 VSS sky130_fd_pr__res_high_po w=0.35 l=92
 xrs4 rs3 G VSS sky130_fd_pr__res_high_po w=0.35 l=92
-xrh1 INP rh1 VSS sky130_fd_pr__res_high_po w=0.35 l=92 $ as R_s
+xrh1 INN rh1 VSS sky130_fd_pr__res_high_po w=0.35 l=92 $ as R_s
 xrh2 rh1 rh2 VSS sky130_fd_pr__res_high_po w=0.35 l=92
 xrh3 rh2 rh3 VSS sky130_fd_pr__res_high_po w=0.35 l=92
 xrh4 rh3 H VSS sky130_fd_pr__res_high_po w=0.35 l=92
-xch H VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 0.1 pF, as much as G takes on a toggle (w=8 kicked ENV by 1.25 mV at the falling trip)
+xch H VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 0.1 pF, as much as G takes on a toggle
 
 * INPUT PAIR
 * Body on TAIL, so that neither input has the pair's gate capacitance to the rail and its carrier
-* ripple. With the body on VDD the kick on AVG fell from 1.1 to 0.1 mV at tt, but the ripple
-* through that capacitance was not run, so the body stays on TAIL.
-xm1 A G TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=48 l=1.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 72 um2: 1.8 mV pair sigma, and less gate load on ENV than 102 um2; W/L 32 for the 0.5 V at slow, 3 V drive
-xm2 B INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=48 l=1.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ as xm1
+* ripple. With the body on VDD a trial with R_s on ENV's side cut the kick on AVG from 1.1 to
+* 0.1 mV at tt, but the ripple through that capacitance was not run, so the body stays on TAIL.
+xm1 A INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=48 l=1.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 72 um2: 1.8 mV pair sigma, and less gate load on ENV than 102 um2; W/L 32 for the 0.5 V at slow, 3 V drive
+xm2 B G TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=48 l=1.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ as xm1
 
 * MIRROR LOAD
 * The diode sits on INN's side, so the swing of A couples into ENV, which the follower restores,
@@ -43,7 +43,7 @@ xt4 TAIL PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 
 * threshold of O2 while O2 is low. In the high state xcf holds A near D less a threshold
 * (about 0.25 V). Both are off near the trip, so the trip points do not move.
 xca A A O2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcs Y OB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fed from the rail (56 nA in the high state), because fed from TAIL it took tail current on the rising toggle and kicked ENV by 1.5 mV
+xcs Y OB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fed from the rail (56 nA in the high state), because fed from TAIL it took tail current on the rising toggle and kicked the inputs
 xcf Y D A VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * SECOND STAGE
@@ -92,7 +92,7 @@ xhdb hd_1 Q VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58
 
 * START-UP
 * The N and Q gates (about 2 and 1.3 pF) charge from the mixed current alone in some 40 us, and
-* with the sink running before the source the sink pulled ENV down and DEMOD fell after field-on.
+* with the sink running before the source the sink pulled its input down and DEMOD fell after field-on.
 * K stays low until the source diode conducts, and xkj charges N meanwhile.
 xqs K Q VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ senses the source diode, about 70 nA once it runs
 xks K NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter unit, under xqs's current
@@ -106,16 +106,16 @@ xsnka XN N snk_1 VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps
 xsnkb snk_1 N VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * STEERING
-* OUT high: the source feeds G and the sink drains H, so G sits I_h R_s above INP.
-* A pfet switch whose gate is at VSS still passes I_h at ENV = 0.26 V, because XP rises until it
-* conducts, like a cascode.
-* Minimum switches, because OB's swing couples into G through the switches on G against the
-* toggle. With w=1 l=0.5 switches OB's first 0.2 V pulled G down by up to 5 mV, and 3 of 30
-* samples chattered on the slow ramp.
-xsg G OB XP VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsh H OUT XP VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkg G OB XN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt for 0.5 V of gate drive at ENV = 1.31 V
-xkh H OUT XN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* OUT low: the source feeds G and the sink drains H, so G sits I_h R_s above INN and INP must
+* pass it to trip. A pfet switch whose gate is at VSS still passes I_h at 0.26 V, because XP
+* rises until it conducts, like a cascode.
+* Minimum switches, because the output's swing couples into G through the switches on G against
+* the toggle. With w=1 l=0.5 switches the first 0.2 V of the swing moved G by up to 5 mV, and 3
+* of 30 samples chattered on the slow ramp.
+xsg G OUT XP VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsh H OB XP VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkg G OUT XN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt for 0.5 V of gate drive at 1.31 V
+xkh H OB XN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ESTIMATED WIRE LOADS
 cw1 A VSS 3f
