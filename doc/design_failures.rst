@@ -507,3 +507,26 @@ Comparator step delay (open)
   of xcenv. Meeting 0.3 us needs that
   load counted in ENV's filter and a faster first stage at the same current. Listed in
   signoff/pending.
+
+DEMOD late after a 100% pause with the open-loop comparator
+  With R_s on ENV's side and the average at l=2200, ask100 lagged 1.195 us at slow, 0.7 V and
+  1.034 us at slow, 1.4 V (signoff sim of ask100 at every corner and drive, extracted core). The
+  comparator that the envelope had been sized with (2.4 uA tail) gave 0.952 us. In the waveform
+  of the slow, 0.7 V run, after the first 2.06 us pause, ENV passed AVG plus half the
+  hysteresis 0.93 us after the carrier's return, the pair's gate G trailed ENV by about 9 mV
+  (R_s with the gate's charge, while ENV rose at some 200 mV/us), and A then took 0.15 us to
+  fall from its clamp at 0.69 V to the second stage's threshold. Attempts, each an ask100 run
+  at slow, 0.7 V on the extracted core:
+
+  1. Average at l=1800: 1.093 us. ask10_swing fell from 27.6 to 25.9 mV at fast, 0.7 V.
+  2. Average at l=1600: 1.036 us, but ask10_swing fell to 24.8 mV at fast, 0.7 V.
+  3. l=1800 with a fifth tail unit (1.0 uA): 1.080 us.
+  4. R_s, the replica and its capacitor moved to AVG's side, so ENV drives the pair's gate
+     directly and the steering swaps its phases: 1.038 us at l=2200.
+  5. The same at l=1800: 0.932 us, and ask10_swing 28.4 mV at fast, 0.7 V.
+
+  Fix: attempt 5. AVG now takes what the source and sink do not share, which shifts the trip
+  points by 0.5 mV at tt and 2.3 mV at fast, and ENV takes the swing of A through the pair's
+  gate-drain capacitance, a kick of 5.4 to 7.0 mV against the toggle, of which 1.5 to 2.1 mV
+  is left 0.2 us after the trip (cmp_offset at tt, slow and fast). cmp_hold still holds 4.5 mV
+  in its worst of 90 samples (sample 5 at fast), and cmp_reach 18.0 mV.
