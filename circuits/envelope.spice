@@ -62,7 +62,7 @@ xcenv ENV VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 0.08 pF: at 0.13 pF the rise 
 * within 1 us of the carrier's return at slow, which has the longest time constant, so fast sits
 * under 3 us. A longer average gives fast more swing but makes ask100 late at slow.
 xra envr AVG VSS sky130_fd_pr__res_high_po w=0.35 l=1800 $ 1.6 MOhm
-xca AVG VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.27 pF: 3.2 us at tt, 2.6 us at fast, 4.0 us at slow
+xca AVG VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.27 pF: 2.9 us at tt, 2.3 us at fast, 3.6 us at slow
 
 * FIELD-ON HOLD
 * The rail lifts hold through its cap while the reference is off, so AVG sits at VSS and DEMOD

@@ -230,10 +230,12 @@ Average moved to the follower's output (open)
   Block runs at slow, 0.7 V that moved the pause lag too little: a 0.29 pF hold (0.03 us), eight
   sinks (0.03 us), and a 0.39 pF first filter capacitor with a 0.14 MOhm second resistor (0.06 us
   later).
-  Fix, for now: l=2200 and 0.08 pF on ENV, with six sinks and the replica as before: ask100 at
-  slow, 0.7 V lags 0.952 us (build/sim/final_ask100), and swing_mv is 26.8 mV or more at every
-  corner and drive (build/sim/final_ask10). AVG's time constant is 2.64, 3.24 and 3.95 us at
-  fast, tt and slow (1.4 V drive), so fast stays under 3 us. Listed in signoff/pending.
+  Fix, for now: l=2200 and 0.08 pF on ENV, with six sinks and the replica as before, gave
+  ask100 at slow, 0.7 V a lag of 0.952 us and ask10 a swing_mv of 26.8 mV or more at every
+  corner and drive, with the comparator of that time (2.4 uA tail). The open-loop comparator
+  moved the average to l=1800 ('DEMOD late after a 100% pause with the open-loop comparator'),
+  where AVG's time constant is 2.26, 2.86 and 3.62 us at fast, tt and slow (ask10 at 1.4 V), so
+  fast and tt stay under 3 us. Listed in signoff/pending.
 
 Hysteresis spread under mismatch (closed by the open-loop comparator)
   demod_mm at tt over 30 samples, on the envelope with three sinks, gave one sample (15) with 2
@@ -507,6 +509,10 @@ Comparator step delay (open)
   of xcenv. Meeting 0.3 us needs that
   load counted in ENV's filter and a faster first stage at the same current. Listed in
   signoff/pending.
+  6. R_s and the replica on AVG's side (see 'DEMOD late after a 100% pause with the open-loop
+     comparator'), with the average at l=1800 and 0.08 pF on ENV: 0.49 and 0.53 us at tt,
+     0.63 and 0.73 us at slow, 0.37 and 0.43 us at fast. The pair's gate no longer sits behind
+     R_s, and the step is left with the network's own 0.14 to 0.25 us and the pair's response.
 
 DEMOD late after a 100% pause with the open-loop comparator
   With R_s on ENV's side and the average at l=2200, ask100 lagged 1.195 us at slow, 0.7 V and
@@ -530,3 +536,15 @@ DEMOD late after a 100% pause with the open-loop comparator
   gate-drain capacitance, a kick of 5.4 to 7.0 mV against the toggle, of which 1.5 to 2.1 mV
   is left 0.2 us after the trip (cmp_offset at tt, slow and fast). cmp_hold still holds 4.5 mV
   in its worst of 90 samples (sample 5 at fast), and cmp_reach 18.0 mV.
+
+Carrier ripple on ENV at fast with the open-loop comparator (open)
+  With R_s and the replica on AVG's side, ENV's ripple at fast is 3.13, 3.70 and 4.32 mV at 0.7,
+  1.4 and 3.0 V drive (ask10, whole chip, extracted core), over the plan's 3 mV. In a run of
+  ask10 at fast, 1.4 V that saved the envelope's inner nodes, the follower's output ripples
+  42 mV (half the peak-to-peak), the filter's middle node 11.6 mV and ENV 3.7 mV, so the ripple
+  is the sinks' droop in each carrier cycle through the two sections. ENV's last node lost the
+  capacitance of the comparator's R_s and replica when they moved to AVG's side.
+  Attempt: 0.13 pF on ENV in place of 0.08 pF gave 2.75 and 3.30 mV at fast, 1.4 and 3.0 V, but
+  ask100 at slow, 0.7 V lagged 0.987 us against 0.932 us. Not kept, because ask100_lag is a
+  row of the specification and the ripple a budget of the plan. demod_mm over 30 samples and
+  make ask10-mm hold with 0.08 pF. Listed in signoff/pending.

@@ -26,12 +26,12 @@ SEGMENT = (0.35, 92.0)
 SEGMENTS = 4
 
 # RUNS
-OFFSET = Run("cmp_offset", "offset_mv sigma 1.93, 1.98 and 1.86 mV", "tt, slow and fast, 30 samples", "schematic",
+OFFSET = Run("cmp_offset", "offset_mv sigma 2.08, 2.18 and 1.97 mV", "tt, slow and fast, 30 samples", "schematic",
              "signoff sim runs, README 'Comparator'")
-HYSTERESIS_RUN = Run("cmp_offset", "hyst_mv 22.12, 22.72 and 22.38 mV", "tt, slow and fast", "schematic",
+HYSTERESIS_RUN = Run("cmp_offset", "hyst_mv 21.89, 22.43 and 21.80 mV", "tt, slow and fast", "schematic",
                      "signoff sim runs, README 'Comparator'")
 CURRENT = Run("cmp_offset", "icmp_ua 1.16 uA", "tt", "schematic", "signoff sim run, README 'Comparator'")
-KICK = Run("cmp_offset", "env_kick_mv 5.6 mV with the switches on INP, 0.46 mV with the replica", "tt",
+KICK = Run("cmp_offset", "env_kick_mv 5.6 mV with the switches on INP, 0.46 mV with the replica, R_s on ENV's side", "tt",
            "schematic", "failure note 'Toggle kick on ENV'")
 
 

@@ -121,8 +121,8 @@ These are read off the waveforms, not judged by signoff:
   figures are in the next section.
 - The comparator's own figures are in the next section. `make ask10-mm` runs the Type B frame
   over 10 mismatch samples at tt and records each sample in doc/figures/ask10_mm.csv. With the
-  open-loop comparator it has no missed or extra edge, with lags of 0.52 to 0.81 us (run with
-  -j 3 in place of the target's -j 2, extracted core).
+  open-loop comparator, R_s on AVG's side and the average at l=1800 it has no missed or extra
+  edge, with lags of 0.272 to 0.450 us (`make ask10-mm MM_JOBS=8`, extracted core).
 - Field-on over mismatch: `make fieldon-mm` (fieldon at tt over 10 mismatch samples, outside
   CI, 2026-12-23) gave demod_ready = 1 in all 10, with DEMOD first high 32.8 to 33.8 us after
   field-on. demod_ready judges DEMOD only once the rail has reached 0.9 V, where the blocks are
@@ -140,7 +140,7 @@ are these:
 
 | Part | Instance | Size |
 |---|---|---|
-| average resistor, from envr | xra | res_high_po w 0.35, l 2200 (about 2.0 MOhm) |
+| average resistor, from envr | xra | res_high_po w 0.35, l 1800 (about 1.6 MOhm) |
 | average capacitor | xca | MIM 25 x 25 (1.27 pF) |
 | filter, first section | xrr, xcm | res_high_po l 200 (0.19 MOhm), MIM 10 x 10 (0.21 pF) |
 | filter, second section | xrr2, xcenv | res_high_po l 300 (0.28 MOhm), MIM 6 x 6 (0.08 pF), beside the comparator's gate |
@@ -148,102 +148,106 @@ are these:
 | low-knee resistor | xrs1 | res_high_po l 110 |
 | high-knee diodes | xdp2, xdp3, xdn2, xdn3 | nfet_01v8_lvt w 8, l 0.15 |
 
-The figures below come from `signoff sim` runs of ask10 and ask100 at every corner and drive
-on the whole chip, with the extracted rectifier core and the schematics of the other blocks
-(build/sim/final_ask10 and build/sim/final_ask100). The ripple (half the peak-to-peak of ENV
-less its trend, over settled stretches before each edge) and AVG's time constant (fitted to its
-decay 3 to 8 us after the frame's last falling edge) were read from the same ask10 waveforms
-with the functions of sweeps/envelope_block.py.
+The figures below come from one `signoff sim signoff/circlet.toml ask100 ask10 fieldon quiescent
+demod_mm -j 8` run at every corner and drive on the whole chip, with the extracted rectifier core
+and the schematics of the other blocks, the open-loop comparator included. The ripple (half the
+peak-to-peak of ENV less its trend, over settled stretches before each edge) and AVG's time
+constant (fitted to its decay 3 to 8 us after the frame's last falling edge) were read from the
+same ask10 waveforms with the functions of sweeps/envelope_block.py.
 
 | Corner | Drive | swing_mv | env_step_mv | ripple (mV) | AVG time constant (us) | ask10 lag (us) | ask100 lag (us) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.7 V | 27.9 | 54.6 | 1.14 | not fitted | 0.398 | 0.791 |
-| tt | 1.4 V | 37.5 | 62.8 | 1.39 | 3.24 | 0.345 | 0.550 |
-| tt | 3.0 V | 30.3 | 50.5 | 1.68 | 3.23 | 0.390 | 0.388 |
-| slow | 0.7 V | 27.5 | 54.7 | 0.64 | not fitted | 0.492 | 0.952 |
-| slow | 1.4 V | 46.4 | 76.8 | 0.93 | 3.95 | 0.349 | 0.786 |
-| slow | 3.0 V | 31.8 | 52.5 | 2.86 | 3.98 | 0.519 | 0.627 |
-| fast | 0.7 V | 26.8 | 50.6 | 2.14 | not fitted | 0.292 | 0.598 |
-| fast | 1.4 V | 28.5 | 48.1 | 2.54 | 2.64 | 0.328 | 0.374 |
-| fast | 3.0 V | 28.8 | 48.8 | 2.95 | 2.74 | 0.338 | 0.194 |
+| tt | 0.7 V | 29.8 | 54.9 | 1.60 | not fitted | 0.288 | 0.741 |
+| tt | 1.4 V | 38.9 | 62.8 | 2.03 | 2.86 | 0.251 | 0.607 |
+| tt | 3.0 V | 31.8 | 50.5 | 2.54 | 2.90 | 0.304 | 0.456 |
+| slow | 0.7 V | 29.1 | 55.1 | 0.88 | not fitted | 0.454 | 0.932 |
+| slow | 1.4 V | 48.0 | 76.7 | 1.26 | 3.62 | 0.330 | 0.853 |
+| slow | 3.0 V | 33.5 | 52.1 | 2.27 | 3.54 | 0.466 | 0.696 |
+| fast | 0.7 V | 28.4 | 51.0 | 3.13 | not fitted | 0.202 | 0.697 |
+| fast | 1.4 V | 29.7 | 48.1 | 3.70 | 2.26 | 0.223 | 0.385 |
+| fast | 3.0 V | 31.2 | 48.9 | 4.32 | 2.54 | 0.218 | 0.269 |
 
-Every ask10 and ask100 run is free of missed and extra edges, ask10_swing holds with 26.8 mV at
-fast, 0.7 V, and ask100's worst lag is 0.952 us at slow, 0.7 V, after the first pause of the
-REQA, which follows a long idle. The rails (ask10 0.952 V, ask100 1.086 V at their lowest) and the
+Every ask10 and ask100 run is free of missed and extra edges, ask10_swing holds with 28.4 mV at
+fast, 0.7 V, and ask100's worst lag is 0.932 us at slow, 0.7 V, after the first pause of the
+REQA, which follows a long idle. The rails (ask10 0.974 V, ask100 1.127 V at their lowest) and the
 clock rows hold in the same runs. fieldon gives demod_ready = 1 at every corner, with DEMOD first
-high at 30.7, 33.7 and 38.7 us at fast, tt and slow (build/sim/final_fieldon), and quiescent
-4.04 uA at tt, 1.0 V, since the sinks are unchanged. demod_mm was not run. Note the gaps:
+high at 29.6, 33.0 and 38.1 us at fast, tt and slow, and quiescent gives 2.36 uA at tt, 1.0 V.
+demod_mm holds all 30 samples with lags of 0.545 to 0.609 us. Note the gaps:
 
-- AVG's time constant is 2.64 us at fast, under the plan's 3 to 5 us (`signoff/pending`,
-  envelope_average_budget). A longer average gives fast more swing, but ask100 at slow then
-  passes 1 us (doc/design_failures.rst, 'Average moved to the follower's output').
+- AVG's time constant is 2.26 us at fast and 2.86 us at tt, under the plan's 3 to 5 us
+  (`signoff/pending`, envelope_average_budget). A longer average gives fast more swing, but
+  ask100 at slow then passes 1 us (doc/design_failures.rst, 'Average moved to the follower's
+  output' and 'DEMOD late after a 100% pause with the open-loop comparator').
+- ENV's ripple at fast is 3.1 to 4.3 mV, over the plan's 3 mV (`signoff/pending`,
+  envelope_ripple_budget). 0.13 pF on ENV brings it to 3.3 mV at 3 V drive, but ask100 at slow,
+  0.7 V then lags 0.987 us.
 - At 0.7 V drive the rail still falls through the frame and ENV with it, so no time constant is
   fitted there.
-- The ripple at fast, 3.0 V is 2.95 mV, just under the 3 mV budget.
-- ENV's top at slow, 3.0 V is 1.303 V on a 1.81 V rail, at the comparator's top.
 
 `make envelope-block` runs the envelope, comparator and reference alone on the antenna model at
 every corner and drive, outside CI, with rows on the swing, step, ripple, time constant and
 pause lag in sweeps/envelope_block.toml. The block decks supply the rail that the drive gives the
 chip, and LA is not loaded by the pump, so at 3 V drive it peaks near 3 V where the chip's LA
-reaches about 2.3 V. ENV there reads about 0.15 V higher than on the chip, and in a block run at
-slow, 3 V (with xra at l=2100) the comparator missed all 10 edges that the chip holds. Its run
-at 1.4 V drive and every corner (build/sweeps/final_block_14) has ENV's half-way point within
-0.06 us of the follower's (follow_us) and time constants of 2.66, 3.27 and 3.96 us at fast, tt and
-slow, so block_tau misses at fast.
+reaches about 2.3 V, and ENV there reads about 0.15 V higher than on the chip. It was last run
+with the average at l=2200 and the comparator of that time, and not since the average moved to
+l=1800.
 
 ### Comparator
 
 The comparator is open loop. A pfet_01v8_lvt pair (w=48 l=1.5, body on its tail, 0.8 uA) drives
 an lvt mirror (w=10 l=6), a common-source second stage and two inverters, which give OUT and its
-complement OB. The hysteresis is applied at the input: one current I_h of about 34 nA passes
-through R_s (four res_high_po segments, about 0.34 MOhm) between INP and the pair's gate G, one
-way or the other as OUT steers it, so the trip points sit at INN plus or minus I_h R_s.
+complement OB. ENV drives the pair's gate directly. The hysteresis is applied at the other input:
+one current I_h of about 34 nA passes through R_s (four res_high_po segments, about 0.34 MOhm)
+between INN and the pair's other gate G, one way or the other as OUT steers it, so the trip
+points sit at AVG plus or minus I_h R_s.
 
 - I_h is a VGS-over-R current (R_v, 3.8 MOhm of the same poly as R_s, so the poly's spread
   cancels) mixed with a small PTAT share, which keeps the hysteresis flat over the corners. The
   source and the sink copy one diode current through large units, so they differ only by their
   mismatch.
-- A replica R_h carries I_h the other way into H, which holds a 0.1 pF MIM capacitor. INP then
-  takes no steering current, and the charge that G's step draws on a toggle comes back from H.
-  Without it the toggle kicked ENV by 5.6 mV.
-- The steering switches are minimum devices, because OB's swing couples into G through them
-  against the toggle, which made 3 of 30 samples chatter with w=1 l=0.5 switches.
+- A replica R_h carries I_h the other way into H, which holds a 0.1 pF MIM capacitor. INN then
+  takes only what the source and sink do not share, and the charge that G's step draws on a
+  toggle comes back from H.
+- R_s sits on AVG's side because on ENV's side its delay with the pair's gate made DEMOD late
+  after a 100% pause (ask100 at slow, 0.7 V lagged 1.195 us, design failure 'DEMOD late after
+  a 100% pause with the open-loop comparator'). AVG moves slowly, so the delay costs nothing
+  there.
+- The steering switches are minimum devices, because the output's swing couples into G through
+  them against the toggle, which made 3 of 30 samples chatter with w=1 l=0.5 switches.
 - Two clamps keep A near the second stage's threshold in either held state (xca in the low
   state, xcf in the high state), which took about 0.3 us off the step delay at tt.
 
-Figures below are `signoff sim signoff/circlet.toml BENCH --corner C -j 3` runs on the schematic
-(cmp_offset over 30 samples and without mismatch, cmp_step at both ends of its input range).
-The kicks and shifts are read on cmp_offset's unloaded copies of ENV's and AVG's networks, the
-nominal run first and the worst of 30 samples in parentheses.
+The figures below come from one `signoff sim signoff/circlet.toml cmp_offset cmp_step -j 8` run
+on the schematic at every corner, cmp_offset over 30 samples and without mismatch, and cmp_step
+at both ends of its input range. The kicks and shifts are read on cmp_offset's unloaded copies
+of ENV's and AVG's networks without mismatch.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| cmp_hyst (hyst_mv without mismatch) | 22.12 mV | 22.72 mV | 22.38 mV | 21 to 25 mV |
-| cmp_hold (hold_mv, worst of 30) | 7.22 mV | 7.45 mV | 7.41 mV | at least 3 mV |
-| cmp_reach (reach_mv, worst of 30) | 15.44 mV | 15.88 mV | 15.52 mV | at most 20.4 mV |
-| cmp_hyst_sigma | 0.58 mV | 0.64 mV | 0.52 mV | at most 1.5 mV |
-| cmp_offset (offset sigma) | 1.93 mV | 1.98 mV | 1.86 mV | at most 4 mV |
-| cmp_current (icmp_ua, OUT low) | 1.16 uA | 0.93 uA | 1.81 uA | at most 1.4 uA at tt |
-| bias_spread | 4.1% | 4.4% | 3.8% | at most 6% at tt |
-| ENV kick, rising trip | 0.46 (0.63) mV | 0.51 (1.03) mV | 1.66 (1.86) mV | plan: under 1 mV |
-| ENV kick, falling trip | 0.39 (0.57) mV | 0.49 (0.97) mV | 0.37 (0.96) mV | plan: under 1 mV |
-| AVG kick, rising trip | 0.80 (0.86) mV | 0.61 (0.67) mV | 1.02 (1.04) mV | plan: under 1 mV |
-| AVG kick, falling trip | 1.11 (1.17) mV | 0.88 (0.95) mV | 1.21 (1.32) mV | plan: under 1 mV |
-| ENV shift (env_shift_mv) | 0.09 (1.04) mV | -0.17 (-0.95) mV | 0.65 (1.49) mV | plan: under 1 mV |
-| cmp_step, ENV at 0.26 V on 1.0 V | 0.69 us | 0.87 us | 0.53 us | at most 0.3 us |
-| cmp_step, ENV at 1.31 V on 1.81 V | 0.67 us | 0.95 us | 0.53 us | at most 0.3 us |
+| cmp_hyst (hyst_mv without mismatch) | 21.89 mV | 22.43 mV | 21.80 mV | 21 to 25 mV |
+| cmp_hold (hold_mv, worst of 30) | 6.81 mV | 7.06 mV | 4.53 mV | at least 3 mV |
+| cmp_reach (reach_mv, worst of 30) | 15.82 mV | 15.35 mV | 17.97 mV | at most 20.4 mV |
+| cmp_hyst_sigma | 0.59 mV | 0.66 mV | 0.52 mV | at most 1.5 mV |
+| cmp_offset (offset sigma) | 2.08 mV | 2.18 mV | 1.97 mV | at most 4 mV |
+| offset without mismatch | 0.62 mV | -0.60 mV | 3.17 mV | |
+| cmp_current (icmp_ua, OUT low) | 1.16 uA | | | at most 1.4 uA at tt |
+| bias_spread | 4.1% | | | at most 6% at tt |
+| ENV kick, rising and falling trip | 6.70, 6.68 mV | 5.37, 5.71 mV | 7.04, 6.32 mV | plan: under 1 mV |
+| AVG kick, rising trip | 0.89 mV | 0.87 mV | 0.70 mV | plan: under 1 mV |
+| AVG shift (avg_shift_mv) | 0.53 mV | -0.32 mV | 2.33 mV | plan: under 1 mV |
+| cmp_step, ENV at 0.26 V on 1.0 V | 0.49 us | 0.63 us | 0.37 us | at most 0.3 us |
+| cmp_step, ENV at 1.31 V on 1.81 V | 0.53 us | 0.73 us | 0.43 us | at most 0.3 us |
 
-The kick at fast, rising trip, is a spike of under 0.2 us (0.09 mV is left 0.2 us after the
-trip). cmp_step misses. The unloaded ENV alone takes 0.14 to 0.25 us to reach the trip point,
-the comparator's load on ENV's last node delays it by another 0.14 to 0.20 us at tt, and the pair
-needs about 0.27 us at a few mV of overdrive (doc/design_failures.rst, 'Comparator step delay
-(open)'). quiescent gives 2.66 uA at tt, 1.0 V (extracted core, other blocks schematic), against
-the 3.2 uA budget. On the whole chip with this cell (extracted core), ask10 has no missed or
-extra edge and lags 0.369 us at fast, 0.7 V and 0.668 us at slow, 3.0 V, and demod_mm over 30
-samples at tt, 0.7 V has no missed or extra edge, with lags of 0.76 to 0.85 us. The benches still feed
-AVG from the follower's output through l=2100 and 1.25 pF, as the envelope is to be changed;
-the whole-chip runs use the envelope as it stands.
+Note the gaps:
+
+- ENV's kick is the swing of A through the pair's gate-drain capacitance, against the toggle,
+  and 1.5 to 2.1 mV of it is left 0.2 us after the trip. It does not make the slow ramp of
+  cmp_offset toggle more than twice in any of the 90 samples.
+- At fast the difference between source and sink shifts AVG by 2.3 mV, which moves the offset
+  to 3.2 mV without mismatch and leaves the worst hold at 4.5 mV.
+- cmp_step misses. The unloaded ENV alone takes 0.14 to 0.25 us to reach the trip point, and
+  the pair needs about 0.27 us at a few mV of overdrive (doc/design_failures.rst, 'Comparator
+  step delay (open)').
 
 ### Clock
 
