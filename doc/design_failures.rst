@@ -480,6 +480,9 @@ Toggle kick on ENV
   in the high state). At tt the kick on ENV's copy is then 0.46 mV at the rising trip and
   0.39 mV at the falling trip. The kick on AVG's copy, which comes from TAIL through xm2's gate,
   is 0.80 and 1.11 mV.
+  R_s, the replica and its capacitor later moved to AVG's side ('DEMOD late after a 100% pause
+  with the open-loop comparator'). ENV then takes the swing of A through the pair's gate-drain
+  capacitance, 5.4 to 7.0 mV, and the replica's capacitor returns G's charge to AVG.
 
 Comparator step delay (open)
   cmp_step asks for OUT within 0.3 us of a step at INP's source to 5 mV past the far trip point,

@@ -14,7 +14,6 @@ HOLD = (17.0, 17.0)
 FILTER = {"xcm": ("filter section 1", 10.0, 10.0), "xcenv": ("filter on ENV", 6.0, 6.0)}
 
 # RUNS
-SIGNOFF = "clean-clone sign-off run"
 PAUSE_NOTE = "failure note 'DEMOD late after a short 100% pause'"
 SIX_SINKS = Run("ask100", "lag_us 1.091 us with six sinks, a 0.58 pF hold, two filter sections and a w=3 follower",
                 "slow, 0.7 V", "extracted core", PAUSE_NOTE)
@@ -26,11 +25,12 @@ RIPPLE_BLOCK = Run("envelope block run", "ENV ripple 1.8 mV peak to peak against
 AVERAGE_NOTE = "failure note 'Average moved to the follower's output'"
 SMALLER_ENV_CAP = Run("ask100", "lag_us 1.036 us with 0.08 pF on ENV against 1.088 us with 0.13 pF, the average at "
                       "l=2550", "slow, 0.7 V", "extracted core", AVERAGE_NOTE)
-FINAL = "signoff sim runs in build/sim/final_ask10 and build/sim/final_ask100"
-LAG = Run("ask100", "lag_us 0.952 us", "slow, 0.7 V", "extracted core", FINAL)
+FINAL = "clean-clone sign-off run of 27dfde3, README 'Envelope'"
+LAG = Run("ask100", "lag_us 0.932 us with the average at l=1800", "slow, 0.7 V", "extracted core", FINAL)
 STEP = Run("ask10", "env_step_mv 48.1 mV", "fast, 1.4 V", "extracted core", FINAL)
-RIPPLE = Run("ask10", "ENV ripple 2.95 mV peak, read with sweeps/envelope_block.py", "fast, 3.0 V", "extracted core", FINAL)
-QUIESCENT = Run("quiescent", "iq_ua 4.41 uA", "tt, 1.0 V", "extracted core", SIGNOFF)
+RIPPLE = Run("ask10", "ENV ripple 4.32 mV peak, read with sweeps/envelope_block.py, over the 3 mV budget", "fast, 3.0 V",
+             "extracted core", FINAL)
+QUIESCENT = Run("quiescent", "iq_ua 2.36 uA", "tt, 1.0 V", "extracted core", FINAL)
 
 
 def size(folder=lookup.FOLDER):

@@ -34,88 +34,77 @@ The datasheet, with the table of every row and the main curves, is
 
 ## Results
 
-The table below is that of the last full sign-off, on commit fe7ab83, before the clamp, clock
-and loadmod were reworked and the comparator, clock, clamp and trim rows were added; the
-sections that follow give the figures of the reworked blocks with the runs that made them. A
-clean-clone `bash .ci/run` of commit 760302e (2026-12-23) passed pytest (232 tests) and ran the
-whole of signoff/circlet.toml in 1498 s with pytest, with the spec check at 1120 s and the two
-faults at 337 s, both caught. It ended in SIGNOFF FAIL on one unlisted miss, demod_mm sample 20
-(one missed edge), which stood in `signoff/pending` until the open-loop comparator (section
-'Comparator'). That run stopped there, so the rectifier and crossings configurations
-were not run in it, and no per-bench run times were read from it. A second clean-clone run of the
-commit after it, with that row listed, was started and had not finished when this README was
-written.
+A clean-clone `bash .ci/run` of commit 27dfde3 (2026-12-24) passed pytest (238 tests) and
+ended in SIGNOFF OPEN for circlet, with 39 of 42 spec items met and both planted circuit faults
+caught (injector_on_pb by ref_start, flying_arrays_halved by core_rout), and in SIGNOFF PASS for
+the crossings configuration and for the drawn rectifier (`signoff/rectifier.toml`: DRC clean in
+Magic and KLayout, LVS match, core_vout 1.255 V worst on the extracted core, the layout fault
+caught). The three open items are cmp_step, clamp_leak and depth_step, each listed in
+`signoff/pending` with its figure, beside the stretch row vout_0p5 and the plan's budgets that
+are not met. Only SIGNOFF PASS is a sign-off, so circlet is not signed off.
 
-Figures come from the `signoff run signoff/circlet.toml` of `bash .ci/run` on a clean clone of
-commit fe7ab83 (2026-12-23, 28 min wall, about 175 core-minutes on 8 cores). Every whole-chip
-bench (rectify, overdrive, ask10, ask100, demod_mm, fieldon, backscatter, quiescent, clamp_loop)
-simulates the rectifier core's extracted netlist (Magic, capacitance only, 669 coupling
-capacitors) with the other blocks as schematics; signoff's own table calls these "on the
-schematic" because the configuration is of kind models. The model bench fits and checks the
-model against the same extracted core. cmp_offset, refstart and refrestart run on the
-comparator's and the reference's schematics, and pump_leak on the rectifier's schematic, because
-it reads device currents that extraction renumbers. Each row holds at every corner (tt 1.2 V
-27 C, slow ss 1.0 V 0 C high passives, fast ff 1.95 V 70 C low passives) unless it says
-otherwise; the worst figure is given with where it occurred. The datasheet's table gives the
-least, typical and greatest figure of every row from the same run.
+Every whole-chip bench (rectify, overdrive, ask10, ask100, demod_mm, fieldon, depth_trim,
+quiescent, clamp_loop) simulates the rectifier core's extracted netlist (Magic, capacitance
+only) with the other blocks as schematics; signoff's own table calls these "on the schematic"
+because the configuration is of kind models. The model bench fits and checks the model against
+the same extracted core. cmp_offset, cmp_step, refstart and refrestart run on the comparator's
+and the reference's schematics, duty on the clock's and the reference's, pump_leak on the
+rectifier's schematic, and rout and clamp_leak on the extracted core alone. Each row holds at
+every corner (tt 1.2 V 27 C, slow ss 1.0 V 0 C high passives, fast ff 1.95 V 70 C low passives)
+unless it says otherwise. The worst figure is given with where it occurred, and the datasheet's
+table gives the least, typical and greatest figure of every row from the same run.
 
-| Row | Figure | Limit | Worst | Where | Netlist | Status |
-|---|---|---|---|---|---|---|
-| vout_tt | rectify.vout | at least 1.0 V | 1.260 V | tt, 0.7 V | extracted core | met |
-| vout | rectify.vout | at least 1.0 V | 1.237 V | slow, 0.7 V | extracted core | met |
-| pce | rectify.pce_pct | at least 25% | 31.0% | tt, 0.7 V | extracted core | met |
-| rail_max | overdrive.vdd_max | at most 1.95 V | 1.920 V | slow, 3.0 V | extracted core | met |
-| ask10_missed | ask10.missed | 0 | 0 | all 9 runs | extracted core | met |
-| ask10_extra | ask10.extra | 0 | 0 | all 9 runs | extracted core | met |
-| ask10_lag | ask10.lag_us | at most 1 us | 0.646 us | slow, 0.7 V | extracted core | met |
-| ask100_missed | ask100.missed | 0 | 0 | all 9 runs | extracted core | met |
-| ask100_extra | ask100.extra | 0 | 0 | all 9 runs | extracted core | met |
-| ask100_lag | ask100.lag_us | at most 1 us | 0.967 us | slow, 0.7 V | extracted core | met, 33 ns to spare |
-| cmp_offset | cmp_offset.offset_mv | sigma at most 4 mV | 2.10 mV | tt, 30 samples | schematic | met |
-| cmp_hyst | cmp_offset.hyst_mv | 18 to 26 mV | 19.9 to 21.3 mV | slow to fast | schematic | met |
-| clk_duty_min | ask10.duty_min_pct | at least 40% | 42.7% | fast, 0.7 V | extracted core | met |
-| clk_duty_max | ask10.duty_max_pct | at most 60% | 51.6% | slow, 0.7 V | extracted core | met |
-| clk_missing | ask10.clk_missing | 0 | 0 | all | extracted core | met |
-| iq | quiescent.iq_ua | at most 6.4 uA | 4.41 uA | tt, 1.0 V | extracted core | met |
-| clamp_pm | clamp_loop.pm_deg | at least 45 deg | 49.4 deg | slow, heavy shunt current | extracted core | met |
-| ref_start | refstart.settle_us | at most 50 us | 0 us | all | schematic | met |
-| ref_restart | refrestart.settle_us | at most 50 us | 9.9 us | slow | schematic | met |
-| demod_mm_missed | demod_mm.missed | 0 | 0 | tt, 30 samples | extracted core | met |
-| demod_mm_extra | demod_mm.extra | 0 | 0 | tt, 30 samples | extracted core | met |
-| demod_ready | fieldon.demod_ready | 1 | 1 | every corner | extracted core | met |
-| ask10_rail | ask10.vdd_min | at least 0.9 V | 0.949 V | slow, 0.7 V | extracted core | met |
-| ask100_rail | ask100.vdd_min | at least 0.9 V | 1.065 V | fast, 0.7 V | extracted core | met |
-| pump_reverse | pump_leak.reverse_pct | at most 5% | 3.28% | fast, 0.7 V | schematic | met |
-| backscatter_rail | backscatter.vdd_min | at least 0.9 V | 1.003 V | slow, 0.7 V | extracted core | met |
-| backscatter_depth (reported) | backscatter.depth_pct | none | 3.42% | slow, 0.7 V | extracted core | recorded |
-| backscatter_sideband (reported) | backscatter.sideband_dbc | none | -75.5 dBc | slow, 0.7 V | extracted core | recorded |
-| pump_rout | model.rout_kohm | at most 24 kOhm | 20.8 kOhm | tt | model of the extracted core | met |
-| pce_slow (stretch) | rectify.pce_pct | at least 30% | 32.2% | slow, 0.7 V | extracted core | met |
-| vout_0p5 (stretch) | rectify.vout | at least 1.0 V | 0.503 V | slow, 0.5 V | extracted core | missed |
-| model_vout | model.vout_err_pct | at most 5% | 4.20% | slow, 0.54 V into 120 kOhm | model against extracted core | met |
+| Row | Figure | Limit | Worst | Where | Status |
+|---|---|---|---|---|---|
+| vout | rectify.vout | at least 1.0 V | 1.264 V | slow, 0.7 V | met |
+| pce | rectify.pce_pct | at least 25% | 36.4% | tt, 0.7 V | met |
+| rail_max | overdrive.vdd_max | at most 1.95 V | 1.841 V | slow, 3.0 V | met |
+| ask10_missed, ask10_extra | ask10 | 0 | 0 | all 9 runs | met |
+| ask10_lag | ask10.lag_us | at most 1 us | 0.466 us | slow, 3.0 V | met |
+| ask100_missed, ask100_extra | ask100 | 0 | 0 | all 9 runs | met |
+| ask100_lag | ask100.lag_us | at most 1 us | 0.932 us | slow, 0.7 V | met |
+| cmp_offset | cmp_offset.offset_mv | sigma at most 4 mV | 2.08 mV | tt, 30 samples | met |
+| clk_duty_min, clk_duty_max | ask10 | 40 to 60% | 44.3 to 57.6% | fast, 0.7 V and tt, 3.0 V | met |
+| clk_missing | ask10.clk_missing | 0 | 0 | all 9 runs | met |
+| iq | quiescent.iq_ua | at most 6.4 uA | 2.36 uA | tt, 1.0 V | met |
+| clamp_pm | clamp_loop.pm_deg | at least 45 deg | 52.8 deg | slow | met |
+| ref_start | refstart.settle_us | at most 50 us | 0 us | all | met |
+| model_vout | model.vout_err_pct | at most 5% | 4.20% | slow | met |
+| pce_slow (stretch) | rectify.pce_pct | at least 30% | 37.3% | slow, 0.7 V | met |
+| vout_0p5 (stretch) | rectify.vout | at least 1.0 V | 0.507 V | slow, 0.5 V | missed |
+| ask10_swing | ask10.swing_mv | at least 25 mV | 28.4 mV | fast, 0.7 V | met |
+| demod_mm_missed, demod_mm_extra | demod_mm | 0 | 0 | tt, 30 samples | met |
+| demod_ready | fieldon.demod_ready | 1 | 1 | every corner | met |
+| ask10_rail, ask100_rail | ask10, ask100 vdd_min | at least 0.9 V | 0.974, 1.127 V | slow, 0.7 V | met |
+| cmp_hyst | cmp_offset.hyst_mv | 21 to 25 mV | 21.8 to 22.4 mV | fast to slow | met |
+| cmp_hold | cmp_offset.hold_mv | at least 3 mV | 4.53 mV | fast, sample 5 of 30 | met |
+| cmp_reach | cmp_offset.reach_mv | at most 20.4 mV | 17.97 mV | fast, sample 5 of 30 | met |
+| cmp_hyst_sigma | cmp_offset.hyst_mv | sigma at most 1.5 mV | 0.59 mV | tt, 30 samples | met |
+| cmp_step | cmp_step.delay_us | at most 0.3 us | 0.731 us | slow, ENV at 1.31 V | missed |
+| cmp_current | cmp_offset.icmp_ua | at most 1.4 uA | 1.16 uA | tt | met |
+| bias_spread | cmp_offset.icmp_ua | sigma/mean at most 6% | 4.1% | tt, 30 samples | met |
+| iq_budget | quiescent.iq_ua | at most 3.2 uA | 2.36 uA | tt, 1.0 V | met |
+| ref_restart | refrestart.settle_us | at most 50 us | 19.3 us | slow | met |
+| rail_knee | overdrive.vdd_max | at most 1.91 V | 1.841 V | slow, 3.0 V | met |
+| clamp_leak | clamp_leak | at most 0.2 uA | 20.9 uA | fast | missed |
+| clk_duty_mm_min, clk_duty_mm_max | duty | 40 to 60% | 40.7 to 53.5% | tt, 30 samples on 0.9 and 1.25 V | met |
+| pump_rout, core_rout | model, rout | at most 24 kOhm | 20.8, 18.9 kOhm | tt, fast | met |
+| pump_reverse | pump_leak.reverse_pct | at most 5% | 3.13% | fast, 0.7 V | met |
+| backscatter_rail | depth_trim | at least 0.9 V | 1.029 V | slow, 0.7 V, code 0 | met |
+| depth_step | depth_trim | at least 1 point | 0.66 point | slow, 0.7 V | missed |
 
-The same run gives SIGNOFF PASS for circlet, with both planted circuit faults caught
-(injector_on_pb by ref_start, flying_arrays_halved by pump_rout at 33.3 to 34.0 kOhm), and
-SIGNOFF PASS for the drawn rectifier (`signoff/rectifier.toml`: DRC clean in Magic and KLayout,
-LVS match, core_vout 1.258 V worst on the extracted core, the layout fault caught).
-`signoff/pending` still lists the stretch row vout_0p5, which gates nothing, and the plan's
-budgets and records that are not met, each with its figure.
-
-The rail at 0.7 V drive is lower than in earlier runs: 1.409 V and 39.2% on the first schematic,
-1.321 V and 36.4% on the first extracted core, 1.275 V and 31.7% (tt, a `signoff sim` run of
-rectify) after the demodulator rework, and 1.260 V after the clamp's rework. The blocks draw more
-from the rail than at first: iq was 2.59 uA in the first clean-clone run and is 4.41 uA now,
-mostly the comparator's 2.4 uA tail. The rows still hold, with 49 mV to spare in ask10_rail at slow.
+The rail at 0.7 V drive is 1.296 V at tt, against 1.260 V in the sign-off before the
+demodulator's rework, and PCE is 36.4% against 31.0%. The quiescent current fell from 4.41 to
+2.36 uA in the same span, most of it in the comparator (1.16 uA against 2.11 uA).
 
 ### Demodulator design figures
 
 These are read off the waveforms, not judged by signoff:
 
 - ENV step of a 10% dip (ask10.env_step_mv, printed beside the ask10 figures of the same
-  run): 46.3 mV at fast, 0.7 V, the smallest, to 66.9 mV at slow, 1.4 V; 48.8 and 48.9 mV at tt
-  and slow, 0.7 V. These come from the sign-off run above, before the envelope's rework that
-  the next section describes.
-- DEMOD first high after field-on (fieldon.ready_us, same run): 30.6, 33.3 and 38.1 us at
+  run): 48.1 mV at fast, 1.4 V, the smallest, to 76.7 mV at slow, 1.4 V; 54.9 and 55.1 mV at tt
+  and slow, 0.7 V (the CI run above).
+- DEMOD first high after field-on (fieldon.ready_us, same run): 29.6, 33.0 and 38.1 us at
   fast, tt and slow, before the first data edge at 80 us.
 - The ENV ripple and the AVG time constant are measured by sweeps/envelope_block.py; the
   figures are in the next section.
@@ -380,35 +369,47 @@ crossings/crossings.toml, whose netlists are all schematics.
 | ss, 0 C, low poly and MIM | overdrive 1.897 V (schematic), clamp margin 73.7 deg, every run passes; held as rows in signoff/crossings.toml on the extracted core |
 | ff, 70 C, high poly and MIM | every run passes; rectify 1.435 V, clamp margin 72.1 deg |
 
-The comparator rows that miss are the project's new rows on the cell that stays (listed in
-`signoff/pending`); its hysteresis is 20.0 to 21.3 mV and its hold margin 10.0 to 10.7 mV at
-every crossing without mismatch.
+These crossings ran the cross-coupled comparator that the open-loop cell has since replaced,
+with the envelope and reference of that time, and `make crossings` was not rerun after those
+reworks.
 
 ### Run times
 
-Wall time of each run in the same sign-off run, with eight runs sharing eight cores, read off
-the run folders' file times. The spec check took 1176 s, the two faults 394 s and the rectifier
-configuration about 90 s; the runs add up to about 175 core-minutes.
+Wall time of each run in the clean-clone CI run of commit 27dfde3, with eight runs sharing eight
+cores, read off the run folders' file times by doc/runtimes.py. The whole run took 2215 s
+(36.9 min), over the 30-minute aim: the spec check took 2160 s, the two faults 14 s, and pytest
+with the layout and model builds about 40 s. The runs add up to about 286 core-minutes.
 
-| Bench | Runs | Run time | Plan per run |
+| Bench | Runs | Run time | Sum |
 |---|---|---|---|
-| rectify | 6 | 194 to 214 s | under 2 min |
-| overdrive | 3 | 72 to 79 s | under 2 min |
-| backscatter | 1 | 268 s (slow, 200 us) | under 2 min |
-| ask10 | 9 | 279 to 366 s | under 3 min |
-| ask100 | 9 | 103 to 124 s | under 2 min |
-| demod_mm | 30 | 62 to 75 s a sample | under 1 min |
-| fieldon | 3 | 69 to 74 s | |
-| model | 3 | 382 to 389 s (a command bench of 32 fit, 6 check and 4 comparator runs) | |
-| cmp_offset | 33 | 2 to 4 s | under 20 s |
-| quiescent | 1 | 4 s | |
-| pump_leak | 1 | 18 s (fast; a command bench) | |
-| clamp_loop, refstart, refrestart | 3 each | about 1 s | |
-| faults: flying_arrays_halved | 3 model runs | 378 to 390 s | |
-| pump (rectifier configuration) | 3 | within its 75 s spec check | |
+| ask10 | 9 | 430 to 542 s | 73.1 min |
+| demod_mm | 30 | 96 to 168 s a sample | 57.8 min |
+| duty | 60 | 42 to 53 s | 46.1 min |
+| ask100 | 9 | 143 to 188 s | 24.8 min |
+| model | 3 | 478 to 502 s (a command bench of fit, check and comparator runs) | 24.5 min |
+| rectify | 6 | 184 to 257 s | 22.8 min |
+| cmp_offset | 93 | 7 to 11 s | 12.7 min |
+| overdrive | 3 | 171 to 186 s | 9.0 min |
+| fieldon | 3 | 119 to 134 s | 6.4 min |
+| depth_trim | 1 | 311 s (a command bench of four trim codes) | 5.2 min |
+| cmp_step | 6 | 13 to 15 s | 1.4 min |
+| rout | 3 | 10 to 12 s | 0.5 min |
+| pump_leak, quiescent | 1 each | 19 s, 10 s | 0.5 min |
+| clamp_leak, clamp_loop, refstart, refrestart | 1 to 3 each | about 1 s | 0.1 min |
+| fault flying_arrays_halved | 3 rout runs | 10 s | 0.5 min |
+| fault injector_on_pb | 3 refrestart runs | 1 s | 0.0 min |
 
-ask10, rectify and backscatter run over their plan by one to four minutes under full load, and
-demod_mm by up to 15 s; the whole CI stays under its 30-minute aim.
+Against the clean-clone run of commit 5ee3c37 (29 min, about 174 core-minutes), the fault stage
+fell from 377 s to 14 s, because flying_arrays_halved is judged on the short rout bench in place
+of three model runs. The spec check grew from 1132 to 2160 s. The duty rows now run 30 samples
+on each of two rails (60 runs in place of 30), cmp_offset runs 30 samples at three corners, and
+the whole-chip ASK runs took longer than in that run, ask10 430 to 542 s against 279 to 366 s and a
+demod_mm sample 96 to 168 s against 62 to 75 s. The model bench, which holds no comparator in its
+pump runs, also went from 382 to 389 s to 478 to 502 s, so part of the rise is the machine's
+load, and it was not measured how much is the open-loop comparator's larger netlist. The model
+bench was left at 80 us per check, because at 50 us the check at 0.54 V drive did not settle
+(4.49% against 4.20% at slow), and demod_mm's frame keeps its 30 us of settling, 30 us of idle
+and the 12 us after the dip that its match window needs.
 
 ## Layout
 
@@ -532,7 +533,7 @@ corner and netlist.
 Note the gaps:
 
 - The comparator's offset estimate (pair and mirror) is 2.07 mV, and the 30-sample runs give
-  1.86 to 1.98 mV.
+  1.97 to 2.18 mV.
 - The pump capacitors are over the 15 kOhm budget by the formula above.
 - The envelope's sinks draw 0.6 uA against the envelope's 0.3 uA line in the quiescent budget.
   The iq row holds.
