@@ -113,7 +113,7 @@ These are read off the waveforms, not judged by signoff:
   open-loop comparator, R_s on AVG's side and the average at l=1800 it has no missed or extra
   edge, with lags of 0.272 to 0.450 us (`make ask10-mm MM_JOBS=8`, extracted core).
 - Field-on over mismatch: `make fieldon-mm` (fieldon at tt over 10 mismatch samples, outside
-  CI, 2026-12-23) gave demod_ready = 1 in all 10, with DEMOD first high 32.8 to 33.8 us after
+  CI, 2026-12-23, before the reference, envelope and comparator reworks, and not rerun since) gave demod_ready = 1 in all 10, with DEMOD first high 32.8 to 33.8 us after
   field-on. demod_ready judges DEMOD only once the rail has reached 0.9 V, where the blocks are
   specified to work. Below that, the waveforms show DEMOD low for 3 to 4 us while the
   reference starts (rail 0.53 to 0.72 V; tt, fast and the mismatch samples), and at slow it
