@@ -10,22 +10,7 @@
 .param cm = {top > 0.5 ? 1.31 : 0.26}
 
 * CHIP INPUT NETWORKS
-* as in cmp_offset: follower source and hold, ripple filter to ENV, average to AVG
-.subckt envnet src env
-rfollow src envr 55k
-xce envr 0 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-xrr envr envm 0 sky130_fd_pr__res_high_po w=0.35 l=200
-xcm envm 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xrr2 envm env 0 sky130_fd_pr__res_high_po w=0.35 l=300
-xcenv env 0 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-.ends envnet
-
-.subckt avgnet src avg
-rfollow src envr 55k
-xce envr 0 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-xra envr avg 0 sky130_fd_pr__res_high_po w=0.35 l=1800
-xca avg 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-.ends avgnet
+.include networks.spice
 
 * SUPPLY
 vsup vsrc 0 pwl(0 0 5u {rail})
