@@ -83,9 +83,10 @@ sizing:
 	python3 sizing/reference.py
 	python3 sizing/envelope.py
 
-# The drawn rectifier core (gdstk): build/gds/rectifier.gds
+# The drawn blocks (gdstk): build/gds/CELL.gds
 layout:
 	python3 layout/rectifier.py build/gds/rectifier.gds
+	python3 layout/clock.py build/gds/clock.gds
 
 # Picture of the drawn core for the documentation (KLayout's Python module)
 layout-png: layout
