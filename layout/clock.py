@@ -1,41 +1,40 @@
 import sys
 
-from primitives import TRUNK, bank_row, cap, label, mos, nwell_for, rect, ring, row, save, stack, start
+from primitives import TRUNK, bank_row, cap, mos, nwell_for, rect, ring, row, save, stack, start, trunks
 
 OUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/clock.gds"
 top = start("clock")
 
 # TRUNKS
-for k, net in enumerate(["VSS", "LA", "g1", "g2", "NB", "s", "d1", "out", "ob", "CLK", "VDD"]):
-    TRUNK[net] = 1.2 * k
-X = TRUNK["VDD"] + 3.0  # left edge of the devices
+# out and d1 are the slow, high-impedance nodes: out sits next to the devices, so its tracks
+# are the shortest, and quiet lines lie between them.
+for k, net in enumerate(["VSS", "LA", "g1", "g2", "NB", "s", "d1", "CLK", "ob", "VDD", "out"]):
+    TRUNK[net] = 2.0 * k
+X = TRUNK["out"] + 3.0  # left edge of the devices
 
 # GATE BIAS: xr1 and xrf as 12 segments each
 y_bank = 2.0
 y, _ = bank_row(X, y_bank, [(("g1", "g2"), [12]), (("g2", "NB"), [12])], 1.0, length=45.0)
 
-# TAIL, BLEED AND STACK: every NB unit in one row, with dummies, taps at both ends and between
-# A dummy has its gate on the strip that it shares, so it is shorted and drops out of LVS.
+# BLEED, STACK AND TAIL: every NB unit in one row, poly dummies at the ends, taps between
+tail = ["s", "NB", "VSS", "NB", "s", "NB", "VSS", "NB", "s", "NB", "VSS"]
 y, _ = row(X, y + 1.0, 1.0, 4.0, "n", [
-    "tap",
-    ["s", "s", "s", "NB", "VSS", "NB", "s", "NB", "VSS", "NB", "s", "NB", "VSS", "VSS", "VSS"],
-    "tap",
-    ["VSS", "VSS", "VSS", "NB", "out", "NB", "o2", "NB", "VSS", "VSS", "VSS"],
-    "tap"], "VSS")
+    "tap", ("poly", "VSS"),
+    ["out", "NB", "o2a", "NB", "VSS", "NB", "o2b", "NB", "out", "NB", "VSS", "NB", "out"],
+    ("poly", "VSS"), "tap", ("poly", "VSS"), tail, ("poly", "VSS"), "tap", ("poly", "VSS"), tail,
+    ("poly", "VSS"), "tap"], "VSS")
 
-# PAIR: xm1 (A) and xm2 (B) as four fingers each, A A B B B B A A, sources outside
-y, _ = row(X, y + 1.0, 1.0, 1.0, "n", [
-    "tap",
-    ["s", "s", "s", "g1", "d1", "g1", "s", "g2", "out", "g2", "s", "g2", "out", "g2", "s",
-     "g1", "d1", "g1", "s", "s", "s"],
-    "tap"], "VSS", lvt=True)
+# PAIR: xm1 (A) and xm2 (B) as two fingers each, A B B A
+y, _ = row(X, y + 1.0, 2.0, 1.0, "n", [
+    "tap", ("poly", "VSS"),
+    ["d1", "g1", "s", "g2", "out", "g2", "s", "g1", "d1"],
+    ("poly", "VSS"), "tap"], "VSS", lvt=True)
 
-# MIRROR: xm3 (A) and xm4 (B) as four fingers each in the same order
-y, box = row(X, y + 1.0, 0.5, 1.0, "p", [
-    "tap",
-    ["VDD", "VDD", "VDD", "d1", "d1", "d1", "VDD", "d1", "out", "d1", "VDD", "d1", "out", "d1", "VDD",
-     "d1", "d1", "d1", "VDD", "VDD", "VDD"],
-    "tap"], "VDD", lvt=True)
+# MIRROR: xm3 (A) and xm4 (B) as two fingers each, A B B A
+y, box = row(X, y + 1.0, 1.0, 1.0, "p", [
+    "tap", ("poly", "VDD"),
+    ["d1", "d1", "VDD", "d1", "out", "d1", "VDD", "d1", "d1"],
+    ("poly", "VDD"), "tap"], "VDD", lvt=True)
 nwell_for(box)
 
 # BUFFER
@@ -62,11 +61,8 @@ cap(X + 3.0, y, 20.0, "g2", "VSS")  # xcg
 (bx0, by0), (bx1, by1) = top.bounding_box()
 ring(bx0 - 3.0, by0 - 3.0, bx1 + 3.0, by1 + 3.0, "p", "VSS")
 stack(TRUNK["VSS"], by0 - 3.25, "m1", "m3", "VSS")
-rect("m3", TRUNK["VSS"] - 0.3, by0 - 3.5, TRUNK["VSS"] + 0.3, by0)
 
 # TRUNKS and labels
-for net, xt in TRUNK.items():
-    rect("m3", xt - 0.3, by0 - 1.0, xt + 0.3, by1 + 1.0)
-    label("m3", xt, by1, net)
+trunks(by0 - 3.5, ["VSS"])
 
 save(OUT)

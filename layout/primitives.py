@@ -14,6 +14,7 @@ TEXT = {"m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
 
 # The script that draws a block fills TRUNK with the x of each net's vertical met3 line.
 TRUNK = {}
+LANDINGS = {}  # y of every met2 wire that lands on a net's trunk
 wires = []  # (layer, x0, y0, x1, y1, net) of every routed wire and pad
 _state = {}
 
@@ -24,6 +25,7 @@ def start(name):
     _state["lib"] = lib
     _state["top"] = lib.new_cell(name)
     TRUNK.clear()
+    LANDINGS.clear()
     wires.clear()
     return _state["top"]
 
@@ -86,6 +88,23 @@ def to_trunk(x, y, net, layer="m2"):
     xt = TRUNK[net]
     wire(layer, x, y, xt, y, net)
     stack(xt, y, "m2" if layer == "m2" else "m3", "m3" if layer == "m2" else "m4", net)
+    LANDINGS.setdefault(net, []).append(y)
+
+
+def trunks(floor=None, to_floor=()):
+    """Each net's met3 trunk from its lowest to its highest landing, labelled with its name.
+
+    Trunks of a block run only as far as their wires, because two neighbouring trunks along
+    a whole block couple some 0.08 fF per um. The nets in to_floor run down to floor.
+    """
+    for net, xt in TRUNK.items():
+        if net not in LANDINGS:
+            raise SystemExit(f"trunk {net} has no wire")
+        lo, hi = min(LANDINGS[net]) - 0.3, max(LANDINGS[net]) + 0.3
+        if net in to_floor:
+            lo = floor
+        rect("m3", xt - 0.3, lo, xt + 0.3, hi)
+        label("m3", xt, hi - 0.3, net)
 
 
 # MIM UNIT: met3 bottom plate 0.4 um over capm, met4 top with via3 cuts
@@ -181,33 +200,40 @@ def _strip(cx, y, w):
 
 
 # ROW OF UNITS: fingers of several devices side by side, for matching
-TRACK = 0.6  # pitch of the met2 tracks beside a row
+TRACK = 1.0  # pitch of the met2 tracks beside a row
 
 
 def row(x, y0, w, l, kind, islands, body, lvt=False):
     """Islands of diffusion in one row, each [strip, gate, strip, ..., strip] as net names.
 
-    An entry "tap" in place of an island is a body tap strip on the net body. A strip net that
-    has a trunk is wired down to its own met2 track below the row; any other strip net is local
-    to its strip (the inner node of a series stack). Every gate net has a trunk and a track
-    above the row. Tracks run left to the trunks. y0 is the bottom of the lowest track; the
-    return value is (top of the highest track, outline of the diffusion, taps and gates).
+    An entry "tap" in place of an island is a body tap strip on the net body, and ("poly", NET)
+    a dummy poly finger beside the diffusion, tied to NET, so the end gates of an island see a
+    neighbour at nearly the pitch and no device is formed. A strip net that has a trunk is wired
+    down to its own met2 track below the row; any other strip net is local to its strip (the
+    inner node of a series stack). Every gate net has a trunk and a track above the row. Tracks
+    run left to the trunks. y0 is the bottom of the lowest track; the return value is the top
+    of the highest track and the outline of the diffusion, taps and gates.
     """
     assert l >= 0.5, "gate heads need 0.5 um fingers"
     sd = 0.29
     pitch = sd + l
     impl, timpl = ("nsdm", "psdm") if kind == "n" else ("psdm", "nsdm")
+
+    def kind_of(entry):
+        return "tap" if entry == "tap" else "poly" if isinstance(entry, tuple) else "island"
+
     below, above = [], []
-    for island in islands:
-        nets = [body] if island == "tap" else island[0::2]
-        for net in nets:
+    for entry in islands:
+        k = kind_of(entry)
+        strips = [body] if k == "tap" else [] if k == "poly" else entry[0::2]
+        gates = [entry[1]] if k == "poly" else [] if k == "tap" else entry[1::2]
+        for net in strips:
             if net in TRUNK and net not in below:
                 below.append(net)
-        if island != "tap":
-            for net in island[1::2]:
-                assert net in TRUNK, f"gate net {net} has no trunk"
-                if net not in above:
-                    above.append(net)
+        for net in gates:
+            assert net in TRUNK, f"gate net {net} has no trunk"
+            if net not in above:
+                above.append(net)
     y = y0 + 1.0 + TRACK * len(below)  # bottom of the diffusion
     y_below = {net: y0 + 0.15 + TRACK * (len(below) - 1 - k) for k, net in enumerate(below)}
     y_above = {net: y + w + 1.2 + TRACK * k for k, net in enumerate(above)}
@@ -219,52 +245,66 @@ def row(x, y0, w, l, kind, islands, body, lvt=False):
         rect("via1", cx - 0.075, y_track - 0.075, cx + 0.075, y_track + 0.075)
         reach[(net, y_track)] = max(reach.get((net, y_track), cx), cx)
 
-    xc = x
-    run_start = None
-    for island in islands:
-        if island == "tap":
-            if run_start is not None:
-                rect(impl, run_start - 0.125, y - 0.125, xc - 0.4 + 0.125, y + w + 0.125)
-                run_start = None
+    def gate(gx, net):
+        gc = gx + l / 2
+        rect("poly", gx, y - 0.13, gx + l, y + w + 0.64)
+        rect("licon", gc - 0.085, y + w + 0.39, gc + 0.085, y + w + 0.56)
+        rect("li", gc - 0.165, y + w + 0.35, gc + 0.165, y + w + 0.6)
+        rect("mcon", gc - 0.085, y + w + 0.39, gc + 0.085, y + w + 0.56)
+        rect("m1", gc - 0.145, y + w + 0.33, gc + 0.145, y + w + 0.62)
+        contact(gc, net, y + w + 0.33, y_above[net])
+
+    # spacing from the end of one entry to the start of the next
+    gap = {("island", "island"): 0.8, ("island", "tap"): 0.4, ("tap", "island"): 0.4,
+           ("island", "poly"): 0.08, ("poly", "island"): 0.08, ("tap", "poly"): 0.3,
+           ("poly", "tap"): 0.3, ("poly", "poly"): 0.3, ("tap", "tap"): 0.4}
+    xc, prev = x, None
+    runs, run = [], None  # implant runs of islands between taps
+    for entry in islands:
+        k = kind_of(entry)
+        if prev is not None:
+            xc += gap[(prev, k)]
+        if k == "tap":
+            if run:
+                runs.append(run)
+                run = None
             rect("tap", xc, y, xc + 0.5, y + w)
             rect(timpl, xc - 0.275, y - 0.125, xc + 0.775, y + w + 0.125)
             _, hi = _strip(xc + 0.25, y, w)
             contact(xc + 0.25, body, hi, y_below[body])
-            xc += 0.9
-            continue
-        strips, gates = island[0::2], island[1::2]
-        xd1 = xc + sd + len(gates) * pitch
-        if run_start is None:
-            run_start = xc
-        rect("diff", xc, y, xd1, y + w)
-        if lvt:
-            rect("lvtn", xc + sd - 0.18, y - 0.18, xd1 - sd + 0.18, y + w + 0.18)
-        for i, net in enumerate(strips):
-            cx = xc + sd / 2 + i * pitch
-            lo, hi = _strip(cx, y, w)
-            if net in TRUNK:
-                contact(cx, net, hi, y_below[net])
-            else:
-                assert strips.count(net) == 1, f"local net {net} on more than one strip"
-                rect("m1", cx - 0.115, lo, cx + 0.115, hi)
-        for i, net in enumerate(gates):
-            gx = xc + sd + i * pitch
-            gc = gx + l / 2
-            rect("poly", gx, y - 0.13, gx + l, y + w + 0.64)
-            rect("licon", gc - 0.085, y + w + 0.39, gc + 0.085, y + w + 0.56)
-            rect("li", gc - 0.165, y + w + 0.35, gc + 0.165, y + w + 0.6)
-            rect("mcon", gc - 0.085, y + w + 0.39, gc + 0.085, y + w + 0.56)
-            rect("m1", gc - 0.145, y + w + 0.33, gc + 0.145, y + w + 0.62)
-            contact(gc, net, y + w + 0.33, y_above[net])
-        rect("npc", xc + sd - 0.1, y + w + 0.29, xd1 - sd + 0.1, y + w + 0.66)
-        xc = xd1 + 0.8
-    if run_start is not None:
-        rect(impl, run_start - 0.125, y - 0.125, xc - 0.8 + 0.125, y + w + 0.125)
+            xc += 0.5
+        elif k == "poly":
+            gate(xc, entry[1])
+            rect("npc", xc + l / 2 - 0.185, y + w + 0.29, xc + l / 2 + 0.185, y + w + 0.66)
+            xc += l
+        else:
+            strips, gates = entry[0::2], entry[1::2]
+            xd1 = xc + sd + len(gates) * pitch
+            run = [run[0] if run else xc, xd1]
+            rect("diff", xc, y, xd1, y + w)
+            if lvt:
+                rect("lvtn", xc + sd - 0.18, y - 0.18, xd1 - sd + 0.18, y + w + 0.18)
+            for i, net in enumerate(strips):
+                cx = xc + sd / 2 + i * pitch
+                lo, hi = _strip(cx, y, w)
+                if net in TRUNK:
+                    contact(cx, net, hi, y_below[net])
+                else:
+                    assert strips.count(net) == 1, f"local net {net} on more than one strip"
+                    rect("m1", cx - 0.115, lo, cx + 0.115, hi)
+            for i, net in enumerate(gates):
+                gate(xc + sd + i * pitch, net)
+            rect("npc", xc + sd - 0.1, y + w + 0.29, xd1 - sd + 0.1, y + w + 0.66)
+            xc = xd1
+        prev = k
+    if run:
+        runs.append(run)
+    for x0, x1 in runs:
+        rect(impl, x0 - 0.125, y - 0.125, x1 + 0.125, y + w + 0.125)
     for (net, yt), xr in reach.items():
-        wire("m2", xr + 0.05, yt, TRUNK[net], yt, net)
-        stack(TRUNK[net], yt, "m2", "m3", net)
+        to_trunk(xr + 0.05, yt, net)
     top = y + w + 1.2 + TRACK * max(len(above) - 1, 0) + 0.15
-    return top, (x - 0.3, y - 0.15, xc - 0.4, y + w + 0.7)
+    return top, (x - 0.3, y - 0.15, xc + 0.3, y + w + 0.7)
 
 
 def nwell_for(box):
