@@ -127,10 +127,4 @@ xs3 SX VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 * about 0.8 pF each, gate lines beside RF
 xcn VSS NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcp VDD PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-
-* WIRE LOAD
-* estimated wire load
-cw1 RS VSS 2f
-* estimated wire load
-cw2 SX VSS 2f
 .ends reference

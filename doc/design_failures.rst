@@ -551,3 +551,14 @@ Carrier ripple on ENV at fast with the open-loop comparator (open)
   ask100 at slow, 0.7 V lagged 0.987 us against 0.932 us. Not kept, because ask100_lag is a
   row of the specification and the ripple a budget of the plan. demod_mm over 30 samples and
   make ask10-mm hold with 0.08 pF. Listed in signoff/pending.
+
+Start-up node coupled on the drawn reference (layout)
+  The first drawn reference restarted 25.9 us after the brown-out at slow (refrestart through
+  signoff/reference.toml, extracted block), against 19.3 us on the schematic. In the waveform SX
+  rose by 50 mV as the rail returned, where the schematic's rose by 6 mV, so the injector
+  started weaker. The SX trunk sat between PB and the trim string's joint M4D4, which both
+  rise with the rail, and Magic found 8.4 and 6.4 fF from them to SX. Fix: the SX trunk moved
+  outside VSS, and the start-up and decoupling devices moved next to the trunks, so their
+  side-by-side pad wires are short. SX now sees 1.2 fF from PB and 2.1 fF from VDD, and the
+  restart takes 22.9 us. Removing every extracted coupling capacitor from that netlist gives
+  19.3 us again, so the rest is spread over PB's and NB's wiring.
