@@ -89,9 +89,10 @@ layout:
 	python3 layout/clock.py build/gds/clock.gds
 	python3 layout/reference.py build/gds/reference.gds
 
-# Picture of the drawn core for the documentation (KLayout's Python module)
+# Pictures of the drawn blocks for the documentation (KLayout's Python module)
+DRAWN := rectifier clock reference
 layout-png: layout
-	$(PYTHON_EXE) layout/png.py build/gds/rectifier.gds doc/rectifier_layout.png
+	for cell in $(DRAWN); do $(PYTHON_EXE) layout/png.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
 # Datasheet plots, runs into build/plots (about 35 min on 3 cores)
 # signoff sim exits 1 when a drive misses a row's limit, as 0.5 and 3.0 V do, so that status is let
