@@ -551,3 +551,30 @@ Carrier ripple on ENV at fast with the open-loop comparator (open)
   ask100 at slow, 0.7 V lagged 0.987 us against 0.932 us. Not kept, because ask100_lag is a
   row of the specification and the ripple a budget of the plan. demod_mm over 30 samples and
   make ask10-mm hold with 0.08 pF. Listed in signoff/pending.
+
+Pocket diode with no drawn device (layout)
+  LVS of the first drawn envelope failed on xdpw, the follower pocket's diode to deep n-well:
+  Magic extracts no pw2dn device for a pocket, only a capacitance from envr to VDD (10.3 fF for
+  the 6.3 x 8.9 um pocket). Fix: xdpw is dropped from circuits/envelope.spice, because the
+  extracted netlist carries that junction as capacitance. Its leakage is not simulated.
+
+Extracted envelope low and late at slow (layout)
+  The first extracted envelope sat 85 mV below the schematic at slow, 0.7 V drive (ENV 0.352
+  against 0.436 V), and a block run of envelope_pause there (the deck of sweeps/envelope_block.toml
+  with the extracted envelope) lagged 1.036 us against 0.966 us. Two loads caused it:
+
+  - The y trunk ran 105 um through the limiter column up to xcc2 and the x trunk 59 um beside
+    vc's, which cut the swing of x by 8% in the waveform. Fix: the limiters below the attenuator
+    and xcc2 right above it (y 12.3 fF to VSS against 14.7 fF), x's trunk between two trunks
+    that run elsewhere (x 9.9 fF to VSS and 1.7 fF to vc, against 12.3 and 4.9 fF), and ENV's
+    resistors first in the bank (ENV 12.3 fF in all). The run then lagged 1.029 us.
+  - Magic puts about 0.105 fF/um2 between the plates of every MIM on top of the device, so AVG
+    had 66 fF more, the hold 30 fF and the filter nodes 4 to 10 fF each. On the second layout a
+    run without AVG's extracted caps lagged 1.004 us, and one without those of x and the
+    attenuator 1.017 us with ENV back at 0.433 V. Fix: xca at 24.45 um, so that the MIM and its
+    plate parasitic make the 1.27 pF of the schematic.
+
+  The block run now lags 1.006 us (0.944 us on the schematic with the smaller xca), and ENV
+  sits 61 mV below the schematic. The rest is the plate parasitic of
+  xce, xcm and xcenv, whose sizes were set by simulation and are left as they are. ask100 on the
+  chip was not run.

@@ -1,0 +1,55 @@
+env_step: envelope detector alone on the antenna, through 10% dips
+.include field.spice
+.include reader.spice
+.include ../circuits/reference.spice
+.include ../circuits/envelope.spice
+.include ../circuits/comparator.spice
+.param vpk = 0.7
+
+* DIPS
+* One ETU low from 15 us, one ETU high, then half an ETU low; the reference has settled by 12 us.
+venvelope envelope 0 pwl(
++ 0u 0
++ 0.3u 1
++ 15.0u 1
++ 15.3u 0.9
++ 24.4395u 0.9
++ 24.7395u 1
++ 33.8791u 1
++ 34.1791u 0.9
++ 38.7488u 0.9
++ 39.0488u 1
++ )
+
+* RAIL
+* The rail that the drive gives the chip: its floor through a pause at 0.7 V drive, the
+* clamped rail at 3 V drive.
+.param vrail = {vpk < 1 ? 0.9 : 1.9}
+vsupply supply 0 pwl(0 0 1u {vrail})
+rsupply supply VDD 10
+
+* The rest of the chip stands as its nominal input capacitance, as in the unloaded copy.
+cchip LA 0 {c_chip_nom}
+
+* DUT
+xref VDD 0 PB NB reference
+xdut LA VDD 0 NB ENV AVG envelope
+
+* NEXT STAGE
+xcmp ENV AVG DEMOD VDD 0 PB NB comparator
+xdemodload DEMOD 0 0 VDD VDD demodbar sky130_fd_sc_hd__inv_1
+cdemod DEMOD 0 20f
+
+.control
+save v(lafree)
+ac lin 1 13.56meg 13.56meg
+let scale = 1 / mag(v(lafree))
+alterparam gain = $&scale
+reset
+save v(la) v(vdd) v(env) v(avg)
+tran 1n 42u 0 1n
+set wr_singlescale
+set wr_vecnames
+wrdata env_step.dat v(la) v(vdd) v(env) v(avg)
+.endc
+.end

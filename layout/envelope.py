@@ -1,0 +1,173 @@
+import sys
+
+from primitives import (TRUNK, _strip, bank_row, cap, dn_pocket, label, mos, nwell_for, rect, ring, row, save,
+                        stack, start, to_trunk, wires)
+
+OUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/envelope.gds"
+top = start("envelope")
+
+# TRUNKS
+# Each trunk spans only the rows that use it. The nets that carry the envelope sit nearest the
+# devices, and x lies between envm and AVG, whose trunks run higher up, so no trunk runs beside it.
+NETS = ["VSS", "VDD", "NB", "LA", "ya", "y", "yl1", "yl2", "yp", "yn", "pb", "hold", "vc", "envr", "envm", "x",
+        "AVG", "ENV"]
+for k, net in enumerate(NETS):
+    TRUNK[net] = 1.2 * k
+X = TRUNK["ENV"] + 3.0  # left edge of the devices
+
+
+def fet(x, y, w, l, kind, nets, body, lvt=False):
+    """One finger with its body tap on its own net, for a short device whose source is not its body.
+
+    Drawn as mos() with nf=1, but the tap strip is not joined to the source bar and has its own
+    pad, level with the middle of the channel.
+    """
+    s_net, g_net, d_net = nets
+    sd = 0.29
+    xd1 = x + 2 * sd + l
+    impl, timpl = ("nsdm", "psdm") if kind == "n" else ("psdm", "nsdm")
+    rect("diff", x, y, xd1, y + w)
+    rect(impl, x - 0.125, y - 0.125, xd1 + 0.125, y + w + 0.125)
+
+    # gate and its bar
+    ext = max(0.0, 0.085 + 0.08 + 0.01 - l / 2)
+    rect("poly", x + sd, y - 0.13, x + sd + l, y + w + 0.64)
+    rect("licon", x + sd + l / 2 - 0.085, y + w + 0.39, x + sd + l / 2 + 0.085, y + w + 0.56)
+    rect("poly", x + sd - ext, y + w + 0.31, xd1 - sd + ext, y + w + 0.64)
+    rect("npc", x + sd - ext - 0.1, y + w + 0.29, xd1 - sd + ext + 0.1, y + w + 0.66)
+    xg = x - 1.0
+    rect("li", xg - 0.3, y + w + 0.39, xd1 - sd + ext, y + w + 0.56)
+    stack(xg, y + w + 0.475, "li", "m2", g_net)
+    if lvt:
+        rect("lvtn", x + sd - 0.18, y - 0.18, xd1 - sd + 0.18, y + w + 0.18)
+
+    # source and drain strips
+    cs, cd = x + sd / 2, xd1 - sd / 2
+    lo, hi = _strip(cs, y, w)
+    rect("m1", cs - 0.115, y - 0.9, cs + 0.115, hi)
+    lo, hi = _strip(cd, y, w)
+    rect("m1", cd - 0.115, lo, cd + 0.115, y + w + 1.4)
+
+    # body tap with its own pad
+    tx = xd1 + 0.4
+    rect("tap", tx, y, tx + 0.5, y + w)
+    rect(timpl, xd1 + 0.125, y - 0.125, tx + 0.625, y + w + 0.125)
+    lo, hi = _strip(tx + 0.25, y, w)
+    rect("m1", tx + 0.135, lo, tx + 0.365, hi)
+    yb = y + w / 2
+    stack(tx + 0.25, yb, "m1", "m2", body)
+    to_trunk(tx + 0.25, yb, body)
+
+    # source bar below, drain bar above
+    rect("m1", xg - 0.3, y - 0.9, cs + 0.115, y - 0.6)
+    stack(xg, y - 0.75, "m1", "m2", s_net)
+    rect("m1", xg - 0.3, y + w + 1.1, cd + 0.115, y + w + 1.4)
+    stack(xg, y + w + 1.25, "m1", "m2", d_net)
+    to_trunk(xg, y - 0.75, s_net)
+    to_trunk(xg, y + w + 0.475, g_net)
+    to_trunk(xg, y + w + 1.25, d_net)
+    return (xg - 0.3, y - 0.9, tx + 0.625, y + w + 1.55)
+
+
+# LIMITERS
+# diodes on VSS, then the lvt pair with bodies apart
+y = 1.0
+for w, lvt, nets in ((4.0, False, ("VSS", "yl1", "yl1")),  # xdp1
+                     (4.0, False, ("VSS", "VSS", "yl1")),  # xdn1
+                     (8.0, True, ("VSS", "yp", "yp")),  # xdp3
+                     (8.0, True, ("VSS", "VSS", "yn"))):  # xdn3
+    mos(X + 2.0, y, w, 0.15, 1, "n", nets, lvt=lvt)
+    y += w + 4.0
+fet(X + 2.0, y, 8.0, 0.15, "n", ("yp", "yl2", "yl2"), "VSS", lvt=True)  # xdp2
+y += 13.0
+fet(X + 2.0, y, 8.0, 0.15, "n", ("yl2", "yn", "yn"), "VSS", lvt=True)  # xdn2
+y += 15.0
+
+# INPUT ATTENUATOR
+# The series and limiter resistors stand between the trunks and xcc1, so that no wire of the
+# attenuator runs under the plate on LA. Each bank's wires run above and below those of the bank
+# to its left.
+bank_row(X, y, [(("y", "yl2"), [1])], 1.0, length=2.0)  # xrs2
+bank_row(X + 3.0, y, [(("ya", "y"), [1])], 1.8, length=23.0)  # xra1
+bank_row(X + 6.0, y, [(("y", "yl1"), [5])], 3.6, length=22.0)  # xrs1
+cap(X + 14.0, y, 30.0, "ya", "LA")  # xcc1, bottom plate on LA
+y += 34.0
+
+# CLAMP AND FOLLOWER
+# xcc2 sits right above the attenuator, so that the y trunk stays short. xrb stands beside the
+# column with its x end at the bottom.
+y_bank = y
+y_top, _ = bank_row(X + 26.0, y_bank, [(("vc", "x"), [9])], 1.0, length=60.0)  # xrb
+cap(X + 3.0, y, 12.0, "x", "y")  # xcc2, bottom plate on y
+y += 16.0
+
+# xmc and its replica xmrep share the vc strip
+y, _ = row(X, y, 4.0, 1.0, "n", ["tap", ["x", "vc", "vc", "vc", "VSS"], "tap"], "VSS", lvt=True)
+
+# follower in its own p-well pocket, body on envr
+y += 6.0
+box = mos(X + 4.0, y, 4.0, 1.0, 1, "n", ("envr", "x", "VDD"), lvt=True)  # xmf
+pocket = dn_pocket(box, y + 1.5)
+y = pocket[3] + 2.0
+cap(X + 3.0, y, 20.0, "vc", "VSS")  # xcvc
+y = max(y + 22.0, y_top) + 3.0
+
+# BIAS AND SINKS
+# Every NB unit in one row: the iu/4 stack, the six sinks, the hold release. Dummies on VSS close
+# the sink islands.
+y, _ = row(X, y, 1.0, 4.0, "n", [
+    "tap",
+    ["VSS", "VSS", "VSS", "NB", "envr", "NB", "VSS", "NB", "envr"],
+    "tap",
+    ["envr", "NB", "VSS", "NB", "envr", "NB", "VSS", "VSS", "VSS"],
+    "tap",
+    ["pb", "NB", "nb1", "NB", "nb2", "NB", "nb3", "NB", "VSS", "NB", "hold"],
+    "tap"], "VSS")
+y += 3.0
+
+# xmpb and xmpr
+y, box = row(X, y, 1.0, 4.0, "p", ["tap", ["pb", "pb", "VDD", "pb", "vc"], "tap"], "VDD", lvt=True)
+nwell_for(box)
+y += 3.0
+nwell_for(mos(X + 2.0, y, 1.0, 0.5, 1, "p", ("VDD", "VDD", "hold"), lvt=True))  # xhl
+y += 6.0
+
+# HOLD, FILTER AND AVERAGE
+# xrr and xrr2 from envr through envm to ENV nearest the trunks, so that ENV's wire is short, then
+# xra from envr to AVG, every end at the top
+y_top, _ = bank_row(X + 24.0, y, [(("envr", "envm", "ENV"), [4, 6]), (("envr", "AVG"), [36])], 1.0, length=50.0)
+cap(X + 3.0, y, 17.0, "envr", "VSS")  # xce
+y += 21.0
+cap(X + 3.0, y, 10.0, "envm", "VSS")  # xcm
+y += 14.0
+cap(X + 3.0, y, 6.0, "ENV", "VSS")  # xcenv
+y = y_top + 2.0
+cap(X + 3.0, y, 24.45, "AVG", "VSS")  # xca
+y += 30.0
+
+# FIELD-ON HOLD
+mos(X + 2.0, y, 0.42, 1.0, 1, "n", ("VSS", "hold", "AVG"))  # xhs
+y += 4.0
+cap(X + 3.0, y, 8.0, "hold", "VDD")  # xch
+
+# SUBSTRATE RING on VSS, joined to the VSS trunk at the bottom
+(bx0, by0), (bx1, by1) = top.bounding_box()
+ring(bx0 - 3.0, by0 - 3.0, bx1 + 3.0, by1 + 3.0, "p", "VSS")
+stack(TRUNK["VSS"], by0 - 3.25, "m1", "m3", "VSS")
+rect("m3", TRUNK["VSS"] - 0.3, by0 - 3.5, TRUNK["VSS"] + 0.3, by0)
+
+# TRUNKS and labels
+# A trunk runs from its lowest to its highest tap, the supplies over the whole block.
+span = {}
+for layer, x0, y0, x1, y1, net in wires:
+    if layer == "m2" and net in TRUNK and x0 - 1e-6 <= TRUNK[net] <= x1 + 1e-6:
+        lo, hi = span.get(net, (y0, y1))
+        span[net] = (min(lo, y0), max(hi, y1))
+for net in ("VSS", "VDD"):
+    span[net] = (by0 - 1.0, by1 + 1.0)
+for net, xt in TRUNK.items():
+    lo, hi = span[net]
+    rect("m3", xt - 0.3, lo, xt + 0.3, hi)
+    label("m3", xt, (lo + hi) / 2, net)
+
+save(OUT)
