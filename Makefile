@@ -88,9 +88,10 @@ layout:
 	python3 layout/rectifier.py build/gds/rectifier.gds
 	python3 layout/clock.py build/gds/clock.gds
 	python3 layout/reference.py build/gds/reference.gds
+	python3 layout/envelope.py build/gds/envelope.gds
 
 # Pictures of the drawn blocks for the documentation (KLayout's Python module)
-DRAWN := rectifier clock reference
+DRAWN := rectifier clock reference envelope
 layout-png: layout
 	for cell in $(DRAWN); do $(PYTHON_EXE) layout/png.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
