@@ -21,7 +21,7 @@ def test_least_typical_and_greatest_over_corners(tmp_path):
                              "vout,fast vpk=0.7,1.25,V,configured\n")
     lines = rows.table([ROW], found, [])
     assert lines[-9:] == ["   * - vout", "     - Rail", "     - 0.7 V peak drive; tt, slow, fast", "     - at least 1 V",
-                          "     - 1.237", "     - 1.26", "     - 1.26", "     - extracted core", "     - met"]
+                          "     - 1.237", "     - 1.26", "     - 1.26", "     - extracted blocks", "     - met"]
 
 
 def test_a_missed_pending_row_says_so(tmp_path):
