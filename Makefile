@@ -87,6 +87,7 @@ sizing:
 layout:
 	python3 layout/rectifier.py build/gds/rectifier.gds
 	python3 layout/clock.py build/gds/clock.gds
+	python3 layout/comparator.py build/gds/comparator.gds
 
 # Picture of the drawn core for the documentation (KLayout's Python module)
 layout-png: layout

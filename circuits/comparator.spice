@@ -22,14 +22,22 @@ xch H VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 0.1 pF, as much as G takes 
 * Body on TAIL, so that neither input has the pair's gate capacitance to the rail and its carrier
 * ripple. With the body on VDD a trial with R_s on ENV's side cut the kick on AVG from 1.1 to
 * 0.1 mV at tt, but the ripple through that capacitance was not run, so the body stays on TAIL.
-xm1 A INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=48 l=1.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 72 um2: 1.8 mV pair sigma, and less gate load on ENV than 102 um2; W/L 32 for the 0.5 V at slow, 3 V drive
-xm2 B G TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=48 l=1.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ as xm1
+xm1a A INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=12 l=1.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ four w=12 fingers, common centroid with xm2; 72 um2: 1.8 mV pair sigma, and less gate load on ENV than 102 um2; W/L 32 for the 0.5 V at slow, 3 V drive
+xm1b A INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=12 l=1.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm1c A INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=12 l=1.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm1d A INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=12 l=1.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm2a B G TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=12 l=1.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as xm1
+xm2b B G TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=12 l=1.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm2c B G TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=12 l=1.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm2d B G TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=12 l=1.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * MIRROR LOAD
 * The diode sits on INN's side, so the swing of A couples into ENV, which the follower restores,
 * and not into AVG.
-xm3 B B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=6 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 60 um2: 1.0 mV at the input; W/L 1.7 holds B near 0.4 V for the pair at 0.26 V
-xm4 A B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=6 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xm3
+xm3a B B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=6 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ two w=5 fingers beside xm4's; 60 um2: 1.0 mV at the input; W/L 1.7 holds B near 0.4 V for the pair at 0.26 V
+xm3b B B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=6 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm4a A B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=6 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as xm3
+xm4b A B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=6 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * TAIL
 xt1 TAIL PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 double units, 0.8 uA: what the 1.3 uA line leaves after the bias
@@ -68,14 +76,46 @@ xva D S VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=
 xvf P D S VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ follower into R_v
 xvc P P VDD VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=12 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ W/L 2.5 leaves xvf about 0.09 V at slow, 1.0 V; 360 um2 for its copy
 xvk D VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, dominant pole of the loop
-xrv1 S rv1 VSS sky130_fd_pr__res_high_po w=0.35 l=520 $ 8 segments, about 3.8 MOhm: about 84 nA at tt
-xrv2 rv1 rv2 VSS sky130_fd_pr__res_high_po w=0.35 l=520
-xrv3 rv2 rv3 VSS sky130_fd_pr__res_high_po w=0.35 l=520
-xrv4 rv3 rv4 VSS sky130_fd_pr__res_high_po w=0.35 l=520
-xrv5 rv4 rv5 VSS sky130_fd_pr__res_high_po w=0.35 l=520
-xrv6 rv5 rv6 VSS sky130_fd_pr__res_high_po w=0.35 l=520
-xrv7 rv6 rv7 VSS sky130_fd_pr__res_high_po w=0.35 l=520
-xrv8 rv7 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=520
+xrv1 S rv1 VSS sky130_fd_pr__res_high_po w=0.35 l=103.225 $ 40 segments, about 3.8 MOhm: about 84 nA at tt; l trimmed from 104, because 32 more heads add 23 kOhm
+xrv2 rv1 rv2 VSS sky130_fd_pr__res_high_po w=0.35 l=103.225
+xrv3 rv2 rv3 VSS sky130_fd_pr__res_high_po w=0.35 l=103.225
+xrv4 rv3 rv4 VSS sky130_fd_pr__res_high_po w=0.35 l=103.225
+xrv5 rv4 rv5 VSS sky130_fd_pr__res_high_po w=0.35 l=103.225
+xrv6 rv5 rv6 VSS sky130_fd_pr__res_high_po w=0.35 l=103.225
+xrv7 rv6 rv7 VSS sky130_fd_pr__res_high_po w=0.35 l=103.225
+xrv8 rv7 rv8 VSS sky130_fd_pr__res_high_po w=0.35 l=103.225
+xrv9 rv8 rv9 VSS sky130_fd_pr__res_high_po w=0.35 l=103.225
+xrv10 rv9 rv10 VSS sky130_fd_pr__res_high_po w=0.35 l=103.225
+xrv11 rv10 rv11 VSS sky130_fd_pr__res_high_po w=0.35 l=103.225
+xrv12 rv11 rv12 VSS sky130_fd_pr__res_high_po w=0.35 l=103.225
+xrv13 rv12 rv13 VSS sky130_fd_pr__res_high_po w=0.35 l=103.225
+xrv14 rv13 rv14 VSS sky130_fd_pr__res_high_po w=0.35 l=103.225
+xrv15 rv14 rv15 VSS sky130_fd_pr__res_high_po w=0.35 l=103.225
+xrv16 rv15 rv16 VSS sky130_fd_pr__res_high_po w=0.35 l=103.225
+xrv17 rv16 rv17 VSS sky130_fd_pr__res_high_po w=0.35 l=103.225
+xrv18 rv17 rv18 VSS sky130_fd_pr__res_high_po w=0.35 l=103.225
+xrv19 rv18 rv19 VSS sky130_fd_pr__res_high_po w=0.35 l=103.225
+xrv20 rv19 rv20 VSS sky130_fd_pr__res_high_po w=0.35 l=103.225
+xrv21 rv20 rv21 VSS sky130_fd_pr__res_high_po w=0.35 l=103.225
+xrv22 rv21 rv22 VSS sky130_fd_pr__res_high_po w=0.35 l=103.225
+xrv23 rv22 rv23 VSS sky130_fd_pr__res_high_po w=0.35 l=103.225
+xrv24 rv23 rv24 VSS sky130_fd_pr__res_high_po w=0.35 l=103.225
+xrv25 rv24 rv25 VSS sky130_fd_pr__res_high_po w=0.35 l=103.225
+xrv26 rv25 rv26 VSS sky130_fd_pr__res_high_po w=0.35 l=103.225
+xrv27 rv26 rv27 VSS sky130_fd_pr__res_high_po w=0.35 l=103.225
+xrv28 rv27 rv28 VSS sky130_fd_pr__res_high_po w=0.35 l=103.225
+xrv29 rv28 rv29 VSS sky130_fd_pr__res_high_po w=0.35 l=103.225
+xrv30 rv29 rv30 VSS sky130_fd_pr__res_high_po w=0.35 l=103.225
+xrv31 rv30 rv31 VSS sky130_fd_pr__res_high_po w=0.35 l=103.225
+xrv32 rv31 rv32 VSS sky130_fd_pr__res_high_po w=0.35 l=103.225
+xrv33 rv32 rv33 VSS sky130_fd_pr__res_high_po w=0.35 l=103.225
+xrv34 rv33 rv34 VSS sky130_fd_pr__res_high_po w=0.35 l=103.225
+xrv35 rv34 rv35 VSS sky130_fd_pr__res_high_po w=0.35 l=103.225
+xrv36 rv35 rv36 VSS sky130_fd_pr__res_high_po w=0.35 l=103.225
+xrv37 rv36 rv37 VSS sky130_fd_pr__res_high_po w=0.35 l=103.225
+xrv38 rv37 rv38 VSS sky130_fd_pr__res_high_po w=0.35 l=103.225
+xrv39 rv38 rv39 VSS sky130_fd_pr__res_high_po w=0.35 l=103.225
+xrv40 rv39 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=103.225
 
 * MIXED CURRENT
 * I_h is summed once into the N diode, and both the sink and, through the Q diode, the source
@@ -117,13 +157,4 @@ xsh H OB XP VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd
 xkg G OUT XN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt for 0.5 V of gate drive at 1.31 V
 xkh H OB XN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ESTIMATED WIRE LOADS
-cw1 A VSS 3f
-cw2 B VSS 3f
-cw3 TAIL VSS 4f
-cw4 G VSS 3f
-cw5 O2 VSS 2f
-cw6 XP VSS 1f
-cw7 XN VSS 1f
-cw8 H VSS 3f
 .ends comparator

@@ -65,9 +65,11 @@ def size(folder=lookup.FOLDER):
                f"with the mirror {total * 1e3:.2f} mV")
     report.say(f"  {side * 1e9:g} nA a side, {density * 1e9:.1f} nA a square: |VGS| {lookup.corners_text(vgs, 'V')}")
     report.say(f"  gm/ID {lookup.corners_text(gm_id, '/V', 1)}")
-    report.add(Size("comparator", "input pair", "xm[12]", 2, PAIR, width, length, set_by="table, simulation",
+    # The netlist lists the drawn fingers as instances: four of each side of the pair, two of each mirror side.
+    report.add(Size("comparator", "input pair", "xm[12][a-d]", 8, PAIR, width / 4, length, set_by="table, simulation",
                     runs=(OFFSET,)))
-    report.add(Size("comparator", "mirror", "xm[34]", 2, MIRROR, *MIRROR_SIZE, set_by="table, simulation",
+    report.add(Size("comparator", "mirror", "xm[34][ab]", 4, MIRROR, MIRROR_SIZE[0] / 2, MIRROR_SIZE[1],
+                    set_by="table, simulation",
                     runs=(OFFSET,)))
 
     # HYSTERESIS
