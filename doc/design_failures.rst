@@ -551,3 +551,10 @@ Carrier ripple on ENV at fast with the open-loop comparator (open)
   ask100 at slow, 0.7 V lagged 0.987 us against 0.932 us. Not kept, because ask100_lag is a
   row of the specification and the ripple a budget of the plan. demod_mm over 30 samples and
   make ask10-mm hold with 0.08 pF. Listed in signoff/pending.
+
+Narrow inner strip under met1's minimum area (layout)
+  The first DRC of the drawn comparator (signoff run signoff/comparator.toml --only drc,lvs)
+  found one met1.6 error, in KLayout's deck and Magic's rules alike, on kj_1, the inner strip of
+  the w=0.42 injector stack. A strip without a trunk keeps only the met1 over its contacts,
+  0.06 um2 on a 0.42 um finger. Fix: the comparator's layout script stretches such a strip's
+  met1 to 0.37 um along the finger, 0.085 um2.

@@ -1,17 +1,21 @@
 import sys
 
-from primitives import HEAD, TRACK, TRUNK, _strip, bank_row, cap, label, nwell_for, rect, ring, save, stack, start, wire
+from primitives import (HEAD, TRACK, TRUNK, _strip, bank_row, cap, label, nwell_for, rect, ring, save, stack, start,
+                        wire, wires)
 
 OUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/comparator.gds"
 top = start("comparator")
 
 # TRUNKS
-# A and B sit on either side of TAIL, so both first-stage trunks have the same neighbour.
-NETS = ["VSS", "VDD", "PB", "NB", "INP", "INN", "G", "H", "A", "TAIL", "B", "O2", "OB", "OUT", "Y", "D",
-        "S", "P", "N", "Q", "K", "XP", "XN", "hd_1", "src_1", "hp_1", "hn_1", "hq_1", "snk_1"]
+# INP has VSS alone beside it, since a neighbour on VDD would bring the rail's carrier ripple to the
+# input. A and B each lie between TAIL and a VSS shield line, away from O2 and H, which swing on a
+# toggle.
+NETS = ["INP", "VSS", "INN", "G", "NB", "H", "PB", "VDD", "shield_a", "A", "TAIL", "B", "shield_b", "O2", "OB",
+        "OUT", "Y", "D", "S", "P", "N", "Q", "K", "XP", "XN", "hd_1", "src_1", "hp_1", "hn_1", "hq_1", "snk_1"]
 for k, net in enumerate(NETS):
     TRUNK[net] = 1.2 * k
-X = TRUNK[NETS[-1]] + 3.0  # left edge of the devices
+SHIELDS = [TRUNK.pop("shield_a"), TRUNK.pop("shield_b")]  # more VSS lines
+X = TRUNK["snk_1"] + 3.0  # left edge of the devices
 
 
 # ROW OF MIXED UNITS
@@ -19,11 +23,11 @@ X = TRUNK[NETS[-1]] + 3.0  # left edge of the devices
 # body tap to the source. This variant takes (w, l, lvt, nets) for each island, widens the poly
 # head of a finger shorter than 0.5 um (such fingers must stand alone on their island) and keeps
 # the body on the row's taps, as several devices here have a source that is not their body.
-def units(x, y0, islands, kind, body, order=(), even=()):
+def units(x, y0, islands, kind, body, order=(), order_above=(), even=()):
     sd = 0.29
     impl, timpl = ("nsdm", "psdm") if kind == "n" else ("psdm", "nsdm")
     tall = max(island[0] for island in islands if island != "tap")
-    below, above = [net for net in order], []
+    below, above = list(order), list(order_above)
     for island in islands:
         nets = [body] if island == "tap" else island[3][0::2]
         for net in nets:
@@ -114,6 +118,8 @@ y, box = units(X, 2.0, [
 nwell_for(box)
 
 # SMALL PFETS: clamp feed, inverter pull-ups, steering, PTAT share, injector, loop bias
+# G's track is kept off the OUT and OB tracks here and in the next row, as their swing through a
+# few fF of wire on G moves the trip point.
 y, box = units(X, y + 1.0, [
     "tap",
     (0.42, 0.35, True, ["Y", "OB", "VDD"]),  # xcs
@@ -122,7 +128,8 @@ y, box = units(X, y + 1.0, [
     (0.45, 20, True, ["N", "PB", "hp_1"]), "tap",  # xhpa
     (0.45, 20, True, ["hp_1", "PB", "VDD"]), "tap",  # xhpb
     (0.42, 4, True, ["N", "K", "kj_1", "K", "VDD"]), "tap",  # xkja, xkjb
-    (1, 8, True, ["D", "PB", "VDD"]), "tap"], "p", "VDD")  # xvb
+    (1, 8, True, ["D", "PB", "VDD"]), "tap"],  # xvb
+    "p", "VDD", order=["Y", "OB", "OUT", "VDD", "G", "XP", "H"])
 nwell_for(box)
 
 # SMALL NFETS: clamps, inverter pull-downs, steering, VGS-over-R loop
@@ -135,7 +142,8 @@ y, _ = units(X, y + 1.0, [
     (0.42, 0.15, True, ["G", "OUT", "XN"]),  # xkg
     (0.42, 0.15, True, ["XN", "OB", "H"]), "tap",  # xkh
     (8, 2, True, ["D", "S", "VSS"]),  # xva
-    (4, 1, True, ["P", "D", "S"]), "tap"], "n", "VSS")  # xvf
+    (4, 1, True, ["P", "D", "S"]), "tap"],  # xvf
+    "n", "VSS", order=["A", "O2", "Y", "OB", "OUT", "VSS", "G", "XN", "H"])
 
 # MIRROR AND SECOND STAGE: xm3 and xm4 as B A | xm5 | A B, dummies at both ends
 y, _ = units(X, y + 1.0, [
@@ -149,7 +157,7 @@ y, box = units(X, y + 1.0, [
     "tap",
     (12, 1.5, True, ["TAIL", "TAIL", "TAIL", "INP", "A", "INP", "TAIL", "G", "B", "G", "TAIL",
                      "G", "B", "G", "TAIL", "INP", "A", "INP", "TAIL", "TAIL", "TAIL"]),
-    "tap"], "p", "TAIL", order=["A", "TAIL", "B"], even=[("A", "B")])
+    "tap"], "p", "TAIL", order=["A", "TAIL", "B"], order_above=["INP", "TAIL", "G"], even=[("A", "B")])
 nwell_for(box)
 
 # TAIL AND SECOND-STAGE LOAD
@@ -204,12 +212,21 @@ cap(X + 3.0, y + 10.0, 10.0, "D", "VSS")  # xvk
 # SUBSTRATE RING on VSS, joined to the VSS trunk at the bottom
 (bx0, by0), (bx1, by1) = top.bounding_box()
 ring(bx0 - 3.0, by0 - 3.0, bx1 + 3.0, by1 + 3.0, "p", "VSS")
-stack(TRUNK["VSS"], by0 - 3.25, "m1", "m3", "VSS")
-rect("m3", TRUNK["VSS"] - 0.3, by0 - 3.5, TRUNK["VSS"] + 0.3, by0)
+for xt in [TRUNK["VSS"]] + SHIELDS:
+    stack(xt, by0 - 3.25, "m1", "m3", "VSS")
+    rect("m3", xt - 0.3, by0 - 3.5, xt + 0.3, by0)
 
 # TRUNKS and labels
+# Each trunk runs only between its own lowest and highest via stacks, since a full-height line
+# gave A and B 80 fF each, most of it to the neighbouring trunks. The shields keep their full
+# height.
 for net, xt in TRUNK.items():
+    ends = [end for layer, x0, y0, x1, y1, owner in wires if owner == net and layer == "m2" and x0 <= xt <= x1
+            for end in (y0, y1)]
+    low = by0 - 1.0 if net == "VSS" else min(ends)
+    rect("m3", xt - 0.3, low, xt + 0.3, max(ends))
+    label("m3", xt, max(ends) - 0.3, net)
+for xt in SHIELDS:
     rect("m3", xt - 0.3, by0 - 1.0, xt + 0.3, by1 + 1.0)
-    label("m3", xt, by1, net)
 
 save(OUT)
