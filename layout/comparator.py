@@ -133,6 +133,7 @@ y, box = units(X, y + 1.0, [
 nwell_for(box)
 
 # SMALL NFETS: clamps, inverter pull-downs, steering, VGS-over-R loop
+# A's track lies beside D's, which the loop's 0.2 pF holds still, and not beside O2's.
 y, _ = units(X, y + 1.0, [
     "tap",
     (0.42, 0.15, True, ["A", "A", "O2"]),  # xca
@@ -143,14 +144,16 @@ y, _ = units(X, y + 1.0, [
     (0.42, 0.15, True, ["XN", "OB", "H"]), "tap",  # xkh
     (8, 2, True, ["D", "S", "VSS"]),  # xva
     (4, 1, True, ["P", "D", "S"]), "tap"],  # xvf
-    "n", "VSS", order=["A", "O2", "Y", "OB", "OUT", "VSS", "G", "XN", "H"])
+    "n", "VSS", order=["A", "D", "Y", "O2", "OB", "OUT", "VSS", "G", "XN", "H"])
 
 # MIRROR AND SECOND STAGE: xm3 and xm4 as B A | xm5 | A B, dummies at both ends
+# A free track (None) is left between B and O2 and between the A and B gate tracks, because
+# capacitance from A to O2 is multiplied by the second stage's gain.
 y, _ = units(X, y + 1.0, [
     "tap", (5, 6, True, ["B", "B", "B", "B", "VSS", "B", "A"]), "tap",  # dummy, xm3a, xm4a
     (3, 1, True, ["VSS", "A", "O2"]), "tap",  # xm5
     (5, 6, True, ["A", "B", "VSS", "B", "B", "B", "B"]), "tap"],  # xm4b, xm3b, dummy
-    "n", "VSS", order=["A", "VSS", "B"], even=[("A", "B")])
+    "n", "VSS", order=["A", "VSS", "B", None, "O2"], order_above=["B", None, "A"], even=[("A", "B")])
 
 # INPUT PAIR: A B B A in units of two fingers that share a drain, a dummy at each end
 y, box = units(X, y + 1.0, [
