@@ -558,3 +558,15 @@ Narrow inner strip under met1's minimum area (layout)
   the w=0.42 injector stack. A strip without a trunk keeps only the met1 over its contacts,
   0.06 um2 on a 0.42 um finger. Fix: the comparator's layout script stretches such a strip's
   met1 to 0.37 um along the finger, 0.085 um2.
+
+Extracted comparator widens the hysteresis (layout)
+  On the extracted comparator the offset bench gave 23.5, 24.1 and 24.0 mV of hysteresis at tt,
+  slow and fast without mismatch, against 21.8, 22.3 and 21.7 mV on the schematic (signoff sim
+  signoff/comparator.toml offset --samples 0). The same tt deck with every extracted capacitor
+  removed gave 21.8 mV, with only the capacitance to the rails 22.1 mV. At half the ramp rate
+  the excess over the capacitor-free netlist fell from 1.8 to 1.3 mV, close to the square root
+  of the rate, so it is the trip's delay on the 0.8 mV/us ramp, spread over A, B, O2, G and H.
+  Cutting single couplings changed it by 0.3 mV or less. A to O2 went from 3.2 to 1.2 fF and
+  is kept. K to XP and H to S went from 6 and 8 fF to under 2 fF with a new trunk order, which
+  made slow and fast 0.2 to 0.3 mV worse, so it was not kept. Accepted: cmp_hyst holds at every
+  corner, and cmp_hold and cmp_reach over 30 samples at tt.
