@@ -89,9 +89,10 @@ layout:
 	python3 layout/clock.py build/gds/clock.gds
 	python3 layout/reference.py build/gds/reference.gds
 	python3 layout/envelope.py build/gds/envelope.gds
+	python3 layout/comparator.py build/gds/comparator.gds
 
 # Pictures of the drawn blocks for the documentation (KLayout's Python module)
-DRAWN := rectifier clock reference envelope
+DRAWN := rectifier clock reference envelope comparator
 layout-png: layout
 	for cell in $(DRAWN); do $(PYTHON_EXE) layout/png.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
