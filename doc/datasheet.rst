@@ -24,9 +24,37 @@ Block diagram
                                                                 +--> clock ---------------------------> CLK
                                                                      reference --> PB/NB to every block
 
-The rectifier core (pump, gate-bias ladders and clamp) is drawn and extracted. The storage
-capacitor, reference, envelope detector, comparator, clock extractor and load modulator are
-schematics with estimated wire loads.
+The rectifier core (pump, gate-bias ladders and clamp), the reference, the envelope detector,
+the comparator and the clock extractor are drawn and extracted, and every chip bench simulates
+their extracted netlists. The storage capacitor and the load modulator are schematics.
+
+.. list-table:: Blocks
+   :header-rows: 1
+
+   * - Block
+     - Function
+     - Drawn
+   * - rectifier
+     - four-stage pump with static threshold compensation, shunt clamp
+     - yes
+   * - reference
+     - beta multiplier, PB and NB bias lines for 100 nA units
+     - yes
+   * - envelope
+     - attenuator and limiters, clamp, peak follower, ripple filter (ENV) and RC average (AVG)
+     - yes
+   * - comparator
+     - open-loop comparator with hysteresis from a current through a resistor (DEMOD)
+     - yes
+   * - clock
+     - AC-coupled differential pair and buffer (CLK)
+     - yes
+   * - loadmod
+     - pin-driven switch and trim legs onto RFX
+     - no
+   * - storage
+     - 1 nF rail capacitor
+     - no
 
 Pins
 ----
@@ -684,11 +712,46 @@ deck with a tenth of the step put most of it down to the 2 ns step of the whole-
 
 .. image:: figures/clock.png
 
-The drawn rectifier core: C1 to C3 as one 7 x 8 array of 30 um MIM units with a ring of
-dummies, the pump devices in their pockets, the ladders of 50 um poly segments and the clamp,
-296 x 336 um (0.0995 mm2).
+Layout
+------
+
+Each drawn block is a short gdstk script in layout/ (``make layout``) on the primitives of
+layout/primitives.py: a vertical met3 trunk for each net, running only as far as its wires, rows
+of matched units with met2 tracks to the trunks, MIM units and res_high_po segments of one drawn
+length. DRC is clean in Magic and KLayout and LVS matches for every block (its own configuration
+in signoff/). Sizes are the GDS outlines written by ``make layout``.
+
+.. list-table:: Drawn blocks
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Matching
+   * - rectifier
+     - 296 x 336 um (0.0995 mm2)
+     - C1 to C3 as one 7 x 8 array of 30 um MIM units with a ring of dummies; pump devices in their pockets; ladders of 50 um segments
+   * - reference
+     - 250 x 94 um (0.0234 mm2)
+     - NB core as K K U K K strings in one row, three times, with dummies; PB diode, mirror and trim strings in one pfet row; degeneration as ten 58.5 um segments
+   * - envelope
+     - 94 x 310 um (0.0291 mm2)
+     - follower in its own pocket; every NB unit in one row; long resistors as 50 and 60 um segments; MIM bottom plates on the quiet side
+   * - comparator
+     - 244 x 191 um (0.0466 mm2)
+     - input pair A B B A with dummies in its own n-well; mirror and second stage interdigitated; source and sink units in rows; R_s, R_h and R_v as equal segments; A and B routed alike
+   * - clock
+     - 129 x 150 um (0.0192 mm2)
+     - pair and mirror A B B A with poly dummies; every NB unit in one row; bias resistors as 45 um segments
 
 .. image:: rectifier_layout.png
+
+.. image:: reference_layout.png
+
+.. image:: envelope_layout.png
+
+.. image:: comparator_layout.png
+
+.. image:: clock_layout.png
 
 Model
 -----

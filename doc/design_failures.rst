@@ -606,3 +606,18 @@ Extracted comparator widens the hysteresis (layout)
   is kept. K to XP and H to S went from 6 and 8 fF to under 2 fF with a new trunk order, which
   made slow and fast 0.2 to 0.3 mV worse, so it was not kept. Accepted: cmp_hyst holds at every
   corner, and cmp_hold and cmp_reach over 30 samples at tt.
+
+Clock without a clock on the drawn layout (layout)
+  The first drawn clock gave no clock at all at tt, 0.7 V (duty through signoff/clock.toml,
+  extracted block): out swung from 0.09 to 0.69 V on the 0.9 V rail and ob never fell below
+  0.23 V. The schematic had no wire load on the clock, and Magic found about 15 fF on out and
+  13 fF on d1, as much again as their devices. out moves on 0.3 to 0.5 uA at 13.56 MHz, so its
+  swing is set by its slew. The trunks then ran the whole height of the block, and out, ob and
+  CLK coupled 12 fF to each other along them.
+  Attempts: (1) trunks cut to their wires (primitives.trunks()), and poly dummies in place of
+  shorted dummies on the out and d1 strips, which took the couplings to 1 to 4 fF, but out
+  still carried 14.7 fF and the clock stayed absent at tt, 0.7 V. (2) Tail and bleed doubled
+  (ten tail units, three bleed units, 1.3 uA): the schematic gave 44.1 to 47.8% at 0.7 V and
+  52.8 to 59.4% at 3 V, the extracted block 39.9 to 42.7% at tt, 0.7 V, 5.0 to 35.3% at slow,
+  0.7 V and 65.7 to 86.3% at slow, 3 V. The former clock missed 60% at slow, 3 V even on the
+  schematic (62.1%), a case that no bench had run, since the chip's rows see LA clamped.
