@@ -186,12 +186,20 @@ and the 12 us after the dip that its match window needs.
 
 ## Layout
 
-The rectifier core is drawn by layout/rectifier.py (gdstk) into build/gds/rectifier.gds by
-`make layout`, which .ci/run calls before the sign-off: C1 to C3 as one 7 x 8 array of 30 um MIM
-units with a ring of dummies, the pump devices in their p-well pockets, the resistor ladders as
-one row of equal 50 um poly segments, the clamp, and vertical met3 trunks with every port
-labelled. 296 x 336 um, 0.0995 mm2. `make layout-png` draws doc/rectifier_layout.png with
-KLayout's Python module.
+Five blocks are drawn, each by its own short gdstk script in layout/ on the few primitives of
+layout/primitives.py, into build/gds/CELL.gds by `make layout`, which .ci/run calls before the
+sign-off. Every block signs off alone in its configuration in signoff/ (DRC in Magic and KLayout,
+LVS in netgen, its extracted netlist against its locked row), and every chip bench simulates the
+five extracted netlists (Magic, capacitance only). The storage capacitor and the load modulator
+are schematics. `make layout-png` draws doc/CELL_layout.png with KLayout's Python module.
+
+| Block | Configuration | Row on the extracted block | Matching |
+|---|---|---|---|
+| rectifier | signoff/rectifier.toml | core_vout (pump) | C1 to C3 as one 7 x 8 array of 30 um MIM units with a ring of dummies, pump devices in their pockets, ladders of equal 50 um segments |
+| reference | signoff/reference.toml | ref_start_drawn (start) | NB core as K K U K K strings with dummies, PB diode and mirror strings in one pfet row, degeneration as ten equal segments |
+| envelope | signoff/envelope.toml | env_step (step) | follower in its own pocket, every NB unit in one row, long resistors as equal segments, MIM bottom plates on the quiet side |
+| comparator | signoff/comparator.toml | cmp_offset_drawn (offset) | input pair A B B A with dummies, mirror and second stage interdigitated, source and sink units in rows, R_s and R_h as equal segments, A and B routed alike |
+| clock | signoff/clock.toml | clk_duty_min, clk_duty_max (duty) | pair and mirror A B B A with poly dummies, every NB unit in one row |
 
 ![rectifier core](doc/rectifier_layout.png)
 
@@ -206,7 +214,7 @@ KLayout's Python module.
 | tests/ | pytest tests of circlet, the sizing scripts, the plots and the datasheet table; planted faults in tests/faults/ |
 | sizing/ | gm/ID sweep script, its generated tables (`make tables`) and the sizing scripts (`make sizing`) |
 | signoff/ | sign-off configuration, the locked limits and the list of open items |
-| layout/ | the gdstk script of the rectifier core and the script of its picture |
+| layout/ | the gdstk scripts of the drawn blocks, their shared primitives and the script of their pictures |
 | crossings/ | crossing runs outside CI (`make crossings`) and their generated results |
 | sweeps/ | the field-on mismatch sweep (`make fieldon-mm`), the envelope block runs (`make envelope-block`) and the PCE record (`make pce-sweep`), outside CI |
 | plots/ | scripts of the datasheet plots (`make plots`) and their tests in tests/test_plots.py |
