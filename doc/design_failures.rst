@@ -562,3 +562,32 @@ Start-up node coupled on the drawn reference (layout)
   side-by-side pad wires are short. SX now sees 1.2 fF from PB and 2.1 fF from VDD, and the
   restart takes 22.9 us. Removing every extracted coupling capacitor from that netlist gives
   19.3 us again, so the rest is spread over PB's and NB's wiring.
+
+Drawn clock slow on its own wiring (layout)
+  The drawn clock of bb638a6 gave 39.9 to 42.7% at tt, 0.7 V (signoff sim duty, extracted block),
+  and missed at slow. Magic found 16.7 fF of wiring on out, 12.9 fF on d1 and 18.1 fF on s,
+  from met2 tracks that ran along the whole NB row and from trunks that spanned every row.
+  Attempts, each run of the duty deck on the extracted block unless said otherwise:
+
+  1. out's devices in one short stack (pair, mirror, first inverter, two bleed units as one
+     device beside the inverter), the drains of the pair and the mirror joined by met1 risers
+     in place of tracks, and a first inverter of a long lvt nfet and a short pfet, whose
+     threshold is lower at 0.9 V and higher at 1.9 V than before. out fell to 8.3 fF and d1 to
+     6.5 fF, but the duty rose to 56.9 to 58.7% at tt, 0.7 V and to 66.5 to 76.6% at slow,
+     3 V. In the slow, 3 V waveform d1 fell to 1.16 V as g1 rose, since the charge of s went
+     through xm1, and recovered only to 1.45 V over the low half, so xm4 kept sourcing and out
+     crossed the inverter about 20 ns after g1 fell through g2 against about 10 ns on the rise.
+  2. The same netlist with four bleed units: 53.8 to 59.5% at slow, 45.0 to 56.4% at tt and
+     fast. The mirror at l=0.5 in place of l=1 made slow, 3 V worse (65.0 to 70.9%). With the
+     capacitors of s taken out of the netlist, slow gave 51.2 to 54.1% at 0.7 V and 45.0 to
+     50.1% at 3 V, so the tail row's s track along ten units was the largest single cause.
+  3. The tail as two w=3.7 devices on one s strip (s at 6.6 fF) and four bleed units: every
+     corner and drive between 41.9 and 52.2%, with fast, 0.7 V lowest.
+  4. Three bleed units and a fourth of half a unit (w=1, l=8) beside them: slow, 3 V fell to
+     39.4 to 45.6%, since the extra device also put 2.4 fF more on out.
+
+  Fix: the layout of attempt 3 with three bleed units. Magic now finds 9.4 fF on out, 6.5 fF on
+  d1 and 6.6 fF on s, and `signoff run signoff/clock.toml` passes on the extracted block with
+  46.4 to 59.4% over tt, slow and fast at 0.7 and 3 V drive, slow at 0.7 V being the highest.
+  The clock draws 1.24 uA at tt on a 1.2 V rail without a carrier.
+

@@ -1,54 +1,78 @@
 import sys
 
-from primitives import TRUNK, bank_row, cap, mos, nwell_for, rect, ring, row, save, stack, start, trunks
+from primitives import TRUNK, bank_row, cap, mos, nwell_for, rect, ring, row, save, stack, start, to_trunk, trunks
 
 OUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/clock.gds"
 top = start("clock")
 
 # TRUNKS
-# out and d1 are the slow, high-impedance nodes: out sits next to the devices, so its tracks
-# are the shortest, and quiet lines lie between them.
-for k, net in enumerate(["VSS", "LA", "g1", "g2", "NB", "s", "d1", "CLK", "ob", "VDD", "out"]):
+# out, d1 and s are the slow nodes, so their trunks lie next to the devices, and the devices
+# on out sit in one short stack: pair, mirror, first inverter and bleed.
+for k, net in enumerate(["VSS", "LA", "g1", "g2", "NB", "CLK", "ob", "VDD", "s", "d1", "out"]):
     TRUNK[net] = 2.0 * k
-X = TRUNK["out"] + 3.0  # left edge of the devices
+X = TRUNK["out"] + 1.5  # left edge of the devices
 
 # GATE BIAS: xr1 and xrf as 12 segments each
-y_bank = 2.0
-y, _ = bank_row(X, y_bank, [(("g1", "g2"), [12]), (("g2", "NB"), [12])], 1.0, length=45.0)
+y, _ = bank_row(X, 2.0, [(("g1", "g2"), [12]), (("g2", "NB"), [12])], 1.0, length=45.0)
 
-# BLEED, STACK AND TAIL: every NB unit in one row, poly dummies at the ends, taps between
-tail = ["s", "NB", "VSS", "NB", "s", "NB", "VSS", "NB", "s", "NB", "VSS"]
-y, _ = row(X, y + 1.0, 1.0, 4.0, "n", [
-    "tap", ("poly", "VSS"),
-    ["out", "NB", "o2a", "NB", "VSS", "NB", "o2b", "NB", "out", "NB", "VSS", "NB", "out"],
-    ("poly", "VSS"), "tap", ("poly", "VSS"), tail, ("poly", "VSS"), "tap", ("poly", "VSS"), tail,
-    ("poly", "VSS"), "tap"], "VSS")
+# TAIL: two wide devices with one shared s strip
+# s carries the pair's source swing at 3 V drive, and its charge passes through xm1 into d1,
+# so the tail is kept to a single short strip rather than ten unit strips along a row.
+y, _ = row(X, y + 1.0, 3.7, 4.0, "n", [
+    "tap", ("poly", "VSS"), ["VSS", "NB", "s", "NB", "VSS"], ("poly", "VSS"), "tap"], "VSS")
 
 # PAIR: xm1 (A) and xm2 (B) as two fingers each, A B B A
-y, _ = row(X, y + 1.0, 2.0, 1.0, "n", [
-    "tap", ("poly", "VSS"),
-    ["d1", "g1", "s", "g2", "out", "g2", "s", "g1", "d1"],
-    ("poly", "VSS"), "tap"], "VSS", lvt=True)
+# The end dummies sit on g1, which already has a track above the row, to save a VSS track.
+# The drains of the pair and the mirror take no tracks: the islands share their pitch, so
+# each drain strip of the pair lies under the mirror's strip of the same net, and met1
+# risers join them (d1 on to the mirror's gate track, out to one stub between the rows).
+# Their strips get names of their own, so the row treats them as local.
+y, pair = row(X, y + 1.0, 2.0, 1.0, "n", [
+    "tap", ("poly", "g1"),
+    ["d1_left", "g1", "s", "g2", "out_strip", "g2", "s", "g1", "d1_right"],
+    ("poly", "g1"), "tap"], "VSS", lvt=True)
+y_stub = y + 0.5
 
-# MIRROR: xm3 (A) and xm4 (B) as two fingers each, A B B A
-y, box = row(X, y + 1.0, 1.0, 1.0, "p", [
-    "tap", ("poly", "VDD"),
-    ["d1", "d1", "VDD", "d1", "out", "d1", "VDD", "d1", "d1"],
-    ("poly", "VDD"), "tap"], "VDD", lvt=True)
-nwell_for(box)
+# MIRROR: xm3 (A) and xm4 (B) as two fingers each, A B B A, dummies on d1 for the same reason
+y, mirror = row(X, y + 1.0, 1.0, 1.0, "p", [
+    "tap", ("poly", "d1"),
+    ["d1_left", "d1", "VDD", "d1", "out_strip", "d1", "VDD", "d1", "d1_right"],
+    ("poly", "d1"), "tap"], "VDD", lvt=True)
+y_gates = mirror[1] + 0.15 + 1.0 + 1.2  # the mirror's d1 gate track
 
-# BUFFER
+
+# DRAIN RISERS
+def riser(x, y0, y1, y_via, net, stub):
+    rect("m1", x - 0.115, y0, x + 0.115, y1)
+    rect("m1", x - 0.13, y_via - 0.16, x + 0.13, y_via + 0.16)
+    rect("via1", x - 0.075, y_via - 0.075, x + 0.075, y_via + 0.075)
+    if stub:
+        to_trunk(x + 0.05, y_via, net)
+
+
+# The strip positions repeat row()'s spacing (tap, gap, dummy, gap), so LVS catches a riser
+# that misses its strip if that spacing ever changes.
+pitch = 0.29 + 1.0
+x_strip = X + 0.5 + 0.3 + 1.0 + 0.08 + 0.29 / 2  # first strip of both islands
+y_pair = pair[3] - 0.7 - 1.0  # inside the pair's strips
+riser(x_strip, y_pair, y_gates, y_gates, "d1", False)
+riser(x_strip + 4 * pitch, y_pair, y_gates, y_gates, "d1", False)
+riser(x_strip + 2 * pitch, y_pair, mirror[1] + 0.4, y_stub, "out", True)
+
+# BUFFER AND BLEED: the first inverter and the bleed units right above the mirror
+# The bleed is kept out of the tail row, whose track would carry out along the whole row.
 y += 2.0
+xp1 = (1.5, 0.15, 1, "p", ("VDD", "out", "ob"), False)
+xn1 = (0.42, 1.0, 1, "n", ("VSS", "out", "ob"), True)
+xk1 = (1.0, 4.0, 3, "n", ("VSS", "NB", "out"), False)
+xn2 = (1.5, 0.15, 1, "n", ("VSS", "ob", "CLK"), False)
+xp2 = (1.68, 0.35, 1, "p", ("VDD", "ob", "CLK"), True)
 boxes = []
-for w, l, kind, nets in ((0.42, 0.5, "n", ("VSS", "out", "ob")),  # xn1
-                         (1.5, 0.15, "n", ("VSS", "ob", "CLK")),  # xn2
-                         (0.6, 0.5, "p", ("VDD", "out", "ob")),  # xp1
-                         (1.68, 0.35, "p", ("VDD", "ob", "CLK"))):  # xp2
-    box = mos(X + 1.0, y, w, l, 1, kind, nets, lvt=kind == "p")
-    if kind == "p":
-        boxes.append(box)
-    y += w + 4.0
-nwell_for((boxes[0][0], boxes[0][1], max(b[2] for b in boxes), boxes[1][3]))
+for w, l, nf, kind, nets, lvt in (xp1, xn1, xk1, xn2, xp2):
+    boxes.append(mos(X + 1.0, y, w, l, nf, kind, nets, lvt=lvt))
+    y += w + 3.0
+nwell_for((mirror[0], mirror[1], max(mirror[2], boxes[0][2]), boxes[0][3]))
+nwell_for(boxes[4])
 
 # ATTENUATOR AND AC REFERENCE
 cap(X + 3.0, y, 5.0, "LA", "g1")  # xcc
