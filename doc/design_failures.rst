@@ -589,5 +589,18 @@ Drawn clock slow on its own wiring (layout)
   Fix: the layout of attempt 3 with three bleed units. Magic now finds 9.4 fF on out, 6.5 fF on
   d1 and 6.6 fF on s, and `signoff run signoff/clock.toml` passes on the extracted block with
   46.4 to 59.4% over tt, slow and fast at 0.7 and 3 V drive, slow at 0.7 V being the highest.
-  The clock draws 1.24 uA at tt on a 1.2 V rail without a carrier.
+  The schematic gives 47.0 to 58.4% in the same runs (`signoff sim --schematic`), within
+  3 points of the extracted block at 0.7 V, and 3 to 6 points higher at 3 V. The clock draws
+  1.24 uA at tt on a 1.2 V rail without a carrier (operating point of the extracted block with
+  the reference's schematic).
 
+Drawn clock under mismatch on a 1.25 V rail (open)
+  With the drawn clock extracted, `signoff sim signoff/circlet.toml duty --corner tt --samples 30`
+  gave 43.8 to 58.6% on the 0.9 V rail but 39.2 to 54.9% on the 1.25 V rail, so
+  clk_duty_mm_min missed in samples 22 (39.2%) and 21 (39.5%). In a rerun of sample 22 that saved
+  the inner nodes, out rose to only 1.01 V on the 1.25 V rail and crossed 0.6 V when g1 stood
+  175 mV above g2 on a 195 mV sine, against 118 mV below it on the fall. The pull-up of out is
+  xm4's copy less the bleed, about 0.65 uA nominal, and this sample's mismatch left it too weak
+  to slew out past the inverter early. The levers are a larger tail against the bleed (0.16 uA
+  of the iq budget is left at tt) or less capacitance on out, but slow at 0.7 V on the 0.9 V
+  rail already reaches 59.4%, so a change must be checked at every corner again. Not yet tried.
