@@ -621,3 +621,45 @@ Clock without a clock on the drawn layout (layout)
   52.8 to 59.4% at 3 V, the extracted block 39.9 to 42.7% at tt, 0.7 V, 5.0 to 35.3% at slow,
   0.7 V and 65.7 to 86.3% at slow, 3 V. The former clock missed 60% at slow, 3 V even on the
   schematic (62.1%), a case that no bench had run, since the chip's rows see LA clamped.
+
+Drawn clock slow on its own wiring (layout)
+  The drawn clock of bb638a6 gave 39.9 to 42.7% at tt, 0.7 V (signoff sim duty, extracted block),
+  and missed at slow. Magic found 16.7 fF of wiring on out, 12.9 fF on d1 and 18.1 fF on s,
+  from met2 tracks that ran along the whole NB row and from trunks that spanned every row.
+  Attempts, each run of the duty deck on the extracted block unless said otherwise:
+
+  1. out's devices in one short stack (pair, mirror, first inverter, two bleed units as one
+     device beside the inverter), the drains of the pair and the mirror joined by met1 risers
+     in place of tracks, and a first inverter of a long lvt nfet and a short pfet, whose
+     threshold is lower at 0.9 V and higher at 1.9 V than before. out fell to 8.3 fF and d1 to
+     6.5 fF, but the duty rose to 56.9 to 58.7% at tt, 0.7 V and to 66.5 to 76.6% at slow,
+     3 V. In the slow, 3 V waveform d1 fell to 1.16 V as g1 rose, since the charge of s went
+     through xm1, and recovered only to 1.45 V over the low half, so xm4 kept sourcing and out
+     crossed the inverter about 20 ns after g1 fell through g2 against about 10 ns on the rise.
+  2. The same netlist with four bleed units: 53.8 to 59.5% at slow, 45.0 to 56.4% at tt and
+     fast. The mirror at l=0.5 in place of l=1 made slow, 3 V worse (65.0 to 70.9%). With the
+     capacitors of s taken out of the netlist, slow gave 51.2 to 54.1% at 0.7 V and 45.0 to
+     50.1% at 3 V, so the tail row's s track along ten units was the largest single cause.
+  3. The tail as two w=3.7 devices on one s strip (s at 6.6 fF) and four bleed units: every
+     corner and drive between 41.9 and 52.2%, with fast, 0.7 V lowest.
+  4. Three bleed units and a fourth of half a unit (w=1, l=8) beside them: slow, 3 V fell to
+     39.4 to 45.6%, since the extra device also put 2.4 fF more on out.
+
+  Fix: the layout of attempt 3 with three bleed units. Magic now finds 9.4 fF on out, 6.5 fF on
+  d1 and 6.6 fF on s, and `signoff run signoff/clock.toml` passes on the extracted block with
+  46.4 to 59.4% over tt, slow and fast at 0.7 and 3 V drive, slow at 0.7 V being the highest.
+  The schematic gives 47.0 to 58.4% in the same runs (`signoff sim --schematic`), within
+  3 points of the extracted block at 0.7 V, and 3 to 6 points higher at 3 V. The clock draws
+  1.24 uA at tt on a 1.2 V rail without a carrier (operating point of the extracted block with
+  the reference's schematic).
+
+Drawn clock under mismatch on a 1.25 V rail (open)
+  With the drawn clock extracted, `signoff sim signoff/circlet.toml duty --corner tt --samples 30`
+  gave 43.8 to 58.6% on the 0.9 V rail but 39.2 to 54.9% on the 1.25 V rail, so
+  clk_duty_mm_min missed in samples 22 (39.2%) and 21 (39.5%). In a rerun of sample 22 that saved
+  the inner nodes, out rose to only 1.01 V on the 1.25 V rail and crossed 0.6 V when g1 stood
+  175 mV above g2 on a 195 mV sine, against 118 mV below it on the fall. The pull-up of out is
+  xm4's copy less the bleed, about 0.65 uA nominal, and this sample's mismatch left it too weak
+  to slew out past the inverter early. The levers are a larger tail against the bleed (0.16 uA
+  of the iq budget is left at tt) or less capacitance on out, but slow at 0.7 V on the 0.9 V
+  rail already reaches 59.4%, so a change must be checked at every corner again. Not yet tried.
