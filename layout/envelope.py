@@ -1,7 +1,6 @@
 import sys
 
-from primitives import (TRUNK, _strip, bank_row, cap, dn_pocket, label, mos, nwell_for, rect, ring, row, save,
-                        stack, start, to_trunk, wires)
+from primitives import TRUNK, bank_row, cap, dn_pocket, label, mos, nwell_for, rect, ring, row, save, stack, start, wires
 
 OUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/envelope.gds"
 top = start("envelope")
@@ -16,59 +15,6 @@ for k, net in enumerate(NETS):
 X = TRUNK["ENV"] + 3.0  # left edge of the devices
 
 
-def fet(x, y, w, l, kind, nets, body, lvt=False):
-    """One finger with its body tap on its own net, for a short device whose source is not its body.
-
-    Drawn as mos() with nf=1, but the tap strip is not joined to the source bar and has its own
-    pad, level with the middle of the channel.
-    """
-    s_net, g_net, d_net = nets
-    sd = 0.29
-    xd1 = x + 2 * sd + l
-    impl, timpl = ("nsdm", "psdm") if kind == "n" else ("psdm", "nsdm")
-    rect("diff", x, y, xd1, y + w)
-    rect(impl, x - 0.125, y - 0.125, xd1 + 0.125, y + w + 0.125)
-
-    # gate and its bar
-    ext = max(0.0, 0.085 + 0.08 + 0.01 - l / 2)
-    rect("poly", x + sd, y - 0.13, x + sd + l, y + w + 0.64)
-    rect("licon", x + sd + l / 2 - 0.085, y + w + 0.39, x + sd + l / 2 + 0.085, y + w + 0.56)
-    rect("poly", x + sd - ext, y + w + 0.31, xd1 - sd + ext, y + w + 0.64)
-    rect("npc", x + sd - ext - 0.1, y + w + 0.29, xd1 - sd + ext + 0.1, y + w + 0.66)
-    xg = x - 1.0
-    rect("li", xg - 0.3, y + w + 0.39, xd1 - sd + ext, y + w + 0.56)
-    stack(xg, y + w + 0.475, "li", "m2", g_net)
-    if lvt:
-        rect("lvtn", x + sd - 0.18, y - 0.18, xd1 - sd + 0.18, y + w + 0.18)
-
-    # source and drain strips
-    cs, cd = x + sd / 2, xd1 - sd / 2
-    lo, hi = _strip(cs, y, w)
-    rect("m1", cs - 0.115, y - 0.9, cs + 0.115, hi)
-    lo, hi = _strip(cd, y, w)
-    rect("m1", cd - 0.115, lo, cd + 0.115, y + w + 1.4)
-
-    # body tap with its own pad
-    tx = xd1 + 0.4
-    rect("tap", tx, y, tx + 0.5, y + w)
-    rect(timpl, xd1 + 0.125, y - 0.125, tx + 0.625, y + w + 0.125)
-    lo, hi = _strip(tx + 0.25, y, w)
-    rect("m1", tx + 0.135, lo, tx + 0.365, hi)
-    yb = y + w / 2
-    stack(tx + 0.25, yb, "m1", "m2", body)
-    to_trunk(tx + 0.25, yb, body)
-
-    # source bar below, drain bar above
-    rect("m1", xg - 0.3, y - 0.9, cs + 0.115, y - 0.6)
-    stack(xg, y - 0.75, "m1", "m2", s_net)
-    rect("m1", xg - 0.3, y + w + 1.1, cd + 0.115, y + w + 1.4)
-    stack(xg, y + w + 1.25, "m1", "m2", d_net)
-    to_trunk(xg, y - 0.75, s_net)
-    to_trunk(xg, y + w + 0.475, g_net)
-    to_trunk(xg, y + w + 1.25, d_net)
-    return (xg - 0.3, y - 0.9, tx + 0.625, y + w + 1.55)
-
-
 # LIMITERS
 # diodes on VSS, then the lvt pair with bodies apart
 y = 1.0
@@ -78,9 +24,9 @@ for w, lvt, nets in ((4.0, False, ("VSS", "yl1", "yl1")),  # xdp1
                      (8.0, True, ("VSS", "VSS", "yn"))):  # xdn3
     mos(X + 2.0, y, w, 0.15, 1, "n", nets, lvt=lvt)
     y += w + 4.0
-fet(X + 2.0, y, 8.0, 0.15, "n", ("yp", "yl2", "yl2"), "VSS", lvt=True)  # xdp2
+mos(X + 2.0, y, 8.0, 0.15, 1, "n", ("yp", "yl2", "yl2"), lvt=True, body="VSS")  # xdp2
 y += 13.0
-fet(X + 2.0, y, 8.0, 0.15, "n", ("yl2", "yn", "yn"), "VSS", lvt=True)  # xdn2
+mos(X + 2.0, y, 8.0, 0.15, 1, "n", ("yl2", "yn", "yn"), lvt=True, body="VSS")  # xdn2
 y += 15.0
 
 # INPUT ATTENUATOR

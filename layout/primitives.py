@@ -131,11 +131,12 @@ def cap(x, y, size, tnet, bnet):
 
 
 # DEVICE: nf fingers, sources on even strips with the body tap, drains on odd strips
-def mos(x, y, w, l, nf, kind, nets, lvt=False):
-    """Fingered MOSFET with a body-tap strip right of it, tied to the source.
+def mos(x, y, w, l, nf, kind, nets, lvt=False, body=None):
+    """Fingered MOSFET with a body-tap strip right of it, tied to the source or to body.
 
     (x, y) is the lower left of the diffusion. Pads on met2 left of the device: S at the
-    source bar, G at the gate bar, D at the drain bar. Returns the outline.
+    source bar, G at the gate bar, D at the drain bar; a separate body has its own pad on the
+    tap, level with the middle of the channel. Returns the outline.
     """
     s_net, g_net, d_net = nets
     sd = 0.29
@@ -171,10 +172,17 @@ def mos(x, y, w, l, nf, kind, nets, lvt=False):
     tx = xd1 + 0.4
     rect("tap", tx, y, tx + 0.5, y + w)
     rect(timpl, xd1 + 0.125, y - 0.125, tx + 0.625, y + w + 0.125)
-    _, hi = _strip(tx + 0.25, y, w)
-    rect("m1", tx + 0.135, y - 0.9, tx + 0.365, hi)
+    lo, hi = _strip(tx + 0.25, y, w)
+    if body is None:
+        rect("m1", tx + 0.135, y - 0.9, tx + 0.365, hi)
+        x_bar = tx + 0.365
+    else:
+        rect("m1", tx + 0.135, lo, tx + 0.365, hi)
+        stack(tx + 0.25, y + w / 2, "m1", "m2", body)
+        to_trunk(tx + 0.25, y + w / 2, body)
+        x_bar = x + sd / 2 + (nf - nf % 2) * pitch + 0.115  # the last source strip
     # source bar below, drain bar above, both run left to their pads
-    rect("m1", xg - 0.3, y - 0.9, tx + 0.365, y - 0.6)
+    rect("m1", xg - 0.3, y - 0.9, x_bar, y - 0.6)
     stack(xg, y - 0.75, "m1", "m2", s_net)
     rect("m1", xg - 0.3, y + w + 1.1, xd1 - sd / 2 + (0.115 if nf % 2 else -pitch + 0.115), y + w + 1.4)
     stack(xg, y + w + 1.25, "m1", "m2", d_net)
