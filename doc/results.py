@@ -6,7 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from rows import NETLISTS, limit, number, pending_keys, rows_of  # noqa: E402
-from runtimes import bench_times  # noqa: E402
+from runtimes import bench_times, cells  # noqa: E402
 
 from circlet.values import read_values  # noqa: E402
 
@@ -85,12 +85,7 @@ def times_table(folders):
         benches, faults = bench_times(Path(folder))
         items = list(benches.items()) + [(f"fault {name}", times) for name, times in faults.items()]
         for bench, times in items:
-            if not times:
-                lines.append(f"| {Path(folder).name} | {bench} | 0 | no simulation | |")
-                continue
-            low, high = times[0], times[-1]
-            text = f"{low:.0f} s" if round(low) == round(high) else f"{low:.0f} to {high:.0f} s"
-            lines.append(f"| {Path(folder).name} | {bench} | {len(times)} | {text} | {sum(times) / 60:.1f} min |")
+            lines.append(f"| {Path(folder).name} | {bench} | {cells(times)} |")
             total += sum(times)
     lines.append(f"| all | | | | {total / 60:.1f} min |")
     return lines

@@ -31,15 +31,19 @@ def bench_times(run):
     return benches, faults
 
 
+def cells(times):
+    """Runs, run time and sum of one bench's sorted run times, as table cells."""
+    if not times:
+        return "0 | no simulation | "
+    low, high = times[0], times[-1]
+    text = f"{low:.0f} s" if round(low) == round(high) else f"{low:.0f} to {high:.0f} s"
+    return f"{len(times)} | {text} | {sum(times) / 60:.1f} min"
+
+
 def table(benches, faults):
     lines = ["| Bench | Runs | Run time | Sum |", "|---|---|---|---|"]
     for name, times in list(benches.items()) + [(f"fault {name}", times) for name, times in faults.items()]:
-        if not times:
-            lines.append(f"| {name} | 0 | no simulation | |")
-            continue
-        low, high = times[0], times[-1]
-        text = f"{low:.0f} s" if round(low) == round(high) else f"{low:.0f} to {high:.0f} s"
-        lines.append(f"| {name} | {len(times)} | {text} | {sum(times) / 60:.1f} min |")
+        lines.append(f"| {name} | {cells(times)} |")
     total = sum(sum(times) for times in benches.values()) + sum(sum(times) for times in faults.values())
     lines.append(f"| all | {sum(map(len, benches.values())) + sum(map(len, faults.values()))} | | {total / 60:.1f} min |")
     return "\n".join(lines)

@@ -1,6 +1,7 @@
 import sys
 
-from primitives import TRUNK, bank_row, cap, dn_pocket, label, mos, nwell_for, rect, ring, row, save, stack, start, wires
+from primitives import (TRUNK, bank_row, cap, dn_pocket, label, mos, nwell_for, rect, ring, row, save, stack,
+                        start, wires)
 
 OUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/envelope.gds"
 top = start("envelope")
