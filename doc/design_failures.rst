@@ -606,3 +606,55 @@ Extracted comparator widens the hysteresis (layout)
   is kept. K to XP and H to S went from 6 and 8 fF to under 2 fF with a new trunk order, which
   made slow and fast 0.2 to 0.3 mV worse, so it was not kept. Accepted: cmp_hyst holds at every
   corner, and cmp_hold and cmp_reach over 30 samples at tt.
+
+DEMOD late after a 100% pause with the drawn comparator (layout)
+  With the comparator extracted, ask100 at slow, 0.7 V lagged 1.250 us (0.967 us with the
+  comparator's schematic and the envelope extracted), and cmp_step gave 0.59 to 1.19 us. Magic
+  put 26 to 68 fF on each inner net (A 44.5, B 40.7, O2 38.1, G 55.6, H 57.3 fF). A, B and O2
+  had their trunks halfway along 31 trunks, so every track crossed some 25 um of trunks, O2's
+  load sat in the tail row three rows above xm5, and the steering switches sat 80 to 110 um
+  below the hysteresis source and sink. The worst edge is DEMOD's rise after the first pause.
+  The quick runs below are envelope_pause of sweeps/envelope_block.toml at slow, 0.7 V, with the
+  reference, envelope and comparator extracted, and ask100 runs are of the whole chip with the
+  rectifier, reference, envelope, comparator and clock extracted.
+
+  1. Fast nets' trunks next to the devices, O2's load beside xo1 in the small pfet row, xm5 at
+     the left end of the mirror row, and the steering switches in two rows of their own between
+     the tail row and the hysteresis rows: A 31.7, B 33.1, O2 14.2, G 35.2, H 39.3, XP 18.9 and
+     XN 15.7 fF. envelope_pause lagged 1.157 us and ask100 1.110 us.
+  2. H's capacitor between the steering rows, A's mirror track no longer stretched to B's reach,
+     and the source and sink first in their rows: A 26.4, H 34.5, XP 16.8, XN 13.2 fF.
+     envelope_pause lagged 1.146 us, and cmp_step gave 0.48 to 0.95 us.
+     In that waveform A sat at 0.68 V under xca during the pause and was still at 0.60 V when ENV
+     passed G. It took 0.15 us more to fall to xm5's threshold near 0.48 V, and O2 then took
+     0.13 us to rise. The extracted netlist was run again with one change at a time: xca at
+     w=2 gained 26 ns, w=2.5 l=3 mirror fingers 28 ns, xm5 at w=0.75 l=0.25 0.10 us, and 0.05 uA
+     more into O2 14 ns. xm5 at w=0.42 l=0.15 let O2 rise to 0.4 V in the held state.
+  3. xm5 at w=0.75 l=0.25, xca at w=2 and the mirror in w=2.5 l=3 fingers, together:
+     envelope_pause lagged 0.994 us and ask100 0.953 us. The nominal offset moved by about
+     -2.4 mV at every corner (-1.36, -2.99 and 0.97 mV at tt, slow and fast, against 0.94,
+     -0.34 and 3.38 mV), because the short xm5 trips with A some 70 mV higher. The comparator
+     still draws 1.16 uA at tt. The same netlist without the capacitance of A and O2 lagged
+     0.903 us, and without that of G, H, XP and XN 0.965 us.
+  4. The VSS shield lines beside A and B were removed, since the trunks next to them now run at
+     other heights: A 21.4, B 22.5, O2 13.0 fF. envelope_pause lagged 0.986 us.
+     ask100 lagged 0.945 us, and signoff run signoff/comparator.toml passed (offset sigma
+     3.33 mV at tt). The chip's cmp_offset over 30 samples at tt, slow and fast failed, however:
+     sample 21 had an offset of -11.6 mV at slow, so cmp_hold fell to -0.82 mV and cmp_reach rose
+     to 22.3 mV (hold 0.86 mV at tt). The same sample with the w=5 l=6 mirror gave -8.9 mV, and
+     with xm5 back at w=3 l=1 -8.4 mV, so the 15 um2 mirror and the short xm5 each cost about
+     3 mV there.
+  5. Mirror fingers of w=3.5 l=4.2 (29 um2), with xm4 4% narrower than xm3 to take back the
+     short xm5's systematic offset, in their own islands: ask100 lagged 0.974 us, but cmp_hold
+     fell to 0.24 mV at fast (sample 10, four samples under 3 mV) and cmp_reach rose to
+     21.9 mV. cmp_step at fast, 0.26 V found no falling trip. OUT rose at the step and stayed
+     high, with xca at w=0.42 or w=1 and without the narrower xm4 as well, and fell again only
+     with xm5 at w=1.5 l=0.5 or larger. That xm5 with the w=5 l=6 mirror held sample 21 at
+     3.8 mV at slow, but the quick run lagged 1.064 us.
+
+  Kept: the layout of attempt 4 with the circuit as before (xm5 w=3 l=1, xca w=0.42, mirror
+  w=5 l=6 in shared islands), 241 x 199 um. Magic puts A 23.9, B 31.7, O2 12.9, G 33.4,
+  H 32.9, XP 16.0 and XN 12.3 fF on the inner nets. ask100 at slow, 0.7 V lags 1.089 us, so
+  ask100_lag is still missed, and cmp_step gives 0.47 to 0.95 us (extracted). The delay left is the first stage at the 0.8 uA tail. A faster
+  first stage without a larger offset needs more tail current than the 0.05 uA that the
+  current budgets leave, or a second stage whose trip does not sit above B.

@@ -8,14 +8,14 @@ top = start("comparator")
 
 # TRUNKS
 # INP has VSS alone beside it, since a neighbour on VDD would bring the rail's carrier ripple to the
-# input. A and B each lie between TAIL and a VSS shield line, away from O2 and H, which swing on a
-# toggle.
-NETS = ["INP", "VSS", "INN", "G", "NB", "H", "PB", "VDD", "shield_a", "A", "TAIL", "B", "shield_b", "O2", "OB",
-        "OUT", "Y", "D", "S", "P", "N", "Q", "K", "XP", "XN", "hd_1", "src_1", "hp_1", "hn_1", "hq_1", "snk_1"]
+# input. The fast inner nets sit nearest the devices, so their tracks cross few trunks. Their rows
+# are stacked so that the trunks beside A and B (G and O2) run at other heights, and G is kept
+# off H, which moves against it.
+NETS = ["INP", "VSS", "INN", "NB", "VDD", "Y", "D", "S", "P", "N", "Q", "K", "hd_1", "src_1", "hp_1", "hn_1",
+        "hq_1", "snk_1", "OUT", "OB", "XN", "XP", "H", "PB", "G", "A", "TAIL", "B", "O2"]
 for k, net in enumerate(NETS):
     TRUNK[net] = 1.2 * k
-SHIELDS = [TRUNK.pop("shield_a"), TRUNK.pop("shield_b")]  # more VSS lines
-X = TRUNK["snk_1"] + 3.0  # left edge of the devices
+X = TRUNK["O2"] + 3.0  # left edge of the devices
 
 
 # ROW OF MIXED UNITS
@@ -117,43 +117,40 @@ y, box = units(X, 2.0, [
     (30, 12, True, ["VDD", "P", "P"]), "tap"], "p", "VDD")  # xvc
 nwell_for(box)
 
-# SMALL PFETS: clamp feed, inverter pull-ups, steering, PTAT share, injector, loop bias
-# G's track is kept off the OUT and OB tracks here and in the next row, as their swing through a
-# few fF of wire on G moves the trip point.
+# SMALL PFETS: second-stage load, clamp feed, inverter pull-ups, PTAT share, injector, loop bias
+# The second-stage load stands first, beside the inverter it drives, to keep O2 short.
 y, box = units(X, y + 1.0, [
     "tap",
-    (0.42, 0.35, True, ["Y", "OB", "VDD"]),  # xcs
-    (1, 0.35, True, ["OB", "O2", "VDD", "OB", "OUT"]), "tap",  # xo1, xo3
-    (0.42, 0.35, True, ["G", "OUT", "XP", "OB", "H"]), "tap",  # xsg, xsh
+    (1, 4, True, ["VDD", "PB", "O2", "PB", "VDD"]), "tap",  # xp1, xp2
+    (1, 0.35, True, ["OB", "O2", "VDD", "OB", "OUT"]),  # xo1, xo3
+    (0.42, 0.35, True, ["Y", "OB", "VDD"]), "tap",  # xcs
     (0.45, 20, True, ["N", "PB", "hp_1"]), "tap",  # xhpa
     (0.45, 20, True, ["hp_1", "PB", "VDD"]), "tap",  # xhpb
     (0.42, 4, True, ["N", "K", "kj_1", "K", "VDD"]), "tap",  # xkja, xkjb
     (1, 8, True, ["D", "PB", "VDD"]), "tap"],  # xvb
-    "p", "VDD", order=["Y", "OB", "OUT", "VDD", "G", "XP", "H"])
+    "p", "VDD", order=["O2", "VDD", "OB", "OUT", "Y"], order_above=["O2", "PB"])
 nwell_for(box)
 
-# SMALL NFETS: clamps, inverter pull-downs, steering, VGS-over-R loop
+# SMALL NFETS: clamps, inverter pull-downs, VGS-over-R loop
 # A's track lies beside D's, which the loop's 0.2 pF holds still, and not beside O2's.
 y, _ = units(X, y + 1.0, [
     "tap",
-    (0.42, 0.15, True, ["A", "A", "O2"]),  # xca
-    (0.42, 0.15, True, ["Y", "D", "A"]), "tap",  # xcf
+    (0.42, 0.15, True, ["O2", "A", "A"]),  # xca
+    (0.42, 0.15, True, ["A", "D", "Y"]), "tap",  # xcf
     (0.42, 0.15, False, ["OB", "O2", "VSS"]),  # xo2
     (0.42, 0.15, False, ["OUT", "OB", "VSS"]), "tap",  # xo4
-    (0.42, 0.15, True, ["G", "OUT", "XN"]),  # xkg
-    (0.42, 0.15, True, ["XN", "OB", "H"]), "tap",  # xkh
     (8, 2, True, ["D", "S", "VSS"]),  # xva
     (4, 1, True, ["P", "D", "S"]), "tap"],  # xvf
-    "n", "VSS", order=["A", "D", "Y", "O2", "OB", "OUT", "VSS", "G", "XN", "H"])
+    "n", "VSS", order=["A", "D", "Y", "O2", "OB", "OUT", "VSS"], order_above=["A", "O2"])
 
-# MIRROR AND SECOND STAGE: xm3 and xm4 as B A | xm5 | A B, dummies at both ends
-# A free track (None) is left between B and O2 and between the A and B gate tracks, because
-# capacitance from A to O2 is multiplied by the second stage's gain.
+# MIRROR AND SECOND STAGE: xm5 at the left end, then xm3 and xm4 as B A | A B with dummies at both ends
+# A free track (None) is left between B and O2, because capacitance from A to O2 is multiplied
+# by the second stage's gain.
 y, _ = units(X, y + 1.0, [
-    "tap", (5, 6, True, ["B", "B", "B", "B", "VSS", "B", "A"]), "tap",  # dummy, xm3a, xm4a
-    (3, 1, True, ["VSS", "A", "O2"]), "tap",  # xm5
+    "tap", (3, 1, True, ["O2", "A", "VSS"]), "tap",  # xm5
+    (5, 6, True, ["B", "B", "B", "B", "VSS", "B", "A"]), "tap",  # dummy, xm3a, xm4a
     (5, 6, True, ["A", "B", "VSS", "B", "B", "B", "B"]), "tap"],  # xm4b, xm3b, dummy
-    "n", "VSS", order=["A", "VSS", "B", None, "O2"], order_above=["B", None, "A"], even=[("A", "B")])
+    "n", "VSS", order=["A", "VSS", "B", None, "O2"], order_above=["A", None, "B"])
 
 # INPUT PAIR: A B B A in units of two fingers that share a drain, a dummy at each end
 y, box = units(X, y + 1.0, [
@@ -163,18 +160,32 @@ y, box = units(X, y + 1.0, [
     "tap"], "p", "TAIL", order=["A", "TAIL", "B"], order_above=["INP", "TAIL", "G"], even=[("A", "B")])
 nwell_for(box)
 
-# TAIL AND SECOND-STAGE LOAD
+# TAIL
 y, box = units(X, y + 1.0, [
     "tap",
     (2, 4, True, ["VDD", "VDD", "VDD", "PB", "TAIL", "PB", "VDD", "PB", "TAIL", "PB", "VDD", "VDD", "VDD"]),
-    "tap",
-    (1, 4, True, ["VDD", "VDD", "VDD", "PB", "O2", "PB", "VDD", "VDD", "VDD"]),
     "tap"], "p", "VDD")
 nwell_for(box)
 
+# STEERING between the pair and the hysteresis rows, so G, H, XP and XN stay short
+# G's track is kept off the OUT and OB tracks, as their swing through a few fF of wire on G
+# moves the trip point.
+y, box = units(X, y + 1.0, [
+    "tap", (0.42, 0.35, True, ["G", "OUT", "XP", "OB", "H"]), "tap"],  # xsg, xsh
+    "p", "VDD", order=["G", "VDD", "XP", "H"])
+nwell_for(box)
+y += 1.0
+cap(X + 3.0, y, 7.0, "H", "VSS")  # xch
+y += 7.4
+y, _ = units(X, y + 1.0, [
+    "tap",
+    (0.42, 0.15, True, ["G", "OUT", "XN"]),  # xkg
+    (0.42, 0.15, True, ["XN", "OB", "H"]), "tap"],  # xkh
+    "n", "VSS", order=["G", "VSS", "XN", "H"])
+
 # R_V, R_S AND ITS REPLICA R_H right of the small rows
 # R_s sits left of R_v and 3 um lower, so that R_v's terminal wires pass above R_s's, and the
-# lowest of these wires runs 2 um above the small rows on its way to the trunks.
+# lowest of these wires runs 2 um above the steering rows on its way to the trunks.
 (_, _), (x_rows, _) = top.bounding_box()
 y_res = max(2.0, y + 2.0 - HEAD * 2 - 103.225 + 2.0)
 x_res = x_rows + 3.0
@@ -182,54 +193,50 @@ bank_row(x_res, y_res + 103.225 - 92.0 - 3.0, [(("INN", "G"), [4]), (("INN", "H"
 y_res, _ = bank_row(x_res + 10 * 0.83 + 2.0, y_res, [(("S", "VSS"), [40])], 1.0, length=103.225)
 y = max(y, y_res)
 
-# HYSTERESIS SINK: the I_h diode, its copy into Q and the sink in one row, one finger an island
+# HYSTERESIS SINK: the sink, its copy into Q and the I_h diode in one row, one finger an island
 # A 20 um finger is given taps on both sides, because the middle strip of a two-finger stack
 # would sit 20 um from the nearest tap (LU.2 allows 15 um), so the stack nodes get trunks.
 y, _ = units(X, y + 1.0, [
     "tap", dummy(2, 20, "VSS"), "tap",
-    (2, 20, False, ["Q", "N", "hq_1"]), "tap",  # xhqa
     (2, 20, False, ["XN", "N", "snk_1"]), "tap",  # xsnka
+    (2, 20, False, ["Q", "N", "hq_1"]), "tap",  # xhqa
     (2, 20, False, ["N", "N", "hn_1"]), "tap",  # xhna
     (2, 20, False, ["hn_1", "N", "VSS"]), "tap",  # xhnb
-    (2, 20, False, ["snk_1", "N", "VSS"]), "tap",  # xsnkb
     (2, 20, False, ["hq_1", "N", "VSS"]), "tap",  # xhqb
+    (2, 20, False, ["snk_1", "N", "VSS"]), "tap",  # xsnkb
     dummy(2, 20, "VSS"), "tap",
     (1, 16, False, ["K", "NB", "VSS"]), "tap"], "n", "VSS")  # xks
 
-# HYSTERESIS SOURCE: source diode, source and start-up sense around the middle
+# HYSTERESIS SOURCE: source, source diode and start-up sense around the middle
 y, box = units(X, y + 1.0, [
     "tap", dummy(2, 20, "VDD", True), "tap",
-    (2, 20, True, ["Q", "Q", "hd_1"]), "tap",  # xhda
     (2, 20, True, ["XP", "Q", "src_1"]), "tap",  # xsrca
+    (2, 20, True, ["Q", "Q", "hd_1"]), "tap",  # xhda
     (2, 20, True, ["K", "Q", "VDD"]), "tap",  # xqs
-    (2, 20, True, ["src_1", "Q", "VDD"]), "tap",  # xsrcb
     (2, 20, True, ["hd_1", "Q", "VDD"]), "tap",  # xhdb
+    (2, 20, True, ["src_1", "Q", "VDD"]), "tap",  # xsrcb
     dummy(2, 20, "VDD", True), "tap"], "p", "VDD")
 nwell_for(box)
 
 # CAPACITORS
 y += 2.0
-cap(X + 3.0, y, 7.0, "H", "VSS")  # xch
-cap(X + 3.0, y + 10.0, 10.0, "D", "VSS")  # xvk
+cap(X + 3.0, y, 10.0, "D", "VSS")  # xvk
 
 # SUBSTRATE RING on VSS, joined to the VSS trunk at the bottom
 (bx0, by0), (bx1, by1) = top.bounding_box()
 ring(bx0 - 3.0, by0 - 3.0, bx1 + 3.0, by1 + 3.0, "p", "VSS")
-for xt in [TRUNK["VSS"]] + SHIELDS:
-    stack(xt, by0 - 3.25, "m1", "m3", "VSS")
-    rect("m3", xt - 0.3, by0 - 3.5, xt + 0.3, by0)
+xt = TRUNK["VSS"]
+stack(xt, by0 - 3.25, "m1", "m3", "VSS")
+rect("m3", xt - 0.3, by0 - 3.5, xt + 0.3, by0)
 
 # TRUNKS and labels
 # Each trunk runs only between its own lowest and highest via stacks, since a full-height line
-# gave A and B 80 fF each, most of it to the neighbouring trunks. The shields keep their full
-# height.
+# gave A and B 80 fF each, most of it to the neighbouring trunks.
 for net, xt in TRUNK.items():
     ends = [end for layer, x0, y0, x1, y1, owner in wires if owner == net and layer == "m2" and x0 <= xt <= x1
             for end in (y0, y1)]
     low = by0 - 1.0 if net == "VSS" else min(ends)
     rect("m3", xt - 0.3, low, xt + 0.3, max(ends))
     label("m3", xt, max(ends) - 0.3, net)
-for xt in SHIELDS:
-    rect("m3", xt - 0.3, by0 - 1.0, xt + 0.3, by1 + 1.0)
 
 save(OUT)
