@@ -655,6 +655,9 @@ DEMOD late after a 100% pause with the drawn comparator (layout)
   Kept: the layout of attempt 4 with the circuit as before (xm5 w=3 l=1, xca w=0.42, mirror
   w=5 l=6 in shared islands), 241 x 199 um. Magic puts A 23.9, B 31.7, O2 12.9, G 33.4,
   H 32.9, XP 16.0 and XN 12.3 fF on the inner nets. ask100 at slow, 0.7 V lags 1.089 us, so
-  ask100_lag is still missed, and cmp_step gives 0.47 to 0.95 us (extracted). The delay left is the first stage at the 0.8 uA tail. A faster
-  first stage without a larger offset needs more tail current than the 0.05 uA that the
-  current budgets leave, or a second stage whose trip does not sit above B.
+  ask100_lag is still missed, and cmp_step gives 0.47 to 0.95 us (extracted). The chip's
+  cmp_offset over 30 samples holds: offset sigma 2.20 to 2.34 mV, hysteresis 22.13 to 23.07 mV,
+  hold 3.52 mV and reach 18.43 mV at worst (fast, sample 25), 1.16 uA at tt. The delay left is
+  the first stage at the 0.8 uA tail. A faster first stage without a larger offset needs more
+  tail current than the 0.05 uA that the current budgets leave, or a second stage whose trip
+  does not sit above B.
