@@ -118,7 +118,7 @@ xra_33 ra_32 ra_33 VSS sky130_fd_pr__res_high_po w=0.35 l=50
 xra_34 ra_33 ra_34 VSS sky130_fd_pr__res_high_po w=0.35 l=50
 xra_35 ra_34 ra_35 VSS sky130_fd_pr__res_high_po w=0.35 l=50
 xra_36 ra_35 AVG VSS sky130_fd_pr__res_high_po w=0.35 l=50
-xca AVG VSS sky130_fd_pr__cap_mim_m3_1 w=24.45 l=24.45 $ 1.21 pF drawn and 63 fF that Magic extracts between the plates make 1.27 pF: 2.9 us at tt, 2.3 us at fast, 3.6 us at slow
+xca AVG VSS sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5 $ 0.84 pF and some 45 fF that Magic extracts between the plates: at w=24.45 (1.27 pF) ask100 at slow, 0.7 V lagged 1.089 us with the drawn comparator
 
 * FIELD-ON HOLD
 * The rail lifts hold through its cap while the reference is off, so AVG sits at VSS and DEMOD

@@ -717,3 +717,13 @@ DEMOD late after a 100% pause with the drawn comparator (layout)
   the first stage at the 0.8 uA tail. A faster first stage without a larger offset needs more
   tail current than the 0.05 uA that the current budgets leave, or a second stage whose trip
   does not sit above B.
+
+DEMOD late after a 100% pause with every block drawn (layout)
+  With the comparator's faster layout kept, ask100 at slow, 0.7 V still lagged 1.089 us (whole
+  chip, rectifier, reference, envelope, comparator and clock extracted), because the circuit
+  changes that took the comparator under 1 us cost cmp_hold over mismatch (the note above).
+  AVG's capacitor was then made smaller, so that AVG falls further in the pause and DEMOD rises
+  earlier, at the cost of swing at fast. In the same whole-chip runs, xca at w=22 gave 0.995 us
+  and a swing of 26.4 mV at fast, 0.7 V, and xca at w=20.5 gave 0.934 us and 25.6 mV. Fix: xca
+  at w=20.5 (0.84 pF, and some 45 fF more from Magic). AVG's time constant falls with it, and
+  was not fitted again.

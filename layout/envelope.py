@@ -89,7 +89,7 @@ cap(X + 3.0, y, 10.0, "envm", "VSS")  # xcm
 y += 14.0
 cap(X + 3.0, y, 6.0, "ENV", "VSS")  # xcenv
 y = y_top + 2.0
-cap(X + 3.0, y, 24.45, "AVG", "VSS")  # xca
+cap(X + 3.0, y, 20.5, "AVG", "VSS")  # xca
 y += 30.0
 
 # FIELD-ON HOLD
