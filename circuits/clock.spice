@@ -39,8 +39,8 @@ xm3a d1 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 p
 xm3b d1 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm4a out d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror out
 xm4b out d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xt1 s NB VSS VSS sky130_fd_pr__nfet_01v8 w=3.7 l=4 ad=1.073 as=1.073 pd=8.98 ps=8.98 $ tail, about 0.95 uA at tt on one short s strip; w=3.7 because a wide device carries more per um than the w=1 NB unit
-xt2 s NB VSS VSS sky130_fd_pr__nfet_01v8 w=3.7 l=4 ad=1.073 as=1.073 pd=8.98 ps=8.98
+xt1 s NB VSS VSS sky130_fd_pr__nfet_01v8 w=4.2 l=4 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ tail, about 1.1 uA at tt on one short s strip, so out's pull-up is 0.8 uA against the bleed's 0.29 uA
+xt2 s NB VSS VSS sky130_fd_pr__nfet_01v8 w=4.2 l=4 ad=1.218 as=1.218 pd=8.98 ps=8.98
 
 * OUTPUT BLEED
 * Three units hold out low without a carrier and speed its fall while the mirror turns off.
@@ -50,7 +50,7 @@ xk1b out NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2
 xk1c out NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * BUFFER
-xn1 ob out VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long lvt against a short pfet, so the threshold rises with the rail: about 0.47 of it at 0.9 V and 0.54 at 1.9 V (tt)
+xn1 ob out VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long nfet against a short pfet, so the threshold rises with the rail; regular vt, since the stronger tail otherwise lifts the duty at slow on 0.9 V
 xp1 ob out VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xn2 CLK ob VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives inv_1 + 20f
 xp2 CLK ob VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives inv_1 + 20f

@@ -18,7 +18,7 @@ y, _ = bank_row(X, 2.0, [(("g1", "g2"), [12]), (("g2", "NB"), [12])], 1.0, lengt
 # TAIL: two wide devices with one shared s strip
 # s carries the pair's source swing at 3 V drive, and its charge passes through xm1 into d1,
 # so the tail is kept to a single short strip rather than ten unit strips along a row.
-y, _ = row(X, y + 1.0, 3.7, 4.0, "n", [
+y, _ = row(X, y + 1.0, 4.2, 4.0, "n", [
     "tap", ("poly", "VSS"), ["VSS", "NB", "s", "NB", "VSS"], ("poly", "VSS"), "tap"], "VSS")
 
 # PAIR: xm1 (A) and xm2 (B) as two fingers each, A B B A
@@ -63,7 +63,7 @@ riser(x_strip + 2 * pitch, y_pair, mirror[1] + 0.4, y_stub, "out", True)
 # The bleed is kept out of the tail row, whose track would carry out along the whole row.
 y += 2.0
 xp1 = (1.5, 0.15, 1, "p", ("VDD", "out", "ob"), False)
-xn1 = (0.42, 1.0, 1, "n", ("VSS", "out", "ob"), True)
+xn1 = (0.42, 1.0, 1, "n", ("VSS", "out", "ob"), False)
 xk1 = (1.0, 4.0, 3, "n", ("VSS", "NB", "out"), False)
 xn2 = (1.5, 0.15, 1, "n", ("VSS", "ob", "CLK"), False)
 xp2 = (1.68, 0.35, 1, "p", ("VDD", "ob", "CLK"), True)
