@@ -44,7 +44,7 @@ xt2 s NB VSS VSS sky130_fd_pr__nfet_01v8 w=4.2 l=4 ad=1.218 as=1.218 pd=8.98 ps=
 
 * OUTPUT BLEED
 * Three units hold out low without a carrier and speed its fall while the mirror turns off.
-* Their offset at 0.7 V drive is taken back by the first inverter's low threshold there.
+* Their current comes off out's pull-up only, so the tail is kept well above it.
 xk1a out NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xk1b out NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xk1c out NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58

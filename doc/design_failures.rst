@@ -653,13 +653,42 @@ Drawn clock slow on its own wiring (layout)
   1.24 uA at tt on a 1.2 V rail without a carrier (operating point of the extracted block with
   the reference's schematic).
 
-Drawn clock under mismatch on a 1.25 V rail (open)
+Drawn clock under mismatch on a 1.25 V rail
   With the drawn clock extracted, `signoff sim signoff/circlet.toml duty --corner tt --samples 30`
   gave 43.8 to 58.6% on the 0.9 V rail but 39.2 to 54.9% on the 1.25 V rail, so
   clk_duty_mm_min missed in samples 22 (39.2%) and 21 (39.5%). In a rerun of sample 22 that saved
   the inner nodes, out rose to only 1.01 V on the 1.25 V rail and crossed 0.6 V when g1 stood
   175 mV above g2 on a 195 mV sine, against 118 mV below it on the fall. The pull-up of out is
   xm4's copy less the bleed, about 0.65 uA nominal, and this sample's mismatch left it too weak
-  to slew out past the inverter early. The levers are a larger tail against the bleed (0.16 uA
-  of the iq budget is left at tt) or less capacitance on out, but slow at 0.7 V on the 0.9 V
-  rail already reaches 59.4%, so a change must be checked at every corner again. Not yet tried.
+  to slew out past the inverter early. Out is slewed for most of each half cycle, so the
+  duty follows the ratio of its pull-up to its pull-down, and the bleed, taken off the pull-up
+  only, magnifies the mirror's error in that ratio.
+
+  Attempts, each a run of signoff's own mismatch deck (the seed reproduces the sample) with the
+  extracted clock of f5abe77 and its device sizes edited in the extracted netlist, so that out's
+  wiring stays as drawn. Samples 22 and 21 are on the 1.25 V rail, the other figures are the part
+  without mismatch on the bench of signoff/clock.toml:
+
+  1. Tail at w=4.4 and two bleed units (about 1.33 uA, pull-up 0.93 uA): samples 22 and 21 rose
+     to 48.9 and 50.4%, but slow, 0.7 V gave 64.6%. With the first nfet at l=4 slow, 0.7 V came
+     back to 56.4% and sample 22 held 43.0%, but slow, 3 V reached 68.0%. The two bleed units
+     no longer pull out down while the mirror turns off after the large swing.
+  2. Tail at w=4.2 with three bleed units (1.39 uA): samples 22 and 21 at 43.9 and 45.0%, slow,
+     0.7 V at 60.5%. The first nfet at l=2 on top took slow to 57.2% but sample 22 to 40.7%,
+     since its gate adds about 3.5 fF to out.
+  3. Attempt 2 with the first nfet at regular vt (w=0.42 l=1): slow, 0.7 V at 55.7%, slow, 3 V
+     at 56.6%, fast, 0.7 V at 44.3%, sample 22 at 42.0%. The first pfet at w=3 in its place gave
+     56.9% and 41.9%, with more gate on out.
+
+  Fix: attempt 3 drawn (the tail row at w=4.2, xn1 a regular nfet). The clock draws 1.39 uA at
+  tt on a 1.2 V rail without a carrier (operating point of the extracted block with the
+  reference extracted, against 1.24 uA before). `signoff run signoff/clock.toml` passes on the
+  extracted block with 44.3 to 56.7% over tt, slow and fast at 0.7 and 3 V drive, fast at 0.7 V
+  lowest and slow at 3 V highest. The schematic gives 46.0 to 58.3% in the same runs
+  (`signoff sim --schematic`). Over 30 samples at tt (`signoff sim signoff/circlet.toml
+  duty --samples 30`, clock and reference extracted) the 0.9 V rail gives 42.3 to 56.3% and the
+  1.25 V rail 40.6 to 54.8%, so both mm rows hold, but sample 7 on 1.25 V keeps only 0.6 point.
+  In sample 22 at 1.25 V out now swings 0.03 to 1.21 V and crosses the inverter at 178 mV of
+  g1 less g2 on the rise and 165 mV below on the fall. On the 0.9 V rail the regular-vt
+  threshold costs margin instead: in sample 14 (42.4%) out crosses on the rise only at 194 mV of
+  a 195 mV swing, so the lowest parts of the 0.9 V rail now sit at the input's peak.
