@@ -15,5 +15,5 @@ xcenv env 0 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 rfollow src envr 55k
 xce envr 0 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xra envr avg 0 sky130_fd_pr__res_high_po w=0.35 l=1800
-xca avg 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xca avg 0 sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
 .ends avgnet
