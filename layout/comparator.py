@@ -1,7 +1,7 @@
 import sys
 
 from primitives import (HEAD, TRACK, TRUNK, _strip, bank_row, cap, label, nwell_for, rect, ring, save, stack, start,
-                        wire, wires)
+                        strips_of, wire, wires)
 
 OUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/comparator.gds"
 top = start("comparator")
@@ -67,16 +67,7 @@ def units(x, y0, islands, kind, body, order=(), order_above=(), even=()):
         rect(impl, xc - 0.125, y - 0.125, xd1 + 0.125, y + w + 0.125)
         if lvt:
             rect("lvtn", xc + sd - 0.18, y - 0.18, xd1 - sd + 0.18, y + w + 0.18)
-        for i, net in enumerate(strips):
-            cx = xc + sd / 2 + i * pitch
-            lo, hi = _strip(cx, y, w)
-            if net in TRUNK:
-                contact(cx, net, hi, y_below[net])
-            else:
-                assert strips.count(net) == 1, f"local net {net} on more than one strip"
-                # a narrow strip's met1 is stretched to the metal's minimum area
-                grow = max(0.0, 0.37 - (hi - lo)) / 2
-                rect("m1", cx - 0.115, lo - grow, cx + 0.115, hi + grow)
+        strips_of(xc, y, w, pitch, strips, lambda cx, net, hi: contact(cx, net, hi, y_below[net]))
         for i, net in enumerate(gates):
             gx = xc + sd + i * pitch
             gc = gx + l / 2

@@ -207,6 +207,23 @@ def _strip(cx, y, w):
     return min(y + 0.08, lo - 0.06), max(y + w - 0.08, hi + 0.06)
 
 
+def strips_of(x, y, w, pitch, strips, contact):
+    """Source and drain strips of one island from its left edge x; contact(cx, net, top) wires one.
+
+    A strip net without a trunk is local to its strip, and its met1 is stretched to the metal's
+    minimum area on a narrow island.
+    """
+    for i, net in enumerate(strips):
+        cx = x + 0.145 + i * pitch
+        lo, hi = _strip(cx, y, w)
+        if net in TRUNK:
+            contact(cx, net, hi)
+        else:
+            assert strips.count(net) == 1, f"local net {net} on more than one strip"
+            grow = max(0.0, 0.37 - (hi - lo)) / 2
+            rect("m1", cx - 0.115, lo - grow, cx + 0.115, hi + grow)
+
+
 # ROW OF UNITS: fingers of several devices side by side, for matching
 TRACK = 1.0  # pitch of the met2 tracks beside a row
 
@@ -292,14 +309,7 @@ def row(x, y0, w, l, kind, islands, body, lvt=False):
             rect("diff", xc, y, xd1, y + w)
             if lvt:
                 rect("lvtn", xc + sd - 0.18, y - 0.18, xd1 - sd + 0.18, y + w + 0.18)
-            for i, net in enumerate(strips):
-                cx = xc + sd / 2 + i * pitch
-                lo, hi = _strip(cx, y, w)
-                if net in TRUNK:
-                    contact(cx, net, hi, y_below[net])
-                else:
-                    assert strips.count(net) == 1, f"local net {net} on more than one strip"
-                    rect("m1", cx - 0.115, lo, cx + 0.115, hi)
+            strips_of(xc, y, w, pitch, strips, lambda cx, net, hi: contact(cx, net, hi, y_below[net]))
             for i, net in enumerate(gates):
                 gate(xc + sd + i * pitch, net)
             rect("npc", xc + sd - 0.1, y + w + 0.29, xd1 - sd + 0.1, y + w + 0.66)

@@ -34,15 +34,19 @@ are these:
 
 | Part | Instance | Size |
 |---|---|---|
-| average resistor, from envr | xra | res_high_po w 0.35, l 1800 (about 1.6 MOhm) |
-| average capacitor | xca | MIM 25 x 25 (1.27 pF) |
-| filter, first section | xrr, xcm | res_high_po l 200 (0.19 MOhm), MIM 10 x 10 (0.21 pF) |
-| filter, second section | xrr2, xcenv | res_high_po l 300 (0.28 MOhm), MIM 6 x 6 (0.08 pF), beside the comparator's gate |
+| average resistor, from envr | xra | res_high_po w 0.35, 36 segments of l 50 (about 1.6 MOhm) |
+| average capacitor | xca | MIM 20.5 x 20.5 (0.84 pF) |
+| filter, first section | xrr, xcm | res_high_po 4 segments of l 50 (0.19 MOhm), MIM 10 x 10 (0.21 pF) |
+| filter, second section | xrr2, xcenv | res_high_po 6 segments of l 50 (0.28 MOhm), MIM 6 x 6 (0.08 pF), beside the comparator's gate |
 | hold on envr | xce | MIM 17 x 17 (0.59 pF) |
 | low-knee resistor | xrs1 | res_high_po l 110 |
 | high-knee diodes | xdp2, xdp3, xdn2, xdn3 | nfet_01v8_lvt w 8, l 0.15 |
 
-The figures below come from one `signoff sim signoff/circlet.toml ask100 ask10 fieldon quiescent
+xca was 25 x 25 (1.27 pF) until the blocks were drawn. With the drawn comparator ask100 at slow,
+0.7 V then lagged 1.089 us, and xca at 20.5 x 20.5 brought it to 0.934 us, at a swing of 25.6 mV
+at fast, 0.7 V (whole-chip runs with every drawn block extracted, doc/design_failures.rst).
+
+The figures below predate the drawn blocks. They come from one `signoff sim signoff/circlet.toml ask100 ask10 fieldon quiescent
 demod_mm -j 8` run at every corner and drive on the whole chip, with the extracted rectifier core
 and the schematics of the other blocks, the open-loop comparator included. The ripple (half the
 peak-to-peak of ENV less its trend, over settled stretches before each edge) and AVG's time
@@ -147,10 +151,20 @@ Note the gaps:
 
 The clock extractor couples LA through a MIM divider (about 0.28) onto one gate of an
 nfet_01v8_lvt pair whose other gate is the same bias held by a large MIM, and a single pfet mirror
-turns the pair into one output node, which two inverters buffer onto CLK. A bleed of 1.5 unit
-sinks holds the output low without a carrier and speeds its fall at large drive. The pair's and
+turns the pair into one output node, out, which two inverters buffer onto CLK. A bleed of three
+unit sinks holds out low without a carrier and speeds its fall at large drive. The pair's and
 the mirror's offsets move the switching point on the sine at the pair's gate, about 0.19 V peak
-at 0.7 V drive, so they are sized for a few millivolts (pair w=4 l=1, mirror w=2 l=1).
+at 0.7 V drive, so they are sized for a few millivolts (pair w=4 l=1 and mirror w=2 l=1, each as
+two fingers).
+
+out moves on less than a microampere at 13.56 MHz, so its wiring sets the duty. The first drawn
+clock had about 15 fF of wiring on out and did not switch at tt, 0.7 V (doc/design_failures.rst).
+In the drawn clock the pair, the mirror, the first inverter and the bleed sit in one short stack,
+the drains of the pair and the mirror join on met1 risers, and the tail is two w=4.2 l=4 devices
+on one short source strip, so Magic finds about 9 fF on out and 7 fF on d1. The first inverter is
+a regular-vt nfet (w=0.42 l=1) against a pfet_01v8 (w=1.5 l=0.15), so its threshold rises with
+the rail. The clock draws 1.39 uA at tt on a 1.2 V rail without a carrier (extracted clock and
+reference, operating point).
 
 The duty bench (benches/duty.spice) runs the clock alone on the antenna model, with the
 reference's schematic for NB and the rest of the chip as its nominal 3 pF. It is supplied at
@@ -164,8 +178,10 @@ sends two 10% dips from 15 us. A row may set the rail itself (vrail), and the mi
 | after the rework, 30 samples at tt, 0.7 V on a 0.9 V rail | 41.6 | 55.5 |
 | arrayed reference, 30 samples at tt, 0.7 V on a 0.9 V rail (rows clk_duty_mm_min, clk_duty_mm_max) | 40.7 | 53.4 |
 | arrayed reference, 30 samples at tt, 0.7 V on a 1.25 V rail (same rows) | 40.8 | 53.5 |
+| drawn clock, 30 samples at tt, 0.7 V on a 0.9 V rail (extracted clock and reference) | 42.3 | 56.3 |
+| drawn clock, 30 samples at tt, 0.7 V on a 1.25 V rail (extracted clock and reference) | 40.6 | 54.8 |
 
-Both are `signoff sim signoff/circlet.toml duty --corner tt` on the schematic. The ask10 rows
+All are `signoff sim signoff/circlet.toml duty --corner tt`, the first four on the schematic. The ask10 rows
 judge the clock inside the whole chip at every corner and drive, where the pump loads LA to
 about 2.3 V at 3 V drive.
 
