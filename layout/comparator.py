@@ -1,7 +1,7 @@
 import sys
 
-from primitives import (HEAD, TRACK, TRUNK, _strip, bank_row, cap, label, nwell_for, rect, ring, save, stack, start,
-                        strips_of, wire, wires)
+from primitives import (HEAD, TRACK, TRUNK, _strip, bank_row, cap, nwell_for, rect, ring, save, stack, start,
+                        strips_of, to_trunk, trunks)
 
 OUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/comparator.gds"
 top = start("comparator")
@@ -92,8 +92,7 @@ def units(x, y0, islands, kind, body, order=(), order_above=(), even=()):
                 for k in keys:
                     reach[k] = xr
     for (net, yt), xr in reach.items():
-        wire("m2", xr + 0.05, yt, TRUNK[net], yt, net)
-        stack(TRUNK[net], yt, "m2", "m3", net)
+        to_trunk(xr + 0.05, yt, net)
     top_y = y + tall + 1.2 + TRACK * max(len(above) - 1, 0) + 0.15
     return top_y, (x - 0.3, y - 0.15, xc - 0.4, y + tall + 0.7)
 
@@ -216,18 +215,11 @@ cap(X + 3.0, y, 10.0, "D", "VSS")  # xvk
 # SUBSTRATE RING on VSS, joined to the VSS trunk at the bottom
 (bx0, by0), (bx1, by1) = top.bounding_box()
 ring(bx0 - 3.0, by0 - 3.0, bx1 + 3.0, by1 + 3.0, "p", "VSS")
-xt = TRUNK["VSS"]
-stack(xt, by0 - 3.25, "m1", "m3", "VSS")
-rect("m3", xt - 0.3, by0 - 3.5, xt + 0.3, by0)
+stack(TRUNK["VSS"], by0 - 3.25, "m1", "m3", "VSS")
 
 # TRUNKS and labels
 # Each trunk runs only between its own lowest and highest via stacks, since a full-height line
 # gave A and B 80 fF each, most of it to the neighbouring trunks.
-for net, xt in TRUNK.items():
-    ends = [end for layer, x0, y0, x1, y1, owner in wires if owner == net and layer == "m2" and x0 <= xt <= x1
-            for end in (y0, y1)]
-    low = by0 - 1.0 if net == "VSS" else min(ends)
-    rect("m3", xt - 0.3, low, xt + 0.3, max(ends))
-    label("m3", xt, max(ends) - 0.3, net)
+trunks(by0 - 3.5, ["VSS"])
 
 save(OUT)

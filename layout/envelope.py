@@ -1,7 +1,7 @@
 import sys
 
-from primitives import (TRUNK, bank_row, cap, dn_pocket, label, mos, nwell_for, rect, ring, row, save, stack,
-                        start, wires)
+from primitives import (TRUNK, bank_row, cap, dn_pocket, mos, nwell_for, rect, ring, row, save, stack, start,
+                        trunks)
 
 OUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/envelope.gds"
 top = start("envelope")
@@ -105,16 +105,7 @@ rect("m3", TRUNK["VSS"] - 0.3, by0 - 3.5, TRUNK["VSS"] + 0.3, by0)
 
 # TRUNKS and labels
 # A trunk runs from its lowest to its highest tap, the supplies over the whole block.
-span = {}
-for layer, x0, y0, x1, y1, net in wires:
-    if layer == "m2" and net in TRUNK and x0 - 1e-6 <= TRUNK[net] <= x1 + 1e-6:
-        lo, hi = span.get(net, (y0, y1))
-        span[net] = (min(lo, y0), max(hi, y1))
-for net in ("VSS", "VDD"):
-    span[net] = (by0 - 1.0, by1 + 1.0)
-for net, xt in TRUNK.items():
-    lo, hi = span[net]
-    rect("m3", xt - 0.3, lo, xt + 0.3, hi)
-    label("m3", xt, (lo + hi) / 2, net)
+whole = (by0 - 1.0, by1 + 1.0)
+trunks(spans={"VSS": whole, "VDD": whole})
 
 save(OUT)

@@ -91,16 +91,21 @@ def to_trunk(x, y, net, layer="m2"):
     LANDINGS.setdefault(net, []).append(y)
 
 
-def trunks(floor=None, to_floor=()):
+def trunks(floor=None, to_floor=(), spans=None):
     """Each net's met3 trunk from its lowest to its highest landing, labelled with its name.
 
     Trunks of a block run only as far as their wires, because two neighbouring trunks along
-    a whole block couple some 0.08 fF per um. The nets in to_floor run down to floor.
+    a whole block couple some 0.08 fF per um. The nets in to_floor run down to floor, and
+    spans gives (low, high) for a net that must run further, such as a supply.
     """
+    spans = spans or {}
     for net, xt in TRUNK.items():
-        if net not in LANDINGS:
+        if net in spans:
+            lo, hi = spans[net]
+        elif net in LANDINGS:
+            lo, hi = min(LANDINGS[net]) - 0.3, max(LANDINGS[net]) + 0.3
+        else:
             raise SystemExit(f"trunk {net} has no wire")
-        lo, hi = min(LANDINGS[net]) - 0.3, max(LANDINGS[net]) + 0.3
         if net in to_floor:
             lo = floor
         rect("m3", xt - 0.3, lo, xt + 0.3, hi)
