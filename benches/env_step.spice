@@ -7,19 +7,8 @@ env_step: envelope detector alone on the antenna, through 10% dips
 .param vpk = 0.7
 
 * DIPS
-* One ETU low from 15 us, one ETU high, then half an ETU low; the reference has settled by 12 us.
-venvelope envelope 0 pwl(
-+ 0u 0
-+ 0.3u 1
-+ 15.0u 1
-+ 15.3u 0.9
-+ 24.4395u 0.9
-+ 24.7395u 1
-+ 33.8791u 1
-+ 34.1791u 0.9
-+ 38.7488u 0.9
-+ 39.0488u 1
-+ )
+* The reference has settled by 12 us.
+.include envelope_step.spice
 
 * RAIL
 * The rail that the drive gives the chip: its floor through a pause at 0.7 V drive, the

@@ -64,6 +64,9 @@ def main():
     # The reference of the clock bench settles within 12 us of its supply ramp, so the dips follow it.
     dips = [(0.0, 0.9), (ETU, 1.0), (2 * ETU, 0.9), (4 * ETU, 1.0)]
     write("duty", pwl(dips, 15e-6), "10% dips of 1 and 2 ETU from 15 us, clock bench")
+    # The envelope's step bench ends on a short third dip, half an ETU from the middle of its falling edge.
+    steps = [(0.0, 0.9), (ETU, 1.0), (2 * ETU, 0.9), (2.5 * ETU + EDGE / 2, 1.0)]
+    write("step", pwl(steps, 15e-6), "10% dips of 1 ETU, 1 ETU and half an ETU from 15 us, envelope step bench")
 
 
 if __name__ == "__main__":
