@@ -759,3 +759,9 @@ DEMOD late after a 100% pause with every block drawn (layout)
   g1 less g2 on the rise and 165 mV below on the fall. On the 0.9 V rail the regular-vt
   threshold costs margin instead: in sample 14 (42.4%) out crosses on the rise only at 194 mV of
   a 195 mV swing, so the lowest parts of the 0.9 V rail now sit at the input's peak.
+
+Circuit fault on a schematic that the chip no longer simulates (test)
+  The injector_on_pb fault patched only circuits/reference.spice. Once the chip's benches took
+  the reference's extracted netlist, that patch no longer reached what ref_start simulates. Fix:
+  the patch moves the injector's drain to PB in layout/reference.py as well, with a build of
+  make layout, and ref_start then reads 1000 us at every corner in the fault's run.
