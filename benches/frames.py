@@ -7,6 +7,7 @@ import pathlib
 
 ETU = 128 / 13.56e6
 EDGE = 0.3e-6
+SUBCARRIER = 16 / 13.56e6
 # The envelope detector settles from field-on within the run (five AVG time constants), so the
 # first data edge comes no earlier than this.
 START = 30e-6
@@ -61,6 +62,11 @@ def main():
     write("demod_mm", pwl(short), "one 2.99 us 100% pause at 30 us, 30 us idle, then one 10% dip of 1 ETU")
     # From an empty rail the pump needs about 40 us at 0.7 V drive, so the start of frame waits longer.
     write("fieldon", pwl(type_b()[:12], 80e-6), "Type B start of frame, 10% ASK, from 80 us after field-on")
+    # The tag answers from 30 us with 17 subcarrier periods of LM (benches/answer.spice), and the
+    # reader's next command starts 15 us after the answer ends.
+    answer_end = START + 17 * SUBCARRIER
+    write("answer", pwl([(15e-6, 0.9), (15e-6 + ETU, 1.0)], answer_end),
+          "one 10% dip of 1 ETU, 15 us after the tag's 20 us answer ends at 50.06 us")
     # The reference of the clock bench settles within 12 us of its supply ramp, so the dips follow it.
     dips = [(0.0, 0.9), (ETU, 1.0), (2 * ETU, 0.9), (4 * ETU, 1.0)]
     write("duty", pwl(dips, 15e-6), "10% dips of 1 and 2 ETU from 15 us, clock bench")

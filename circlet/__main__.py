@@ -55,10 +55,14 @@ def parser():
         start(command, 5e-6)
         command.add_argument("--match", type=positive, default=4e-6, help="widest envelope to DEMOD edge distance, s (default 4e-6)")
 
+    command = bench(benches.answer, "missed, extra, lag_us after the end of the tag's answer from time v(la) v(vdd) v(demod) v(lm)")
+    command.add_argument("--guard", type=seconds, default=2e-6, help="ignore the run until this long after LM's last fall, s (default 2e-6)")
+    command.add_argument("--match", type=positive, default=4e-6, help="widest envelope to DEMOD edge distance, s (default 4e-6)")
+
     command = bench(benches.duty, "duty_min_pct, duty_max_pct, clk_missing from time v(la) v(vdd) v(clk)")
     start(command, 12e-6)
 
-    command = bench(benches.fieldon, "demod_ready from time v(la) v(vdd) v(demod)")
+    command = bench(benches.fieldon, "demod_ready, ready_us, env_avg_min_mv from time v(la) v(vdd) v(demod) v(xdut.env) v(xdut.avg)")
     start(command, 5e-6)
 
     command = bench(benches.backscatter, "vdd_min, depth_pct, sideband_dbc, upper_dbc, lower_dbc "

@@ -86,6 +86,22 @@ def demod_mm(path, start=5e-6, match=4e-6):
     return figures
 
 
+def answer(path, guard=2e-6, match=4e-6):
+    """Envelope edges against DEMOD edges from guard after LM's last fall, the end of the tag's answer."""
+    wave = read(path, ASK + ["v(lm)"])
+    time = wave["time"]
+    figures = Figures()
+    with figures.measuring("missed", "extra", "lag_us"):
+        times, rising = edges.rail_edges(time, wave["v(lm)"], wave["v(vdd)"], time[0])
+        if rising.all():
+            raise MeasurementError("LM never falls, so the answer has no end")
+        start = times[~rising][-1] + guard
+        if edges.envelope_edges(time, wave["v(la)"], start)[1].all():
+            raise MeasurementError(f"no falling edge of the envelope after {start:.4g} s")
+        figures.merge(demodulation(wave, start, match)[0])
+    return figures
+
+
 def ask100(path, start=5e-6, match=4e-6):
     """Envelope edges against DEMOD edges, and the lowest rail."""
     wave = read(path, ASK)
@@ -134,18 +150,27 @@ def duty(path, start=12e-6):
     return clock_figures(read(path, ["v(la)", "v(vdd)", "v(clk)"]), start)
 
 
-def fieldon(path, start=5e-6):
-    """1 if DEMOD is high before the first falling edge of the envelope and stays so, else 0, and when it first went high."""
-    wave = read(path, ASK)
+def fieldon(path, start=5e-6, lead=1e-6):
+    """1 if DEMOD is high before the first falling edge of the envelope and stays so, else 0, when it first went
+    high, and the lowest ENV minus AVG from then until lead before that edge."""
+    wave = read(path, ASK + [ENV, AVG])
     time = wave["time"]
     figures = Figures()
-    with figures.measuring("demod_ready"):
+    edge = None
+    with figures.measuring("demod_ready", "env_avg_min_mv"):
         times, rising = edges.envelope_edges(time, wave["v(la)"], start)
         if rising.all():
             raise MeasurementError("no falling edge of the envelope")
-        figures["demod_ready"] = int(edges.ready(time, wave["v(demod)"], wave["v(vdd)"], times[~rising][0]))
-    with figures.measuring("ready_us"):
-        figures["ready_us"] = edges.first_high(time, wave["v(demod)"], wave["v(vdd)"]) * 1e6
+        edge = times[~rising][0]
+        figures["demod_ready"] = int(edges.ready(time, wave["v(demod)"], wave["v(vdd)"], edge))
+    with figures.measuring("ready_us", "env_avg_min_mv"):
+        first = edges.first_high(time, wave["v(demod)"], wave["v(vdd)"])
+        figures["ready_us"] = first * 1e6
+        if edge is not None:
+            if first >= edge - lead:
+                raise MeasurementError(f"DEMOD is first high {first:.4g} s, too late before the edge at {edge:.4g} s")
+            _, difference = clip(time, wave[ENV] - wave[AVG], first, edge - lead)
+            figures["env_avg_min_mv"] = float(difference.min() * 1e3)
     return figures
 
 

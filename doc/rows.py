@@ -20,6 +20,7 @@ NETLISTS = {
     "ask100": CHIP,
     "demod_mm": CHIP,
     "fieldon": CHIP,
+    "answer": CHIP,
     "backscatter": CHIP,
     "depth_trim": CHIP,
     "quiescent": CHIP,

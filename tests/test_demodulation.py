@@ -24,11 +24,11 @@ def clock_edges(duty, skip=()):
             for time in (rise, rise + share * PERIOD)]
 
 
-def ask(path, demod, low=0.0, demod_initial=1.0, rail=None, clock=None, env_gain=0.5):
+def ask(path, demod, low=0.0, demod_initial=1.0, rail=None, clock=None, env_gain=0.5, lm=None):
     """Antenna stepping FALL and RISE with 0.5 us ramps, peaks centred in windows from START.
 
     With a clock the file is an ask10 one and also holds ENV, env_gain times the envelope, and AVG
-    midway between ENV's two levels.
+    midway between ENV's two levels. With lm it holds LM, toggling at those times from low.
     """
     time = grid(STOP)
     envelope = low + (1 - low) * square(time, [FALL, RISE], 1.0, ramp=0.5e-6)
@@ -41,6 +41,8 @@ def ask(path, demod, low=0.0, demod_initial=1.0, rail=None, clock=None, env_gain
         columns["v(clk)"] = RAIL * square(time, clock)
         columns["v(xdut.env)"] = 0.4 + env_gain * envelope
         columns["v(xdut.avg)"] = np.full(time.size, 0.4 + env_gain * (1 + low) / 2)
+    if lm is not None:
+        columns["v(lm)"] = RAIL * square(time, lm)
     return write(path, time, columns)
 
 
@@ -283,14 +285,20 @@ def test_swing_window_past_the_run_fails():
         edges.swings(time, env, avg, long_dip(time), window=12e-6)
 
 
-def fieldon(path, demod, demod_initial=0.0, rail_up=2e-6):
-    """Rail ramping from 0 to RAIL by rail_up, carrier on, one 10% dip at FALL."""
+def fieldon(path, demod, demod_initial=0.0, rail_up=2e-6, dips=()):
+    """Rail ramping from 0 to RAIL by rail_up, carrier on, one 10% dip at FALL.
+
+    ENV follows the envelope and AVG sits 2 mV over it, plus each (time, depth) of dips.
+    """
     time = grid(STOP)
     envelope = 1 - 0.1 * square(time, [FALL, RISE], 0.0, ramp=0.5e-6)
+    env = 0.4 + 0.5 * envelope
     columns = {
         "v(la)": envelope * np.cos(OMEGA * (time - START - PERIOD / 2)),
         "v(vdd)": RAIL * np.clip(time / rail_up, 0, 1),
         "v(demod)": RAIL * np.clip(time / rail_up, 0, 1) * square(time, demod, demod_initial),
+        "v(xdut.env)": env,
+        "v(xdut.avg)": env + 2e-3 + sum(dip(time, at, depth) for at, depth in dips),
     }
     return write(path, time, columns)
 
@@ -301,6 +309,29 @@ def test_demod_high_before_the_first_edge_is_ready(tmp_path):
     found = figures(result.stdout)
     assert found["demod_ready"] == 1
     assert found["ready_us"] == pytest.approx(4.0, abs=0.01)
+
+
+@pytest.mark.parametrize("first, second", [(5e-3, 8e-3), (8e-3, 5e-3)])
+def test_env_avg_min_is_the_lowest_after_demod_is_high(tmp_path, first, second):
+    path = fieldon(tmp_path / "fieldon.dat", [4e-6, FALL + 0.3e-6], dips=[(3e-6, 0.02), (6e-6, first), (8e-6, second)])
+    found = benches.fieldon(path)
+    assert found["env_avg_min_mv"] == pytest.approx(-2 - 8, abs=0.05)
+
+
+def test_env_avg_min_stops_before_the_edge(tmp_path):
+    path = fieldon(tmp_path / "fieldon.dat", [4e-6, FALL + 0.3e-6], dips=[(FALL - 0.5e-6, 0.02)])
+    assert benches.fieldon(path)["env_avg_min_mv"] == pytest.approx(-2, abs=0.05)
+
+
+def test_fieldon_without_avg_fails(tmp_path):
+    path = fieldon(tmp_path / "fieldon.dat", [4e-6, FALL + 0.3e-6])
+    text = path.read_text().splitlines()
+    header = text[0].split()
+    keep = [k for k, name in enumerate(header) if name != "v(xdut.avg)"]
+    path.write_text("\n".join(" ".join(line.split()[k] for k in keep) for line in text) + "\n")
+    result = run("fieldon", path)
+    assert result.returncode == 2
+    assert "v(xdut.avg)" in result.stderr
 
 
 def test_demod_already_high_is_ready_when_the_rail_comes_up(tmp_path):
@@ -335,7 +366,8 @@ def test_rail_that_never_comes_up_is_not_ready(tmp_path):
 
 def test_fieldon_without_a_falling_edge_fails(tmp_path):
     time = grid(STOP)
-    columns = {"v(la)": np.cos(OMEGA * time), "v(vdd)": np.full(time.size, RAIL), "v(demod)": np.full(time.size, RAIL)}
+    columns = {"v(la)": np.cos(OMEGA * time), "v(vdd)": np.full(time.size, RAIL), "v(demod)": np.full(time.size, RAIL),
+               "v(xdut.env)": np.full(time.size, 0.9), "v(xdut.avg)": np.full(time.size, 0.9)}
     result = run("fieldon", write(tmp_path / "fieldon.dat", time, columns))
     assert result.returncode == 1
     assert "demod_ready" not in figures(result.stdout)
@@ -367,3 +399,49 @@ def test_duty_bench_without_clock_column_fails(tmp_path):
     result = run("duty", path)
     assert result.returncode == 2
     assert result.stdout == ""
+
+
+# ANSWER
+# The tag answers with LM toggling until LM_END, and the reader's dip follows at FALL.
+LM_END = 6e-6
+ANSWER = list(np.arange(1e-6, LM_END, 0.59e-6)[:7]) + [LM_END]
+
+
+def test_dip_after_the_answer_is_recovered(tmp_path):
+    demod = [2e-6, 3e-6] + rail_edges_after(0.3e-6)
+    result = run("answer", ask(tmp_path / "answer.dat", demod, low=0.9, lm=ANSWER))
+    assert result.returncode == 0, result.stderr
+    # The envelope's windows start at the guard, not on the carrier's peaks, so its edges may lie
+    # up to half a period off.
+    assert figures(result.stdout) == {"missed": 0, "extra": 0, "lag_us": pytest.approx(0.3, abs=PERIOD / 2 * 1e6)}
+
+
+def test_demod_low_through_the_dip_is_missed(tmp_path):
+    found = benches.answer(ask(tmp_path / "answer.dat", [3e-6, RISE + 0.3e-6], low=0.9, lm=ANSWER))
+    assert (found["missed"], found["extra"]) == (1, 0)
+
+
+def test_demod_rising_after_the_guard_is_extra(tmp_path):
+    path = ask(tmp_path / "answer.dat", [3e-6, 9e-6] + rail_edges_after(0.3e-6), low=0.9, lm=ANSWER)
+    assert (benches.answer(path)["missed"], benches.answer(path)["extra"]) == (0, 1)
+    assert benches.answer(path, guard=3.5e-6)["extra"] == 0
+
+
+def test_answer_without_an_end_fails(tmp_path):
+    result = run("answer", ask(tmp_path / "answer.dat", rail_edges_after(0.3e-6), low=0.9, lm=[]))
+    assert result.returncode == 1
+    assert figures(result.stdout) == {}
+    assert "LM never falls" in result.stderr
+
+
+def test_answer_without_a_dip_fails(tmp_path):
+    result = run("answer", ask(tmp_path / "answer.dat", [], low=1.0, lm=ANSWER))
+    assert result.returncode == 1
+    assert figures(result.stdout) == {}
+    assert "no falling edge" in result.stderr
+
+
+def test_answer_without_lm_column_fails(tmp_path):
+    result = run("answer", ask(tmp_path / "answer.dat", rail_edges_after(0.3e-6), low=0.9))
+    assert result.returncode == 2
+    assert "v(lm)" in result.stderr
