@@ -22,7 +22,7 @@ cchip LA 0 {c_chip_nom}
 
 * DUT
 xref VDD 0 PB NB reference
-xdut LA VDD 0 NB ENV AVG envelope
+xdut LA VDD 0 NB 0 ENV AVG envelope
 
 * NEXT STAGE
 xcmp ENV AVG DEMOD VDD 0 PB NB comparator

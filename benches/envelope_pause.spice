@@ -20,7 +20,7 @@ cchip LA 0 {c_chip_nom}
 
 * DUT
 xref VDD 0 PB NB reference
-xenv LA VDD 0 NB ENV AVG envelope
+xenv LA VDD 0 NB 0 ENV AVG envelope
 xcmp ENV AVG DEMOD VDD 0 PB NB comparator
 xdemodload DEMOD 0 0 VDD VDD demodbar sky130_fd_sc_hd__inv_1
 cdemod DEMOD 0 20f

@@ -139,9 +139,30 @@ xks K NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.5
 xkja N K kj_1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ injector; a stack of two, because a w=1 l=2 one leaked enough at fast to add 2 mV of hysteresis
 xkjb kj_1 K VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* START-UP HOLDS
+* A is held at VSS while K is low, from the reference's start until the source diode runs. The
+* tail starts before the mirror's diode has charged its 1 pF, so A rose and DEMOD fell for 0.1 to
+* 0.2 us with the rail at 1.0 to 1.3 V.
+xkb KB K VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt pull-up for 0.9 V
+xkn KB K VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xka A KB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ l=0.5 for low leakage on A
+
+* After power-up Q settles 15 to 20 us after N, from the injector's overshoot, and until it has,
+* the source outruns the sink. Their difference, up to 0.3 uA at 3 V drive, flows into INN and
+* lifted AVG above ENV, so DEMOD fell and stayed low on the steady carrier. INN is held at VSS
+* until RUN, reset while K is low, has charged to the inverter's threshold from a share of the
+* VGS/R current, some 20 us after the source diode runs. The share rises without overshoot, while
+* NB and PB overshoot at 3 V drive and drained a timer made from them within 4 us.
+xtn RUN KB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtp RUN P VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 6 nA
+xtk RUN VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ with some 70 fF of wiring on RUN
+xhp HOLD RUN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhn HOLD RUN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwi INN HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ INN switch, long l for low leakage on AVG
+
 * SOURCE AND SINK
-xsrca XP Q src_1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xhda
-xsrcb src_1 Q VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsrca XP Q src_1 VDD sky130_fd_pr__pfet_01v8_lvt w=1.94 l=20 ad=0.5626 as=0.5626 pd=4.46 ps=4.46 $ 3% under xhda: its drain sits far below Q, and at fast on 1.95 V it outran the sink by 1.4 nA
+xsrcb src_1 Q VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.94 l=20 ad=0.5626 as=0.5626 pd=4.46 ps=4.46
 xsnka XN N snk_1 VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xhna
 xsnkb snk_1 N VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

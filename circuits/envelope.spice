@@ -1,4 +1,4 @@
-.subckt envelope LA VDD VSS NB ENV AVG
+.subckt envelope LA VDD VSS NB LM ENV AVG
 
 * INPUT ATTENUATOR
 * Two soft limiters compress the carrier toward a constant ENV step per neper of LA amplitude:
@@ -127,4 +127,17 @@ xch hold VDD sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ kick from the rail
 xhl hold VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off-state leak keeps hold up on a slow ramp
 xhd hold NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ release
 xhs AVG hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ AVG switch, long l for low leakage
+
+* ANSWER HOLD
+* LM's load lowers LA by up to 6% at 0.7 V drive, so DEMOD fell while the tag answered, and the
+* rail's slow recovery after the answer left it low on the steady carrier. LM sets busy at once,
+* a quarter unit drains it about 2 us after the last pulse, and meanwhile a half unit pulls AVG
+* about 80 mV under ENV, so DEMOD stays high. That offset is gone some 10 us after busy falls.
+xli lmb LM VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlp lmb LM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt pull-up for 0.9 V
+xbp busy lmb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regular vt: an lvt one leaked more than the quarter unit at fast and held busy up
+xbd busy NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter unit: busy outlasts the 0.59 us gaps between pulses
+xcb busy VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 80 fF with the gates: about 2.5 us from a 1.2 V rail
+xas AVG busy af_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ AVG switch, long l for low leakage
+xaf af_1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half unit, 50 nA through AVG's 1.6 MOhm
 .ends envelope

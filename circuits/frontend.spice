@@ -2,7 +2,7 @@
 xrect LA RFX VDD VDD LB rectifier
 xstore VDD LB storage
 xref VDD LB PB NB reference
-xenv LA VDD LB NB ENV AVG envelope
+xenv LA VDD LB NB LM ENV AVG envelope
 xcmp ENV AVG DEMOD VDD LB PB NB comparator
 xclk LA LB VDD NB CLK clock
 xlm RFX LM LMT0 LMT1 LB loadmod

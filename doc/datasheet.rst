@@ -19,7 +19,7 @@ Block diagram
                          (bench only)    |        |             |
                                         LB ------ +--- VSS      +--> rectifier (4-stage pump, clamp) --> VDD
                                                                 |      | RFX                              storage
-                                                                |   loadmod <-- LM, LMT0, LMT1
+                                                                |   loadmod <-- LM, LMT0, LMT1 (LM to the envelope too)
                                                                 +--> envelope --ENV/AVG--> comparator --> DEMOD
                                                                 +--> clock ---------------------------> CLK
                                                                      reference --> PB/NB to every block
@@ -41,10 +41,12 @@ their extracted netlists. The storage capacitor and the load modulator are schem
      - beta multiplier, PB and NB bias lines for 100 nA units
      - yes
    * - envelope
-     - attenuator and limiters, clamp, peak follower, ripple filter (ENV) and RC average (AVG)
+     - attenuator and limiters, clamp, peak follower, ripple filter (ENV) and RC average (AVG),
+       which LM pulls under ENV while the tag answers
      - yes
    * - comparator
-     - open-loop comparator with hysteresis from a current through a resistor (DEMOD)
+     - open-loop comparator with hysteresis from a current through a resistor (DEMOD), held high
+       while its bias starts
      - yes
    * - clock
      - AC-coupled differential pair and buffer (CLK)

@@ -765,3 +765,62 @@ Circuit fault on a schematic that the chip no longer simulates (test)
   the reference's extracted netlist, that patch no longer reached what ref_start simulates. Fix:
   the patch moves the injector's drain to PB in layout/reference.py as well, with a build of
   make layout, and ref_start then reads 1000 us at every corner in the fault's run.
+
+DEMOD low on a steady carrier after field-on and after the tag's answer
+  On an unmodulated carrier nothing but the comparator's hysteresis holds DEMOD, so a state
+  that a disturbance left is kept until the reader's next edge of the other sense. fieldon from
+  an empty rail gave demod_ready = 0 at 1.4 and 3 V drive at every corner (extracted blocks):
+  at tt, 3 V DEMOD fell at 7.5 us and stayed low through the dip at 80 us. The waveforms showed
+  two causes in the comparator's start-up, not in the envelope:
+
+  - After the injector's overshoot of N, Q settles 15 to 20 us later than N, and meanwhile the
+    hysteresis source outruns its sink. The difference, 305 nA at 5 us and 54 nA at 8 us at tt,
+    3 V (from G, H and INN on the schematic), flowed through R_s and R_h into AVG's 1.6 MOhm,
+    after the envelope's field-on hold had let AVG go at 2.5 us. AVG rose 44 mV over ENV, and
+    then settled inside the hysteresis.
+  - The tail starts before the mirror's diode has charged its 1 pF, so A rose and DEMOD fell for
+    0.1 to 0.2 us with the rail at 1.0 to 1.3 V (3.3 us at tt, 3 V; 6.3 us at tt, 1.4 V).
+
+  The answer bench (LM toggling for 20 us, then a 10% dip 15 us later) showed the other case at
+  fast, 0.7 V: LM lowered LA by 6% and ENV by 34 mV, DEMOD fell, and after the answer ENV rose
+  over AVG by only 12.9 mV against a trip point near 12 mV, as the rail recovers slowly. The
+  schematic missed the dip's falling edge, and the extracted blocks recovered 1.7 us after
+  LM's last pulse.
+
+  Attempts, each run with `signoff sim` on the schematic at the corners named:
+
+  1. INN held at VSS while a copy of the source outran 1.2 times a copy of the sink: 1.4 and 3 V
+     passed, but the copies slowed Q further, and at 0.7 V the comparison node crossed slowly and
+     held INN only in part. On the extracted blocks tt and fast, 0.7 V fell to demod_ready = 0,
+     with ENV less AVG at -12.9 and -15.5 mV.
+  2. The comparison squared by an inverter and followed by a 4 us hold, then a 10 us one, and
+     then also set while K was low: fast, 0.7 V still fell, at -17.9, -18.4 and -13.2 mV. A
+     difference of 6 to 7 nA, under the copies' 1.2 ratio, lasted from 29 to 35 us there.
+  3. A hold set while K is low and released by a timer drained by an eighth NB unit: it held at
+     0.7 V, but at fast, 3 V NB overshoots to 0.91 V while the reference starts and emptied the
+     timer within 4 us, and ENV less AVG reached -13.1 mV.
+
+  Smaller failures on the way: the busy node of the answer hold was first set by an lvt pfet,
+  whose leakage at fast, 70 C outran its quarter-unit drain and held AVG 125 mV under ENV on a
+  steady carrier, so it is a regular-vt pfet. O2 pulled up by a regular-vt pfet from K lost to
+  the second stage at a 1.05 V rail, so A is held down instead.
+
+  Fix: the comparator holds A at VSS while K is low, and holds INN at VSS until RUN, reset while
+  K is low, has charged from a share of the VGS-over-R current, which rises without overshoot.
+  The envelope pulls AVG about 80 mV under ENV through a half unit while LM toggles and for
+  about 2 us after its last pulse. The answer hold adds nothing on a steady carrier. With both
+  blocks drawn and extracted (`signoff sim signoff/circlet.toml fieldon answer`), demod_ready is
+  1 at every corner and drive, ENV less AVG stays at -3.5 mV or above from DEMOD's first rise
+  to the first edge (-2.8 mV at fast, 0.7 V), INN is let go 20 to 57 us after field-on, and
+  AVG is within 3 mV of ENV 30 to 70 us after it (slow, 0.7 V the latest). The answer bench
+  has no missed or extra edge, with lags of 0.30 to 0.58 us.
+
+Comparator hold margin over a new draw of samples
+  The start-up holds add devices to the comparator, so the fixed-seed samples draw other
+  mismatch. Over the new draw cmp_hold fell to 2.48 mV at fast, sample 5, with an offset of
+  8.46 mV, of which 3.38 mV is the part's own at fast (extracted comparator, the same figure as
+  before the holds). 2.32 mV of that is AVG's shift from the source outrunning the sink by about
+  1.4 nA on a 1.95 V rail, where the source's drain sits far below its diode's. Fix: the source
+  units are 3% narrower than the diode's. The offset without mismatch is then -2.0, -0.7 and
+  +1.9 mV at slow, tt and fast, and over 90 samples cmp_hold is 3.83 mV or more and cmp_reach
+  17.8 mV or less (`signoff sim signoff/circlet.toml cmp_offset`, extracted).

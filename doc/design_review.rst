@@ -316,3 +316,9 @@ matching constants and the gm/ID tables.
      - The comparator's budget is 1.3 uA at 1.0 V, tt, its hysteresis current and bias
        included.
      - cmp_offset.icmp_ua at tt (row cmp_current); quiescent.iq_ua at tt (row iq_budget)
+   * - 35
+     - DEMOD, held on a steady carrier by the hysteresis alone, stayed low after field-on and
+       after the tag's answer.
+     - high
+     - INN and A held until the bias settles; AVG pulled under ENV while LM toggles.
+     - demod_ready at three drives; answer_missed, answer_extra

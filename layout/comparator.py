@@ -10,9 +10,11 @@ top = start("comparator")
 # INP has VSS alone beside it, since a neighbour on VDD would bring the rail's carrier ripple to the
 # input. The fast inner nets sit nearest the devices, so their tracks cross few trunks. Their rows
 # are stacked so that the trunks beside A and B (G and O2) run at other heights, and G is kept
-# off H, which moves against it.
-NETS = ["INP", "VSS", "INN", "NB", "VDD", "Y", "D", "S", "P", "N", "Q", "K", "hd_1", "src_1", "hp_1", "hn_1",
-        "hq_1", "snk_1", "OUT", "OB", "XN", "XP", "H", "PB", "G", "A", "TAIL", "B", "O2"]
+# off H, which moves against it. KB lies between RUN and HOLD, to keep the inverter's output off
+# its slowly rising input.
+NETS = ["INP", "VSS", "INN", "NB", "VDD", "Y", "D", "S", "P", "N", "Q", "K", "RUN", "KB", "HOLD", "hd_1",
+        "src_1", "hp_1", "hn_1", "hq_1", "snk_1", "OUT", "OB", "XN", "XP", "H", "PB", "G", "A", "TAIL", "B",
+        "O2"]
 for k, net in enumerate(NETS):
     TRUNK[net] = 1.2 * k
 X = TRUNK["O2"] + 3.0  # left edge of the devices
@@ -101,10 +103,11 @@ def dummy(w, l, net, lvt=False):
     return (w, l, lvt, [net, net, net])
 
 
-# MIXED CURRENT MIRROR
+# MIXED CURRENT MIRROR and RUN's share
 y, box = units(X, 2.0, [
     "tap", (9.5, 12, True, ["N", "P", "VDD"]), "tap",  # xhc
-    (30, 12, True, ["VDD", "P", "P"]), "tap"], "p", "VDD")  # xvc
+    (30, 12, True, ["VDD", "P", "P"]), "tap",  # xvc
+    (2, 12, True, ["RUN", "P", "VDD"]), "tap"], "p", "VDD")  # xtp
 nwell_for(box)
 
 # SMALL PFETS: second-stage load, clamp feed, inverter pull-ups, PTAT share, injector, loop bias
@@ -117,18 +120,23 @@ y, box = units(X, y + 1.0, [
     (0.45, 20, True, ["N", "PB", "hp_1"]), "tap",  # xhpa
     (0.45, 20, True, ["hp_1", "PB", "VDD"]), "tap",  # xhpb
     (0.42, 4, True, ["N", "K", "kj_1", "K", "VDD"]), "tap",  # xkja, xkjb
+    (0.42, 0.35, True, ["KB", "K", "VDD", "RUN", "HOLD"]), "tap",  # xkb, xhp
     (1, 8, True, ["D", "PB", "VDD"]), "tap"],  # xvb
     "p", "VDD", order=["O2", "VDD", "OB", "OUT", "Y"], order_above=["O2", "PB"])
 nwell_for(box)
 
-# SMALL NFETS: clamps, inverter pull-downs, VGS-over-R loop
+# SMALL NFETS: clamps, A's hold, RUN's reset, inverter pull-downs, VGS-over-R loop
 # A's track lies beside D's, which the loop's 0.2 pF holds still, and not beside O2's.
 y, _ = units(X, y + 1.0, [
     "tap",
     (0.42, 0.15, True, ["O2", "A", "A"]),  # xca
-    (0.42, 0.15, True, ["A", "D", "Y"]), "tap",  # xcf
+    (0.42, 0.15, True, ["A", "D", "Y"]),  # xcf
+    (0.42, 0.5, False, ["A", "KB", "VSS"]), "tap",  # xka
     (0.42, 0.15, False, ["OB", "O2", "VSS"]),  # xo2
-    (0.42, 0.15, False, ["OUT", "OB", "VSS"]), "tap",  # xo4
+    (0.42, 0.15, False, ["OUT", "OB", "VSS"]),  # xo4
+    (0.42, 0.15, False, ["KB", "K", "VSS"]),  # xkn
+    (0.42, 0.15, False, ["RUN", "KB", "VSS"]),  # xtn
+    (0.42, 0.15, False, ["HOLD", "RUN", "VSS"]), "tap",  # xhn
     (8, 2, True, ["D", "S", "VSS"]),  # xva
     (4, 1, True, ["P", "D", "S"]), "tap"],  # xvf
     "n", "VSS", order=["A", "D", "Y", "O2", "OB", "OUT", "VSS"], order_above=["A", "O2"])
@@ -183,6 +191,13 @@ bank_row(x_res, y_res + 103.225 - 92.0 - 3.0, [(("INN", "G"), [4]), (("INN", "H"
 y_res, _ = bank_row(x_res + 10 * 0.83 + 2.0, y_res, [(("S", "VSS"), [40])], 1.0, length=103.225)
 y = max(y, y_res)
 
+# INN SWITCH
+# The switch stands in a row of its own above the resistors and not with the small nfets, so that
+# INN's trunk reaches only 4 um past its resistor wires.
+y, _ = units(X, y + 1.0, [
+    "tap", (0.42, 1, False, ["INN", "HOLD", "VSS"]), "tap"],  # xwi
+    "n", "VSS", order=["VSS", "INN"])
+
 # HYSTERESIS SINK: the sink, its copy into Q and the I_h diode in one row, one finger an island
 # A 20 um finger is given taps on both sides, because the middle strip of a two-finger stack
 # would sit 20 um from the nearest tap (LU.2 allows 15 um), so the stack nodes get trunks.
@@ -200,17 +215,19 @@ y, _ = units(X, y + 1.0, [
 # HYSTERESIS SOURCE: source, source diode and start-up sense around the middle
 y, box = units(X, y + 1.0, [
     "tap", dummy(2, 20, "VDD", True), "tap",
-    (2, 20, True, ["XP", "Q", "src_1"]), "tap",  # xsrca
+    (1.94, 20, True, ["XP", "Q", "src_1"]), "tap",  # xsrca
     (2, 20, True, ["Q", "Q", "hd_1"]), "tap",  # xhda
     (2, 20, True, ["K", "Q", "VDD"]), "tap",  # xqs
     (2, 20, True, ["hd_1", "Q", "VDD"]), "tap",  # xhdb
-    (2, 20, True, ["src_1", "Q", "VDD"]), "tap",  # xsrcb
+    (1.94, 20, True, ["src_1", "Q", "VDD"]), "tap",  # xsrcb
     dummy(2, 20, "VDD", True), "tap"], "p", "VDD")
 nwell_for(box)
 
 # CAPACITORS
+# xtk stands 0.5 um lower than xvk, so that its wires to the trunks clear those of xvk.
 y += 2.0
 cap(X + 3.0, y, 10.0, "D", "VSS")  # xvk
+cap(X + 18.5, y - 0.5, 6.0, "RUN", "VSS")  # xtk
 
 # SUBSTRATE RING on VSS, joined to the VSS trunk at the bottom
 (bx0, by0), (bx1, by1) = top.bounding_box()

@@ -9,8 +9,9 @@ top = start("envelope")
 # TRUNKS
 # Each trunk spans only the rows that use it. The nets that carry the envelope sit nearest the
 # devices, and x lies between envm and AVG, whose trunks run higher up, so no trunk runs beside it.
-NETS = ["VSS", "VDD", "NB", "LA", "ya", "y", "yl1", "yl2", "yp", "yn", "pb", "hold", "vc", "envr", "envm", "x",
-        "AVG", "ENV"]
+# LM and lmb, which switch with every answer pulse, run between the supplies.
+NETS = ["VSS", "LM", "lmb", "VDD", "busy", "af_1", "NB", "LA", "ya", "y", "yl1", "yl2", "yp", "yn", "pb", "hold",
+        "vc", "envr", "envm", "x", "AVG", "ENV"]
 for k, net in enumerate(NETS):
     TRUNK[net] = 1.2 * k
 X = TRUNK["ENV"] + 3.0  # left edge of the devices
@@ -89,6 +90,7 @@ cap(X + 3.0, y, 10.0, "envm", "VSS")  # xcm
 y += 14.0
 cap(X + 3.0, y, 6.0, "ENV", "VSS")  # xcenv
 y = y_top + 2.0
+y_side = y
 cap(X + 3.0, y, 20.5, "AVG", "VSS")  # xca
 y += 30.0
 
@@ -96,6 +98,25 @@ y += 30.0
 mos(X + 2.0, y, 0.42, 1.0, 1, "n", ("VSS", "hold", "AVG"))  # xhs
 y += 4.0
 cap(X + 3.0, y, 8.0, "hold", "VDD")  # xch
+
+# ANSWER HOLD
+# A column beside xca, xhs and xch. Its lower wires pass under the plate of xca on VSS, which
+# screens AVG from them, and none passes at the height of xhs. xaf, xas and xbd have a separate
+# body wire on VSS, which runs between the pad of AVG or NB and that of busy or af_1.
+y = y_side + 1.2
+mos(X + 28.0, y, 1.0, 8.0, 1, "n", ("af_1", "NB", "VSS"), body="VSS")  # xaf
+y += 6.5
+mos(X + 28.0, y, 0.42, 1.0, 1, "n", ("AVG", "busy", "af_1"), body="VSS")  # xas
+y += 3.4
+mos(X + 28.0, y, 1.0, 16.0, 1, "n", ("busy", "NB", "VSS"), body="VSS")  # xbd
+y += 5.4
+mos(X + 28.0, y, 0.42, 0.15, 1, "n", ("VSS", "LM", "lmb"))  # xli
+y += 5.0
+nwell_for(mos(X + 28.0, y, 1.0, 0.35, 1, "p", ("VDD", "LM", "lmb"), lvt=True))  # xlp
+y += 4.0
+nwell_for(mos(X + 28.0, y, 1.0, 0.5, 1, "p", ("VDD", "lmb", "busy")))  # xbp
+y += 5.5
+cap(X + 29.6, y, 6.0, "busy", "VSS")  # xcb
 
 # SUBSTRATE RING on VSS, joined to the VSS trunk at the bottom
 (bx0, by0), (bx1, by1) = top.bounding_box()

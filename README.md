@@ -13,7 +13,7 @@ deep n-well pocket with its p-well on the anode.
                      (bench only)    |        |             |
                                     LB ------ +--- VSS      +--> rectifier (4-stage pump, clamp) --> VDD
                                                             |      | RFX                              storage
-                                                            |   loadmod <-- LM, LMT0, LMT1
+                                                            |   loadmod <-- LM, LMT0, LMT1 (LM to the envelope too)
                                                             +--> envelope --ENV/AVG--> comparator --> DEMOD
                                                             +--> clock ---------------------------> CLK
                                                                  reference --> PB/NB to every block
@@ -26,7 +26,7 @@ deep n-well pocket with its p-well on the anode.
 | VDD | supply out | rail made by the pump, 1.0 V to 1.95 V, clamped |
 | LM | input | load modulation, high switches the loadmod legs of the trim code onto RFX |
 | LMT0, LMT1 | input, static | backscatter-depth trim code (LMT1 LMT0, 00 to 11), tied to VSS or VDD, never switched while the field is on |
-| DEMOD | output | recovered ASK data, high while the carrier is high |
+| DEMOD | output | recovered ASK data, high while the carrier is high; held high while LM toggles |
 | CLK | output | recovered carrier clock |
 
 The datasheet, with the table of every row and the main curves, is
