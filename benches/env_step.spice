@@ -7,7 +7,8 @@ env_step: envelope detector alone on the antenna, through 10% dips
 .param vpk = 0.7
 
 * DIPS
-* The reference has settled by 12 us.
+* The comparator holds AVG at VSS until its start-up timer has run, 12 to 22 us into this
+* bench from fast to slow, so the dips start at 30 us, as in the chip's frames.
 .include envelope_step.spice
 
 * RAIL
@@ -36,7 +37,7 @@ let scale = 1 / mag(v(lafree))
 alterparam gain = $&scale
 reset
 save v(la) v(vdd) v(env) v(avg)
-tran 1n 42u 0 1n
+tran 1n 57u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata env_step.dat v(la) v(vdd) v(env) v(avg)

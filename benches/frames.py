@@ -71,8 +71,10 @@ def main():
     dips = [(0.0, 0.9), (ETU, 1.0), (2 * ETU, 0.9), (4 * ETU, 1.0)]
     write("duty", pwl(dips, 15e-6), "10% dips of 1 and 2 ETU from 15 us, clock bench")
     # The envelope's step bench ends on a short third dip, half an ETU from the middle of its falling edge.
+    # Its load, the comparator, holds AVG at VSS until its start-up timer has run, so the dips start at
+    # 30 us like the chip's frames.
     steps = [(0.0, 0.9), (ETU, 1.0), (2 * ETU, 0.9), (2.5 * ETU + EDGE / 2, 1.0)]
-    write("step", pwl(steps, 15e-6), "10% dips of 1 ETU, 1 ETU and half an ETU from 15 us, envelope step bench")
+    write("step", pwl(steps), "10% dips of 1 ETU, 1 ETU and half an ETU from 30 us, envelope step bench")
 
 
 if __name__ == "__main__":

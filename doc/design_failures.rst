@@ -824,3 +824,15 @@ Comparator hold margin over a new draw of samples
   units are 3% narrower than the diode's. The offset without mismatch is then -2.0, -0.7 and
   +1.9 mV at slow, tt and fast, and over 90 samples cmp_hold is 3.83 mV or more and cmp_reach
   17.8 mV or less (`signoff sim signoff/circlet.toml cmp_offset`, extracted).
+
+Envelope step bench inside the comparator's start-up hold
+  The envelope's own configuration failed env_step after the comparator gained its start-up holds:
+  11.6 mV at tt, 3 V and 13.9 mV at slow, 3 V against 45 mV (clean-clone CI run, extracted
+  envelope with the comparator's schematic as its load). The bench steps its rail up in 1 us and
+  sent its first dip at 15 us. In the tt, 3 V waveform AVG sat at 7 mV, held by the comparator,
+  and ENV 45 mV under its settled level, until the hold let go at 15.9 us, inside the dip; ENV
+  then rose 44 mV within 0.5 us, against the dip. AVG left VSS at 12.1, 15.9 to 16.2 and 20.1 to
+  22.0 us at fast, tt and slow, so at slow the whole first dip fell inside the hold. Fix: the
+  bench's dips start at 30 us, as the chip's frames do, and the run is 15 us longer. env_step is
+  then 54.9 to 69.3 mV (`signoff sim signoff/envelope.toml step` at each corner, extracted
+  envelope).
