@@ -836,3 +836,16 @@ Envelope step bench inside the comparator's start-up hold
   bench's dips start at 30 us, as the chip's frames do, and the run is 15 us longer. env_step is
   then 54.9 to 69.3 mV (`signoff sim signoff/envelope.toml step` at each corner, extracted
   envelope).
+
+Rail and trim depth while LM toggles, with the answer hold
+  With the envelope's answer hold, depth_trim at slow, 0.7 V gave depths of 3.21, 3.81, 4.44 and
+  5.04% for codes 0 to 3 and a smallest step of 0.600 point (clean-clone CI run of d041d32),
+  against 3.31, 3.96, 4.60 and 5.23% and 0.627 point for 2b555f0 at the same corner; the rail at
+  code 3 sat 12.4 mV lower after 100 us and was still falling. A run of code 3 with the
+  envelope's LM input tied to VSS gave 5.23% and the old rail, so the hold is the cause. A 40 us
+  run of code 3 with the envelope's and the comparator's supplies measured apart showed it: the
+  hold pulls AVG about 105 mV under ENV while LM toggles, and the comparator, driven that far,
+  draws 1.25 uA against 0.82 uA near balance (0.98 uA with AVG 26 mV under ENV before LM
+  starts), while the envelope draws 0.1 uA more. Not mended yet: a shallower pull, which would
+  cost the comparator less, was not tried. depth_step stays in signoff/pending with the new
+  figure; backscatter_rail holds at 1.018 V.

@@ -9,22 +9,24 @@ These are read off the waveforms, not judged by signoff:
 - ENV step of a 10% dip (ask10.env_step_mv, printed beside the ask10 figures of the same
   run): 48.1 mV at fast, 1.4 V, the smallest, to 76.7 mV at slow, 1.4 V; 54.9 and 55.1 mV at tt
   and slow, 0.7 V (the CI run above).
-- DEMOD first high after field-on (fieldon.ready_us, same run): 29.6, 33.0 and 38.1 us at
-  fast, tt and slow, before the first data edge at 80 us.
+- DEMOD first high after field-on (fieldon.ready_us, clean-clone CI run of 647b8d9, extracted
+  blocks): 31.1, 34.7 and 39.6 us at fast, tt and slow at 0.7 V drive, 5.5, 6.2 and 7.6 us at
+  1.4 V and 2.7, 3.2 and 3.6 us at 3 V, before the first data edge at 80 us. The lowest ENV less
+  AVG from then to 1 us before that edge (fieldon.env_avg_min_mv) is -2.2 mV (fast, 1.4 V).
 - The ENV ripple and the AVG time constant are measured by sweeps/envelope_block.py; the
   figures are in the next section.
 - The comparator's own figures are in the next section. `make ask10-mm` runs the Type B frame
   over 10 mismatch samples at tt and records each sample in doc/figures/ask10_mm.csv. With the
   open-loop comparator, R_s on AVG's side and the average at l=1800 it has no missed or extra
   edge, with lags of 0.272 to 0.450 us (`make ask10-mm MM_JOBS=8`, extracted core).
-- Field-on over mismatch: `make fieldon-mm` (fieldon at tt over 10 mismatch samples, outside
-  CI, 2026-12-23, before the reference, envelope and comparator reworks, and not rerun since) gave demod_ready = 1 in all 10, with DEMOD first high 32.8 to 33.8 us after
-  field-on. demod_ready judges DEMOD only once the rail has reached 0.9 V, where the blocks are
-  specified to work. Below that, the waveforms show DEMOD low for 3 to 4 us while the
-  reference starts (rail 0.53 to 0.72 V; tt, fast and the mismatch samples), and at slow it
-  toggles twice between 0.77 and 0.81 V; logic that reads DEMOD must hold it in reset until the
-  rail is up (fieldon runs of the CI-equivalent `signoff sim` at each corner and of `make
-  fieldon-mm`, extracted core, read by their half-rail crossings).
+- Field-on over mismatch: `make fieldon-mm` (fieldon at tt, 0.7 V over 10 mismatch samples,
+  outside CI) last ran on 2026-12-23, before the reference, envelope and comparator reworks and
+  the comparator's start-up holds, and sweeps/fieldon_mm.toml extracts only the rectifier; it
+  has not been rerun since, so field-on over mismatch with the present blocks is not measured.
+  demod_ready judges DEMOD only once the rail has reached 0.9 V, where the blocks are specified
+  to work. Below that DEMOD may be low or toggle; in the CI run of 647b8d9 its last rise came
+  with the rail under 0.2 V at fast, 0.7 V and at 0.70 to 1.60 V elsewhere, at most 2.3 us after
+  the rail reached 0.9 V (datasheet, section Field-on and the tag's answer).
 
 ## Envelope
 
