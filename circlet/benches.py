@@ -96,9 +96,10 @@ def answer(path, guard=2e-6, match=4e-6):
         if rising.all():
             raise MeasurementError("LM never falls, so the answer has no end")
         start = times[~rising][-1] + guard
-        if edges.envelope_edges(time, wave["v(la)"], start)[1].all():
+        found, envelope = demodulation(wave, start, match)
+        if envelope is not None and envelope[1].all():
             raise MeasurementError(f"no falling edge of the envelope after {start:.4g} s")
-        figures.merge(demodulation(wave, start, match)[0])
+        figures.merge(found)
     return figures
 
 

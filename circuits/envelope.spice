@@ -132,7 +132,8 @@ xhs AVG hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 
 * LM's load lowers LA by up to 6% at 0.7 V drive, so DEMOD fell while the tag answered, and the
 * rail's slow recovery after the answer left it low on the steady carrier. LM sets busy at once,
 * a quarter unit drains it about 2 us after the last pulse, and meanwhile a half unit pulls AVG
-* about 80 mV under ENV, so DEMOD stays high. That offset is gone some 10 us after busy falls.
+* under ENV (50 nA through 1.6 MOhm; ENV less AVG 33 to 143 mV in the answer bench), so DEMOD
+* stays high. AVG is back within 7 mV of ENV about 15 us after the last pulse.
 xli lmb LM VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlp lmb LM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt pull-up for 0.9 V
 xbp busy lmb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regular vt: an lvt one leaked more than the quarter unit at fast and held busy up
